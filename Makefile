@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# Makefile  Netlists, tests and sign-off of the Fantail mixer
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES   = fm_quad fm_lo_bias fm_trim_dac fm_opamp fm_feedback
+NETLISTS = $(LEAVES:%=build/netlist/%.spice)
+CONFIGS  = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists test mixer signoff check characterise clean
+
+all: netlists
+
+# ----------------------------------------------------------------- netlists
+# xschem needs a writable HOME with a .xschem folder, and parallel runs
+# can cut a netlist short unless undo is kept in memory.
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch | build/netlist build/xhome/.xschem
+	HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	grep -q '^.subckt $* ' $@
+	grep -q '^.ends' $@
+
+build/netlist build/xhome/.xschem:
+	mkdir -p $@
+
+# ----------------------------------------------------------------- tests
+test:
+	$(PYTHON) -m pytest -q
+
+# main job: conversion gain and power at the typical corner
+mixer: netlists
+	signoff sim signoff/fantail.toml mixer --corner tt
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: netlists test signoff
+
+# ----------------------------------------------------------------- characterisation
+# Trim authority of both gate wirings; minutes of CPU, outside CI.
+characterise: netlists
+	$(PYTHON) benches/characterise.py
+
+clean:
+	rm -rf build
