@@ -68,6 +68,9 @@ def run_case(case):
     build_case(folder, wiring, stimulus, seed)
     bench = TrimBench(folder, folder / "header.spice", folder / "cells.spice", 1.8, 0.6, 1.2,
                       core=folder / "fm_core.spice")
+    # Recorded here rather than enforced, so a sample whose common mode is
+    # off still shows its trim authority.
+    bench.check_cm = False
     try:
         table = bench.shift_table()
         offsets = [bench.offset(code) for code in CODES]
@@ -79,7 +82,8 @@ def run_case(case):
             "offsets_mv": dict(zip(CODES, offsets)),
             "slope_mv_per_code": linear_slope(CODES, offsets),
             "roots_in_range": roots_in_range(fit, table),
-            "shift_63_mv": table[63]}
+            "shift_63_mv": table[63],
+            "cm_error_mv": max(bench.cm_errors.values(), key=abs)}
 
 
 def main():
@@ -102,11 +106,12 @@ def main():
     for row in results:
         print(f"{row['wiring']:6} {row['stimulus']:12} {row['seed'] or '-':>4} "
               + " ".join(f"{row['offsets_mv'][c]:8.3f}" for c in CODES)
-              + f" {row['slope_mv_per_code']:9.4f} {row['roots_in_range']:5d}")
+              + f" {row['slope_mv_per_code']:9.4f} {row['roots_in_range']:5d} {row['cm_error_mv']:6.1f}")
     for wiring in ("half", "lo"):
         samples = [row for row in results if row["wiring"] == wiring and row["seed"]]
         rooted = sum(1 for row in samples if row["roots_in_range"] > 0)
         print(f"{wiring} wiring: {rooted} of {len(samples)} mismatch samples have a root in range")
+    print(f"gate shift at code 63: {results[0]['shift_63_mv']:.2f} mV")
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ xtrim trim5 trim4 trim3 trim2 trim1 trim0 trim_sign trim_drive code=0
 * ----------------------------------------------------------------- loop broken at the op-amp outputs
 xopen sw_p sw_n lo_p lo_n if_p if_n x_p x_n vgate
 +     trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd 0 fm_core_open
-xamp  x_n x_p amp_p amp_n vcm ibias vdd 0 fm_opamp
+xamp  x_n x_p amp_p amp_n if_p if_n vcm ibias vdd 0 fm_opamp
 vz_p  amp_p if_p dc 0 ac 0
 vz_n  amp_n if_n dc 0 ac 0
 iz_p  0 if_p dc 0 ac 0
@@ -59,41 +59,40 @@ foreach force 1 1e12
   alterparam rforce = $force
   reset
 
-  * differential: voltage, then current injection
+  * four injections: voltage and current, differential and common mode
   alter @vz_p[acmag] = 1
   alter @vz_n[acmag] = -1
   ac dec 40 10k 3g
-  let va = v(amp_p) - v(amp_n)
-  let vb = v(if_p) - v(if_n)
-  let tv_dm = -va / vb
+  set volt_dm = "$curplot"
   alter @vz_p[acmag] = 0
   alter @vz_n[acmag] = 0
   alter @iz_p[acmag] = 1
   alter @iz_n[acmag] = -1
   ac dec 40 10k 3g
-  let ia = i(vz_p) - i(vz_n)
-  let ti_dm = -ia / (ia + 2)
-  let t_dm = (tv_dm * ti_dm - 1) / (tv_dm + ti_dm + 2)
-
-  * common mode: the same with both sides in phase
+  set curr_dm = "$curplot"
   alter @iz_p[acmag] = 0
   alter @iz_n[acmag] = 0
   alter @vz_p[acmag] = 1
   alter @vz_n[acmag] = 1
   ac dec 40 10k 3g
-  let va = v(amp_p) + v(amp_n)
-  let vb = v(if_p) + v(if_n)
-  let tv_cm = -va / vb
+  set volt_cm = "$curplot"
   alter @vz_p[acmag] = 0
   alter @vz_n[acmag] = 0
   alter @iz_p[acmag] = 1
   alter @iz_n[acmag] = 1
   ac dec 40 10k 3g
-  let ia = i(vz_p) + i(vz_n)
-  let ti_cm = -ia / (ia + 2)
-  let t_cm = (tv_cm * ti_cm - 1) / (tv_cm + ti_cm + 2)
   alter @iz_p[acmag] = 0
   alter @iz_n[acmag] = 0
+
+  * Tian: T = (Tv Ti - 1) / (Tv + Ti + 2)
+  let tv_dm = -({$volt_dm}.v(amp_p) - {$volt_dm}.v(amp_n)) / ({$volt_dm}.v(if_p) - {$volt_dm}.v(if_n))
+  let ia_dm = {$curr_dm}.vz_p#branch - {$curr_dm}.vz_n#branch
+  let ti_dm = -ia_dm / (ia_dm + 2)
+  let t_dm = (tv_dm * ti_dm - 1) / (tv_dm + ti_dm + 2)
+  let tv_cm = -({$volt_cm}.v(amp_p) + {$volt_cm}.v(amp_n)) / ({$volt_cm}.v(if_p) + {$volt_cm}.v(if_n))
+  let ia_cm = vz_p#branch + vz_n#branch
+  let ti_cm = -ia_cm / (ia_cm + 2)
+  let t_cm = (tv_cm * ti_cm - 1) / (tv_cm + ti_cm + 2)
 
   * margins at the unity crossing
   let dm_db = db(t_dm)

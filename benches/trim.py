@@ -83,6 +83,8 @@ class TrimBench:
                                      pins=pin_lines()))
         self.session = Session(deck, self.folder / "ngspice.log")
         self.offsets = {}
+        self.cm_errors = {}
+        self.check_cm = True
 
     def shift_table(self):
         """DC shift between the half nodes at every code, in mV."""
@@ -103,8 +105,10 @@ class TrimBench:
                          f"tran {T_STEP} {t_stop + 1e-9} 0 {T_STEP}",
                          f"wrdata {self.folder / name} v(if_p) v(if_n) v(vcm)", "destroy all")
         wave = read_wrdata(self.folder / name, ("time", "v(if_p)", "v(if_n)", "v(vcm)"))
-        check_common_mode(common_mode_error_mv(wave["v(if_p)"], wave["v(if_n)"],
-                                               float(wave["v(vcm)"][-1])))
+        self.cm_errors[code] = common_mode_error_mv(wave["v(if_p)"], wave["v(if_n)"],
+                                                    float(wave["v(vcm)"][-1]))
+        if self.check_cm:
+            check_common_mode(self.cm_errors[code])
         self.offsets[code] = 1e3 * window_mean(wave["time"], wave["v(if_p)"] - wave["v(if_n)"],
                                                T_SETTLE, t_stop)
         return self.offsets[code]

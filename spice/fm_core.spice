@@ -7,7 +7,7 @@
 + trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vss
 xopen  rf_p rf_n lo_p lo_n if_p if_n x_p x_n vgate
 +      trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vss fm_core_open
-xopamp x_n x_p if_p if_n vcm ibias vdd vss                 fm_opamp
+xopamp x_n x_p if_p if_n if_p if_n vcm ibias vdd vss       fm_opamp
 .ends fm_core
 
 * ----------------------------------------------------------------- core less its op-amp

@@ -8,10 +8,12 @@ C {ipin.sym} -400 -1200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -1160 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -1120 0 0 {name=p3 lab=outp}
 C {opin.sym} -400 -1080 0 0 {name=p4 lab=outn}
-C {ipin.sym} -400 -1040 0 0 {name=p5 lab=vcm}
-C {ipin.sym} -400 -1000 0 0 {name=p6 lab=ibias}
-C {iopin.sym} -400 -960 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -920 0 0 {name=p8 lab=vss}
+C {ipin.sym} -400 -1040 0 0 {name=p9 lab=sense_p}
+C {ipin.sym} -400 -1000 0 0 {name=p10 lab=sense_n}
+C {ipin.sym} -400 -960 0 0 {name=p5 lab=vcm}
+C {ipin.sym} -400 -920 0 0 {name=p6 lab=ibias}
+C {iopin.sym} -400 -880 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 -840 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MB0 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -184,21 +186,23 @@ C {lab_pin.sym} 800 -70 0 1 {name=l77 lab=d2}
 C {lab_pin.sym} 800 -10 0 1 {name=l78 lab=outn}
 T {Miller cap 0.56 pF} 860 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -40 0 0 {name=RS1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -70 0 1 {name=l79 lab=outp}
+C {lab_pin.sym} 1200 -70 0 1 {name=l79 lab=sense_p}
 C {lab_pin.sym} 1200 -10 0 1 {name=l80 lab=sense}
 C {lab_pin.sym} 1180 -40 0 0 {name=l81 lab=vss}
 T {50k sense, light load on the output} 1260 20 0 0 0.2 0.2 {}
+T {The sense inputs are pins so the loop testbench can break the CMFB loop at the outputs.} 1200 60 0 0 0.2 0.2 {}
+T {fm_core ties them to the outputs.} 1200 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -40 0 0 {name=RS2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 -70 0 1 {name=l82 lab=outn}
+C {lab_pin.sym} 1600 -70 0 1 {name=l82 lab=sense_n}
 C {lab_pin.sym} 1600 -10 0 1 {name=l83 lab=sense}
 C {lab_pin.sym} 1580 -40 0 0 {name=l84 lab=vss}
 T {50k sense, light load on the output} 1660 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -40 0 0 {name=CS1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -70 0 1 {name=l85 lab=outp}
+C {lab_pin.sym} 2000 -70 0 1 {name=l85 lab=sense_p}
 C {lab_pin.sym} 2000 -10 0 1 {name=l86 lab=sense}
 T {0.4 pF, cancels the sense pole} 2060 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 280 0 0 {name=CS2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 250 0 1 {name=l87 lab=outn}
+C {lab_pin.sym} 0 250 0 1 {name=l87 lab=sense_n}
 C {lab_pin.sym} 0 310 0 1 {name=l88 lab=sense}
 T {0.4 pF, cancels the sense pole} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 280 0 0 {name=MC1 W=40 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X

@@ -46,5 +46,5 @@ C {lab_pin.sym} 740 -30 0 1 {name=l13 lab=rf_p}
 C {lab_pin.sym} 700 0 0 0 {name=l14 lab=g4}
 C {lab_pin.sym} 740 30 0 1 {name=l15 lab=x_n}
 C {lab_pin.sym} 740 0 0 1 {name=l16 lab=vss}
-T {W 100 L 0.15: about 50 ohm at the LO peak with the source at 0.6 V,} 0 80 0 0 0.2 0.2 {}
+T {W 100 L 0.15: 25 ohm at the LO peak (gate 1.65 V, source 0.6 V),} 0 80 0 0 0.2 0.2 {}
 T {min length for speed, 20 fingers of 5 um} 0 100 0 0 0.2 0.2 {}

@@ -1,0 +1,188 @@
+============================
+Fantail-Mixer: design notes
+============================
+
+These notes keep the measurements that chose the design, and every design
+failure met while building it, with its cause and fix. Figures name the run
+that made them. All figures in this revision come from schematics (netlists
+of the xschem leaves with estimated wire loads), never from an extracted
+layout or from the model.
+
+1. Circuit as built
+===================
+
+The mixer is a current-mode passive quad of four nfet_01v8 switches (W 100,
+L 0.15, 20 fingers each) driven from the LO through 2 pF MIM capacitors and
+biased at 1.2 V through res_high_po resistors. The quad feeds a fully
+differential two-stage Miller op-amp whose feedback is RF 3 kohm, CF 5 pF and
+an input capacitor C_X of 100 pF per side. The offset trim is a 6-bit plus
+sign current DAC that sinks current from one half node of the gate bias
+network, which lowers the two gates that feed x_p (M1, M2) or x_n (M3, M4).
+Its step is 2 mV of gate shift per code, a resistor ratio of vgate.
+
+The table below gives the leaves and their main sizes.
+
+=============  =====================================================================
+Cell           Contents
+=============  =====================================================================
+fm_quad        M1 to M4, nfet_01v8 W 100 L 0.15 nf 20, 25 ohm at the LO peak
+fm_lo_bias     C_LO 2 pF (4), R2 20 kohm (4), R1 16.5 kohm (2), R_REF 16.5 kohm
+fm_trim_dac    reference OTA and follower on R_REF, 60:1 mirror, 63 unit sinks
+               W 1 L 20, bit and sign switches, sign inverter
+fm_opamp       pfet_01v8_lvt input pair 3000 um2 a side, NMOS loads, NMOS common
+               source second stage, 0.56 pF Miller capacitors, CMFB with 50 kohm
+               sense, 40 uA always-on output pull-downs
+fm_feedback    RF 3 kohm, CF 5 pF, C_X 100 pF, each side
+=============  =====================================================================
+
+2. Choice of gate wiring and step
+=================================
+
+The trim's authority was measured with ``make characterise`` at tt
+(1.80 V, 27 C) on the schematic, at codes -63, -32, 0, +32 and +63, first on
+the matched circuit with a 0.2 mV source in series with one op-amp input,
+then with a 3 mV source in series with the gate of M1, then over 8 mismatch
+samples (seeds 1 to 8). The DAC step was 2 mV of gate shift per code
+(126.0 mV at code 63). Offsets are the mean differential IF over 20 LO
+periods after 200 ns, in mV.
+
+The table below gives the offsets and the least-squares slope.
+
+=====  ===========  ====  ======  ======  ======  ======  ======  =======  =====
+Wiring Case         Seed   -63     -32      0      +32     +63    mV/code  Roots
+=====  ===========  ====  ======  ======  ======  ======  ======  =======  =====
+half   0.2 mV amp   -      2.135   3.732   5.077   5.351   5.569   0.0269    0
+half   3 mV gate    -     -1.733  -0.825  -0.016   0.788   1.696   0.0268    1
+LO     0.2 mV amp   -      3.856   4.542   5.076   4.541   3.854   0.0000    0
+LO     3 mV gate    -     -0.019  -0.019  -0.016  -0.019  -0.019   0.0000    0
+half   mismatch     1     -0.643   0.474   1.427   2.075   2.801   0.0269    1
+half   mismatch     2     -0.174   1.094   2.230   2.847   3.437   0.0284    1
+half   mismatch     3     -9.870 -10.535 -10.902  -8.780  -6.243   0.0285    0
+half   mismatch     4      1.186   2.709   4.088   4.477   4.718   0.0280    0
+half   mismatch     5    -12.612 -13.847 -14.642 -12.105  -9.017   0.0283    0
+half   mismatch     6      2.474   4.084   5.449   5.682   5.830   0.0263    0
+half   mismatch     7     -7.708  -7.899  -7.926  -6.243  -4.239   0.0272    0
+half   mismatch     8      4.494   6.424   8.027   7.990   7.835   0.0261    0
+LO     mismatch     1..8   symmetric about code 0 in every sample   0.0000    0
+=====  ===========  ====  ======  ======  ======  ======  ======  =======  =====
+
+The results are these:
+
+* Neither wiring reaches the op-amp's offset. The before-trim spread over the
+  8 samples is 8.0 mV (sigma), while the half wiring moves the offset by
+  about 1.7 mV each way at full scale, and the LO wiring not at all in odd
+  part. Only 2 of 8 samples have a root in range with the half wiring, and 0
+  of 8 with the LO wiring.
+* The half wiring's slope, 0.027 mV per code (0.013 mV per mV of gate shift),
+  is the same in the matched circuit and in every sample. It comes from the
+  LO leakage at the RF nodes, rectified by a quad whose two halves are driven
+  unequally, and not from mismatch. A 3 mV gate offset alone gives 0.02 mV.
+* The op-amp's offset reaches the output with a gain of 25 (0.2 mV gives
+  5.08 mV), and a gate shift changes it only evenly: it falls 24% at 126 mV
+  of shift in either wiring, because the weakened switches raise the source
+  impedance that the op-amp sees.
+* The LO wiring keeps the quad symmetric, so its curve is even in every
+  sample and its span is zero.
+
+The half wiring is therefore kept, as the only wiring with any odd
+authority. The step was chosen from the gain cost of a large shift rather
+than from the slope: at 5 mV a code the mixer testbench at tt gave 25.7 dB at
+code 0, 24.7 dB at code 16, 22.6 dB at code 32 and 18.2 dB at code 48 (8.3 dB
+at code 63), so that DAC range cost the gain row. At 2 mV a code the gain at
+codes +-63 is 22.5 dB against 24.6 dB at code 0, and the output step is
+0.054 mV, far inside the 1 mV limit. The rows offset and dac_span stay unmet
+with this result and are listed in the pending file.
+
+3. Design failures
+==================
+
+Each entry gives what failed, its cause and the fix.
+
+PMOS tail out of headroom
+  With pfet_01v8 input devices the tail sat at 1.64 V or more, leaving under
+  70 mV for the tail source at 1.71 V, and at ss_cold the op-amp drew 133 uA.
+  The cause is the threshold of long pfet_01v8 devices (about 1.0 V at
+  L 1 um), not the 0.7 V the plan assumed. The input pair and the CMFB pair
+  are pfet_01v8_lvt, and the tail now sits at 1.34 V at ss_cold.
+
+Input pair near triode at ff_hot
+  The first-stage output sat at 0.82 V and the pair had 0.14 V across it.
+  Wider loads lowered that node to 0.72 V.
+
+CMFB margin of 42 degrees
+  The sense node pole (25 kohm against the CMFB gate capacitance, about
+  28 MHz) cost the margin. Bypass capacitors of 0.4 pF across the sense
+  resistors cancel it.
+
+CMFB loop not broken by the loop testbench
+  With the sense resistors inside fm_opamp, a break at the op-amp outputs
+  left the CMFB loop closed and the common-mode loop gain read zero. The sense
+  inputs are now pins, tied to the outputs in fm_core and on the load side of
+  the probe in the loop testbench.
+
+Differential loop margin of 8 degrees with the real quad
+  The op-amp was first tested on a fixture with 65 ohm to a DC source at each
+  input. The real quad reaches the source only through the RF coupling
+  capacitors, so the input is capacitive and the loop gain at DC is that of
+  the op-amp. With CF of 1 pF the feedback zero sat above the crossover.
+  CF is now 5 pF and C_X 100 pF, which gives 38 degrees at tt (loop
+  testbench). The row is still short, see section 4.
+
+Gain lost at large gate shifts
+  At 5 mV a code the lowered half of the quad hardly conducts at code 63 and
+  the gain fell to 8.3 dB at tt. The step is now 2 mV a code.
+
+Floating rref_b
+  xschem drops one of two ports that are joined by a label, so R_REF's lower
+  end was left open. An always-on NMOS strap ties it to vss, and the divider
+  returns to the same node so the strap's drop is common to both.
+
+DNL at the 31 to 32 step
+  Equal bit switches left the MSB node 70 mV lower than the others, a fixed
+  DNL of -0.046 LSB. The switch width now follows the bit weight.
+
+Step spread from the reference OTA
+  With small devices its offset sigma was 3.8 mV, 1.3% of the step. A larger
+  input pair and loads brought it to 2.3 mV. At 2 mV a code the reference is
+  0.12 V, so the OTA offset spreads the step by about 2% a part.
+
+Unit sinks at L 30
+  The nfet_01v8 model has no size bin there. The units are L 20.
+
+Common-mode error over mismatch
+  The characterisation runs showed the IF common mode up to 33.7 mV from
+  0.6 V in one of 8 samples, beyond the 30 mV that every transient testbench
+  allows. The CMFB's loop gain at DC is only about 10 dB, so the offset of
+  its pair and the first stage reaches the output nearly unreduced. Not
+  fixed in this revision.
+
+Loop testbench vectors
+  ngspice keeps each analysis in its own plot, so quantities from four AC
+  runs could not be combined by name. The loop testbench keeps the plot name
+  of each run and reads its vectors from there.
+
+4. Rows not met
+===============
+
+Each unmet row is listed in the pending file with its figure. The attempts
+so far are below.
+
+pm_dm (at least 55 degrees)
+  Attempt 1, CF 5 pF and C_X 100 pF: 37.6 degrees at tt, crossover 21 MHz.
+  A second attempt with a faster second stage is the next step: the op-amp's
+  open-loop phase with a 7 pF load is already -120 degrees at 20 MHz.
+
+noise (at most 12 nV/rtHz)
+  12.1 to 12.3 nV/rtHz at tt with the first op-amp (7.3 nV/rtHz of its own,
+  79% of it from the NMOS loads).
+
+offset, dac_span
+  The DAC cannot reach the before-trim spread (section 2).
+
+5. IF bandwidth
+===============
+
+The mixer testbench was run once at tt, code 0, with the IF moved to 2 MHz
+and to 10 MHz. The gain was 25.4 dB at 2 MHz, 24.6 dB at 5 MHz and 22.6 dB at
+10 MHz, so the response is 2.8 dB down at 10 MHz. No row reads the bandwidth
+yet and the other corners were not run.
