@@ -57,6 +57,17 @@ foreach c -63 0 63
   tran 10p 300n 0 10p
   wrdata mixer_$c v(if_p) v(if_n) v(vdd) v(vcm) v(vgate) i(vdd) i(vcm) i(vgate)
 end
+
+* IF response at code 0: one period of 2 MHz, two of 10 MHz
+alterparam code = 0
+alterparam fif = 2e6
+reset
+tran 10p 600n 0 10p
+wrdata mixer_if2 v(if_p) v(if_n) v(vdd) v(vcm) v(vgate) i(vdd) i(vcm) i(vgate)
+alterparam fif = 10e6
+reset
+tran 10p 300n 0 10p
+wrdata mixer_if10 v(if_p) v(if_n) v(vdd) v(vcm) v(vgate) i(vdd) i(vcm) i(vgate)
 quit
 .endc
 

@@ -156,6 +156,14 @@ Common-mode error over mismatch
   its pair and the first stage reaches the output nearly unreduced. Not
   fixed in this revision.
 
+Op-amp offset above its budget
+  The before-trim spread (8 mV sigma at tt over the characterisation's
+  samples, up to 15 mV in the sign-off samples) with a gain of 25 from the
+  op-amp input points to about 0.3 mV of input offset sigma, twice the
+  0.15 mV budget. The NMOS loads (W 64 L 2) and the lvt pair, whose matching
+  coefficient was not checked against the 5.9 mV um of pfet_01v8, are the
+  likely sources. Not fixed in this revision.
+
 Loop testbench vectors
   ngspice keeps each analysis in its own plot, so quantities from four AC
   runs could not be combined by name. The loop testbench keeps the plot name
@@ -168,21 +176,68 @@ Each unmet row is listed in the pending file with its figure. The attempts
 so far are below.
 
 pm_dm (at least 55 degrees)
-  Attempt 1, CF 5 pF and C_X 100 pF: 37.6 degrees at tt, crossover 21 MHz.
-  A second attempt with a faster second stage is the next step: the op-amp's
-  open-loop phase with a 7 pF load is already -120 degrees at 20 MHz.
+  Attempt 1, CF 5 pF and C_X 100 pF (from CF 1 pF and C_X 10 pF, which gave
+  8 degrees): 37.6 degrees at tt and 33.4 degrees at ff_hot in the full run,
+  crossover near 21 MHz.
+
+  Attempt 2, op-amp sizing on the loop testbench at tt and ff_hot (scratch
+  runs of the testbench's own deck with edited netlists): M6 and M7 at L 0.5
+  gave 41.1 and 34.6 degrees, Miller capacitors of 1 pF gave 40.3 and 34.7,
+  the input pair at L 4 gave 29.6 and 21.5, and a 500 uA tail lost the
+  operating point.
+
+  Analysis: with the RF side AC-coupled the feedback factor has a pole at
+  1/(2 pi RF (C_X + CF)), about 0.5 MHz, and a zero at 1/(2 pi RF CF),
+  10.6 MHz, and the zero also sets the IF bandwidth, so it cannot move down.
+  The margin is then roughly atan(fc/10.6 MHz) less the op-amp's own lag at
+  the crossover fc, and fc is the op-amp's GBW times CF/(CF + C_in), about
+  0.043. Reaching 55 degrees needs fc near 30 MHz, so a GBW near 740 MHz with
+  the second pole above 100 MHz into about 7 pF. The present op-amp has
+  about 540 MHz and a second pole near 40 MHz, set by 2 to 2.5 pF on the
+  first-stage output (the input pair's drains and the gate of M6). That is
+  an op-amp redesign and is the next attempt.
 
 noise (at most 12 nV/rtHz)
-  12.1 to 12.3 nV/rtHz at tt with the first op-amp (7.3 nV/rtHz of its own,
-  79% of it from the NMOS loads).
+  Attempt 1, the first op-amp: 10.2 to 14.0 nV/rtHz over corners and codes,
+  13.96 at ff_hot. The op-amp alone gives 7.3 nV/rtHz at tt, 79% of it from
+  the NMOS loads, and the referral to the input multiplies it by about 1.6.
+
+  Attempt 2, scratch runs of the noise testbench's deck at tt and ff_hot,
+  code 0: loads at L 3 (W 96) gave 10.7 and 12.4 nV/rtHz but cost the CMFB
+  margin (54 degrees at tt, and 39 degrees at ss_cold in the op-amp's own
+  fixture). Loads of half the width with M6 at W 100 gave 11.8 nV/rtHz at tt
+  and lost the operating point at ff_hot.
 
 offset, dac_span
-  The DAC cannot reach the before-trim spread (section 2).
+  The DAC cannot reach the before-trim spread (section 2). In the full run
+  the trim moved the offset by about 2.5 to 5.6 mV at code +-63, more than
+  the characterisation's odd part alone, because the even fall of the op-amp
+  term helps on the side that the search picks. Between 3 and 4 of 8 samples
+  end inside +-3 mV at each corner.
+
+if_rolloff (project row, at most 3 dB)
+  Attempt 1, the first op-amp with CF 5 pF: 4.12 dB at ss_hot (section 5).
 
 5. IF bandwidth
 ===============
 
-The mixer testbench was run once at tt, code 0, with the IF moved to 2 MHz
-and to 10 MHz. The gain was 25.4 dB at 2 MHz, 24.6 dB at 5 MHz and 22.6 dB at
-10 MHz, so the response is 2.8 dB down at 10 MHz. No row reads the bandwidth
-yet and the other corners were not run.
+The gain rows read 5 MHz alone, so the mixer testbench also runs code 0 with
+the IF at 2 MHz (one period after 100 ns) and at 10 MHz (two periods), and
+prints the fall between them as ``if_rolloff_db``. The project's own row
+if_rolloff holds it to 3 dB, which keeps the IF band at 10 MHz. The table
+below gives the figures of ``signoff sim signoff/fantail.toml mixer`` at each
+corner, on the schematic.
+
+=======  ===========  ============  ==========
+Corner   2 MHz (dB)   10 MHz (dB)   Fall (dB)
+=======  ===========  ============  ==========
+tt       25.43        22.62         2.81
+ss_cold  25.50        21.88         3.62
+ss_hot   25.69        21.57         4.12
+ff_hot   23.99        22.16         1.83
+=======  ===========  ============  ==========
+
+The band is short at both slow corners. The cause is the same as the loop
+margin's: the RF-CF pole at 10.6 MHz and the op-amp's gain-bandwidth of about
+540 MHz against a noise gain near 47 each take part of the 3 dB. The tt
+figure is from a separate run of the same deck before the row was added.

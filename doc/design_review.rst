@@ -103,8 +103,10 @@ this revision.
      - The op-amp's own roll-off narrows the IF bandwidth below 10 MHz, and
        no row reads it.
      - serious
-     - None yet.
-     - Measured once outside CI (design notes, section 5). Listed as open.
+     - The mixer testbench also measures the gain at 2 MHz and 10 MHz, and
+       the project's row if_rolloff holds the fall to 3 dB. The circuit does
+       not meet it at the slow corners yet.
+     - Mixer testbench, row if_rolloff (design notes, section 5).
    * - C2
      - Gain and noise are never checked at the trim codes parts will use.
      - serious
