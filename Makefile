@@ -8,7 +8,7 @@ LEAVES   = fm_quad fm_lo_bias fm_trim_dac fm_opamp fm_feedback
 NETLISTS = $(LEAVES:%=build/netlist/%.spice)
 CONFIGS  = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test mixer signoff check characterise clean
+.PHONY: all netlists test mixer signoff check characterise plots clean
 
 all: netlists
 
@@ -46,6 +46,10 @@ check: netlists test signoff
 # Trim authority of both gate wirings; minutes of CPU, outside CI.
 characterise: netlists
 	$(PYTHON) benches/characterise.py
+
+# committed figure, made from the characterisation results
+plots:
+	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_trim_authority.py
 
 clean:
 	rm -rf build

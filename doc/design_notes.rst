@@ -66,6 +66,11 @@ half   mismatch     8      4.494   6.424   8.027   7.990   7.835   0.0261    0
 LO     mismatch     1..8   symmetric about code 0 in every sample   0.0000    0
 =====  ===========  ====  ======  ======  ======  ======  ======  =======  =====
 
+The figure below plots the same runs (``make plots``, from the results of
+``make characterise``, schematic).
+
+.. image:: figures/trim_authority.png
+
 The results are these:
 
 * Neither wiring reaches the op-amp's offset. The before-trim spread over the

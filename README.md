@@ -46,6 +46,12 @@ figure here comes from an extracted layout or from the model.
 | if_rolloff (project row) | at most 3 dB, 2 to 10 MHz | 4.12 dB at ss_hot, 1.83 at ff_hot | signoff sim, mixer | schematic |
 | model_gain, iip3 | 1 dB, +5 dBm | no model yet | none | none |
 
+The trim's authority, measured at tt on the schematic by `make characterise`
+and plotted by `make plots`, is shown below. Neither gate wiring reaches the
+spread of the op-amp's offset; the design notes give the numbers.
+
+![Offset against trim code](doc/figures/trim_authority.png)
+
 ## 3. Ports
 
 The top cell `fantail_mixer` (spice/fantail_mixer.spice) has the ports below,
