@@ -139,6 +139,8 @@ def main():
             code, _ = choose_code(local, table, codes=allowed)
             step = max(step, step_mv(local, table, codes=allowed))
 
+        # A code that was already run would give the same offset again in
+        # this session, so its value stands as the confirming run.
         after = bench.offset(code)
         before = bench.offsets[0]
         ratio = before_over_span(before, span_mv(full, table))

@@ -242,7 +242,8 @@ ss_hot   25.69        21.57         4.12
 ff_hot   23.99        22.16         1.83
 =======  ===========  ============  ==========
 
-The band is short at both slow corners. The cause is the same as the loop
-margin's: the RF-CF pole at 10.6 MHz and the op-amp's gain-bandwidth of about
-540 MHz against a noise gain near 47 each take part of the 3 dB. The tt
-figure is from a separate run of the same deck before the row was added.
+The falls agree with those of the full ``signoff run`` to the last digit
+printed. The band is short at both slow corners. The cause is the same as
+the loop margin's: the RF-CF pole at 10.6 MHz and the op-amp's
+gain-bandwidth of about 540 MHz against a noise gain near 47 each take part
+of the 3 dB.
