@@ -158,8 +158,12 @@ Common-mode error over mismatch
   The characterisation runs showed the IF common mode up to 33.7 mV from
   0.6 V in one of 8 samples, beyond the 30 mV that every transient testbench
   allows. The CMFB's loop gain at DC is only about 10 dB, so the offset of
-  its pair and the first stage reaches the output nearly unreduced. Not
-  fixed in this revision.
+  its pair and the first stage reaches the output nearly unreduced. The
+  error grows with the gate shift: in ss_hot sample 7 of the sign-off run it
+  is 15.1 mV at code 0 and 35.8 mV at code -63. Halving the CMFB
+  degeneration (a scratch run of that sample at code 0) only took it to
+  13.2 mV, so the loop's gain is lost elsewhere, most likely in its small
+  mirrors. Not fixed in this revision.
 
 Op-amp offset above its budget
   The before-trim spread (8 mV sigma at tt over the characterisation's

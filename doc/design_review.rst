@@ -37,7 +37,7 @@ this revision.
        pair is sized for 0.15 mV sigma.
      - ``make characterise`` (both wirings, 0.2 mV at one op-amp input, 3 mV
        at one gate, 8 mismatch samples). Result in the design notes, section
-       3: neither wiring reaches the op-amp offset.
+       2: neither wiring reaches the op-amp offset.
    * - R2
      - A static noise deck on fantail_mixer sees the RF coupling capacitors
        open at 1 MHz and reads 40 to 90 nV/rtHz.
