@@ -59,6 +59,11 @@ foreach force 1 1e12
   alterparam rforce = $force
   reset
 
+  * the margins mean little unless the CMFB holds its operating point
+  op
+  let op_cm_error_mv = abs(1e3 * ((v(if_p) + v(if_n)) / 2 - v(vcm)))
+  print op_cm_error_mv
+
   * four injections: voltage and current, differential and common mode
   alter @vz_p[acmag] = 1
   alter @vz_n[acmag] = -1

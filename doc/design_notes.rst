@@ -173,6 +173,12 @@ Op-amp offset above its budget
   coefficient was not checked against the 5.9 mV um of pfet_01v8, are the
   likely sources. Not fixed in this revision.
 
+Loop margins from a lost operating point
+  While sizing the op-amp, variants with a larger second stage showed good
+  margins with the CMFB out of range and the outputs near 0.5 V. The loop
+  testbench now prints ``op_cm_error_mv`` for both static states, and row
+  loop_op_cm holds it to 30 mV.
+
 Loop testbench vectors
   ngspice keeps each analysis in its own plot, so quantities from four AC
   runs could not be combined by name. The loop testbench keeps the plot name
@@ -203,8 +209,22 @@ pm_dm (at least 55 degrees)
   0.043. Reaching 55 degrees needs fc near 30 MHz, so a GBW near 740 MHz with
   the second pole above 100 MHz into about 7 pF. The present op-amp has
   about 540 MHz and a second pole near 40 MHz, set by 2 to 2.5 pF on the
-  first-stage output (the input pair's drains and the gate of M6). That is
-  an op-amp redesign and is the next attempt.
+  first-stage output (the input pair's drains and the gate of M6).
+
+  Attempt 3, a re-sized op-amp in scratch runs of the loop testbench's deck
+  at all four corners: tail 550 uA, loads W 100, M6 and M7 at W 128 L 0.5
+  (about 750 uA a side), M8 and M9 at W 220, Miller capacitors of 2 pF and
+  C_X of 40 pF. The differential margin rose to 47 to 59 degrees (47 at
+  ff_hot), but the CMFB margin fell to 39 degrees at ss_cold, the supply
+  current rose to 2.3 mA, and the output common mode moved by 30 mV for a
+  5% change in the CMFB mirror ratio. Not adopted: it trades one failed row
+  for another. Earlier steps of this attempt looked better (52 degrees at
+  every corner) only because the CMFB had lost its operating point, with the
+  outputs near 0.5 V, which the loop testbench did not check. The loop
+  testbench now prints its operating point's common-mode error, and the
+  project's row loop_op_cm holds it to 30 mV. The next step is a CMFB with
+  more gain and its own compensation, so that the second stage can take the
+  current that the differential loop needs.
 
 noise (at most 12 nV/rtHz)
   Attempt 1, the first op-amp: 10.2 to 14.0 nV/rtHz over corners and codes,

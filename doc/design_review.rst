@@ -53,9 +53,11 @@ this revision.
      - serious
      - GBW near 300 MHz, second stage about 600 uA a side, CMFB at a fifth of
        the pair's transconductance with its sense pole cancelled.
-     - Loop testbench, both static states, every corner. Its CMFB break
-       needs the sense inputs outside the op-amp, which fm_opamp now has. The
-       differential margin is still short (design notes, section 4).
+     - Loop testbench, both static states, every corner, with its operating
+       point's common mode held by row loop_op_cm. Its CMFB break needs the
+       sense inputs outside the op-amp, which fm_opamp now has. The
+       differential margin is still short (design notes, section 4). The
+       open-loop AC of fm_opamp was run only as a scratch deck.
    * - R4
      - I_LSB from the fixed ibias makes the gate step follow R1 over
        corners.
