@@ -95,7 +95,8 @@ this revision.
      - CI time of about 100 CPU minutes.
      - moderate
      - Faults only on single-run rows.
-     - None yet. The wall time with two jobs is not recorded.
+     - A whole ``signoff run -j 2`` took 2,091 s (35 minutes), recorded in the
+       README.
    * - R9
      - The model's a3 fitted at -25 and -15 dBm measures clipping.
      - moderate

@@ -87,6 +87,9 @@ testbench at the typical corner, printing gain and power) and the whole test:
 `make check` builds the netlists from the schematics, runs the Python tests,
 and runs `signoff run` on every configuration in `signoff/`. CI
 (`.ci/run`) installs what it needs and runs `make check`.
+A whole `signoff run signoff/fantail.toml -j 2` took 35 minutes of wall time
+(2,091 s) on this machine, and about 7 minutes with all 8 cores; the trim
+testbench's 32 runs take most of it.
 `make characterise` measures the trim's authority for both gate wirings
 (about 20 minutes of CPU on 6 cores, outside CI).
 
