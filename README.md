@@ -43,8 +43,8 @@ figure here comes from an extracted layout or from the model.
 | offset | within +-3 mV after trim | up to 9.8 mV; 3 to 4 of 8 samples inside | signoff run | schematic |
 | dac_step | at most 1 mV | 0.03 to 0.18 mV (30 of 32 runs) | signoff run | schematic |
 | dac_span | sigma at most 0.25 | not met: reach far below the spread | signoff run | schematic |
-| loop_op_cm (project row) | at most 30 mV | 9.1 mV at ss_cold | signoff sim, loop | schematic |
-| if_rolloff (project row) | at most 3 dB, 2 to 10 MHz | 4.12 dB at ss_hot, 1.83 at ff_hot | signoff sim, mixer | schematic |
+| loop_op_cm (project row) | at most 30 mV | 9.1 mV at ss_cold | signoff run | schematic |
+| if_rolloff (project row) | at most 3 dB, 2 to 10 MHz | 4.12 dB at ss_hot, 1.83 at ff_hot | signoff run | schematic |
 | model_gain, iip3 | 1 dB, +5 dBm | no model yet | none | none |
 
 The trim's authority, measured at tt on the schematic by `make characterise`
