@@ -66,11 +66,10 @@ def run_case(case):
     wiring, stimulus, seed = case
     folder = OUT / f"{wiring}_{stimulus}_{seed or 'matched'}"
     build_case(folder, wiring, stimulus, seed)
+    # The common-mode error is recorded here rather than enforced, so a
+    # sample whose common mode is off still shows its trim authority.
     bench = TrimBench(folder, folder / "header.spice", folder / "cells.spice", 1.8, 0.6, 1.2,
-                      core=folder / "fm_core.spice")
-    # Recorded here rather than enforced, so a sample whose common mode is
-    # off still shows its trim authority.
-    bench.check_cm = False
+                      core=folder / "fm_core.spice", check_cm=False)
     try:
         table = bench.shift_table()
         offsets = [bench.offset(code) for code in CODES]

@@ -74,7 +74,8 @@ def code_commands(code, vdd):
 class TrimBench:
     """One ngspice session on the whole mixer with the LO running and no RF."""
 
-    def __init__(self, folder, header, netlist, vdd, vcm, vgate, core=ROOT / "spice/fm_core.spice"):
+    def __init__(self, folder, header, netlist, vdd, vcm, vgate, core=ROOT / "spice/fm_core.spice",
+                 check_cm=True):
         self.folder = Path(folder)
         self.vdd = float(vdd)
         deck = self.folder / "trim.sp"
@@ -84,7 +85,7 @@ class TrimBench:
         self.session = Session(deck, self.folder / "ngspice.log")
         self.offsets = {}
         self.cm_errors = {}
-        self.check_cm = True
+        self.check_cm = check_cm
 
     def shift_table(self):
         """DC shift between the half nodes at every code, in mV."""
