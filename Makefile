@@ -8,7 +8,7 @@ LEAVES   = fm_quad fm_lo_bias fm_trim_dac fm_opamp fm_feedback
 NETLISTS = $(LEAVES:%=build/netlist/%.spice)
 CONFIGS  = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test mixer signoff check characterise plots clean
+.PHONY: all netlists test mixer signoff check characterise loop-check crossings plots clean
 
 all: netlists
 
@@ -46,6 +46,16 @@ check: netlists test signoff
 # Trim authority of both gate wirings; minutes of CPU, outside CI.
 characterise: netlists
 	$(PYTHON) benches/characterise.py
+
+# Transient loop method against the AC analysis, LO off, outside CI
+loop-check: netlists
+	signoff sim signoff/fantail.toml loop --corner tt --at lo_amp=0 --out build/loop_check
+
+# Shortest testbenches at the crossing corners, outside CI
+CROSSINGS = ff_hot_low,ss_hot_rlow,ff_cold_rhigh
+crossings: netlists
+	signoff sim benches/crossings.toml mixer loop noise startup --corner $(CROSSINGS) \
+	  --out build/crossings
 
 # committed figure, made from the characterisation results
 plots:

@@ -15,6 +15,23 @@
 .param fif     = 5e6
 .param code    = 0
 
+* Gain is read over one IF period after 100 ns; the IF response runs
+* read one period of 2 MHz and two of 10 MHz.
+.param t_start = 100n
+.param t_stop  = 300n
+.param fif_low  = 2e6
+.param t_low    = 600n
+.param fif_high = 10e6
+.param t_high   = 300n
+.csparam vrf      = {vrf}
+.csparam fif      = {fif}
+.csparam t_start  = {t_start}
+.csparam t_stop   = {t_stop}
+.csparam fif_low  = {fif_low}
+.csparam t_low    = {t_low}
+.csparam fif_high = {fif_high}
+.csparam t_high   = {t_high}
+
 * ----------------------------------------------------------------- supplies and references
 vdd   vdd   0 {vdd}
 vcm   vcm   0 {vcm}
@@ -49,25 +66,43 @@ set wr_vecnames
 option noinit
 save v(if_p) v(if_n) v(vdd) v(vcm) v(vgate) i(vdd) i(vcm) i(vgate)
 
+* conditions for the post-processing
+let condition = vector(8)
+let condition[0] = vrf
+let condition[1] = fif
+let condition[2] = t_start
+let condition[3] = t_stop
+let condition[4] = fif_low
+let condition[5] = t_low
+let condition[6] = fif_high
+let condition[7] = t_high
+let condition_index = vector(8)
+setscale condition condition_index
+wrdata mixer_conditions condition
+let run_low = fif_low
+let run_high = fif_high
+let stop_low = t_low
+let stop_high = t_high
+
 * Codes at both ends of the trim range as well as 0, because a large gate
 * shift weakens one half of the quad.
 foreach c -63 0 63
   alterparam code = $c
   reset
-  tran 10p 300n 0 10p
+  tran 10p $&t_stop 0 10p
   wrdata mixer_$c v(if_p) v(if_n) v(vdd) v(vcm) v(vgate) i(vdd) i(vcm) i(vgate)
 end
 
-* IF response at code 0: one period of 2 MHz, two of 10 MHz
+* IF response at code 0
 alterparam code = 0
-alterparam fif = 2e6
+alterparam fif = $&run_low
 reset
-tran 10p 600n 0 10p
-wrdata mixer_if2 v(if_p) v(if_n) v(vdd) v(vcm) v(vgate) i(vdd) i(vcm) i(vgate)
-alterparam fif = 10e6
+tran 10p $&stop_low 0 10p
+wrdata mixer_if_low v(if_p) v(if_n) v(vdd) v(vcm) v(vgate) i(vdd) i(vcm) i(vgate)
+alterparam fif = $&run_high
 reset
-tran 10p 300n 0 10p
-wrdata mixer_if10 v(if_p) v(if_n) v(vdd) v(vcm) v(vgate) i(vdd) i(vcm) i(vgate)
+tran 10p $&stop_high 0 10p
+wrdata mixer_if_high v(if_p) v(if_n) v(vdd) v(vcm) v(vgate) i(vdd) i(vcm) i(vgate)
 quit
 .endc
 

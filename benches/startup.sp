@@ -9,9 +9,10 @@
 
 .param tramp = 10u
 .param held  = 0
+.csparam supply = {vdd}
 
 * ----------------------------------------------------------------- supplies and references
-vdd   vdd   0 pwl(0 0 {tramp} {vdd})
+vdd   vdd   0 pwl(0 {held * vdd} {tramp} {vdd})
 vcm   vcm   0 {vcm}
 vgate vgate 0 {vgate}
 iib   vdd   ibias 10u
@@ -43,20 +44,29 @@ tran 5n 16u uic
 let last = length(time) - 1
 let ramp_cm_error_mv = 1e3 * ((v(if_p)[last] + v(if_n)[last]) / 2 - v(vcm)[last])
 
-* held high with the supply already up
-alterparam tramp = 1n
+* Held high with the supply up from time zero. The outputs must still be
+* near vdd at 1 ns, or the run never started in the all-high state.
 alterparam held = 1
 reset
-tran 5n 6u uic
+tran 0.1n 6u 0 5n uic
 let last = length(time) - 1
 let held_cm_error_mv = 1e3 * ((v(if_p)[last] + v(if_n)[last]) / 2 - v(vcm)[last])
+let held_p_1ns_v = 0
+let held_n_1ns_v = 0
+meas tran held_p_1ns_v find v(if_p) at = 1n
+meas tran held_n_1ns_v find v(if_n) at = 1n
+let held_1ns_v = min(held_p_1ns_v, held_n_1ns_v)
 
 let ramp_cm_error_mv = tran1.ramp_cm_error_mv
 let cm_error_mv = abs(held_cm_error_mv)
 if abs(ramp_cm_error_mv) > cm_error_mv
   let cm_error_mv = abs(ramp_cm_error_mv)
 end
-print ramp_cm_error_mv held_cm_error_mv cm_error_mv
+if held_1ns_v < supply - 0.1
+  echo "startup: outputs left vdd before 1 ns, so the held-high state was never reached"
+  let cm_error_mv = 1000
+end
+print ramp_cm_error_mv held_cm_error_mv held_1ns_v cm_error_mv
 quit
 .endc
 

@@ -3,6 +3,7 @@
 # trim.py  Offset trim search of one mismatch sample
 # ---------------------------------------------------------------------------
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -12,8 +13,9 @@ sys.path.insert(0, str(ROOT))
 
 from fantail import MeasurementError                                   # noqa: E402
 from fantail.ngspice import Session                                    # noqa: E402
-from fantail.trim import (CODES, before_over_span, choose_code,        # noqa: E402
-                          fit_parabola, side_codes, span_mv, step_mv)
+from fantail.trim import (CODES, END_CODES, before_over_span,          # noqa: E402
+                          choose_code, end_steps_mv, fit_parabola, side_codes,
+                          span_mv, step_mv, worst_step_mv)
 from fantail.wave import (check_common_mode, common_mode_error_mv,     # noqa: E402
                           read_wrdata, window_mean)
 
@@ -75,14 +77,15 @@ class TrimBench:
     """One ngspice session on the whole mixer with the LO running and no RF."""
 
     def __init__(self, folder, header, netlist, vdd, vcm, vgate, core=ROOT / "spice/fm_core.spice",
-                 check_cm=True):
+                 check_cm=True, name="trim"):
         self.folder = Path(folder)
         self.vdd = float(vdd)
-        deck = self.folder / "trim.sp"
+        deck = self.folder / f"{name}.sp"
         deck.write_text(BENCH.format(header=header, netlist=netlist, core=core, root=ROOT,
                                      vdd=self.vdd, vcm=vcm, vgate=vgate, flo=F_LO,
                                      pins=pin_lines()))
-        self.session = Session(deck, self.folder / "ngspice.log")
+        self.session = Session(deck, self.folder / f"{name}.log")
+        self.name = name
         self.offsets = {}
         self.cm_errors = {}
         self.check_cm = check_cm
@@ -101,7 +104,7 @@ class TrimBench:
         if code in self.offsets:
             return self.offsets[code]
         t_stop = T_SETTLE + PERIODS / F_LO
-        name = f"trim_{code}"
+        name = f"{self.name}_{code}"
         self.session.run(*code_commands(code, self.vdd), "save v(if_p) v(if_n) v(vcm)",
                          f"tran {T_STEP} {t_stop + 1e-9} 0 {T_STEP}",
                          f"wrdata {self.folder / name} v(if_p) v(if_n) v(vcm)", "destroy all")
@@ -119,30 +122,97 @@ def fit_at(bench, table, codes):
     return fit_parabola([table[code] for code in codes], [bench.offset(code) for code in codes])
 
 
+# ----------------------------------------------------------------- injected offset
+# A DC source in series with one op-amp input, in the testbench's own copy
+# of the core, stands for an op-amp offset of the size given.
+def core_with_offset(folder, offset_mv):
+    text = (ROOT / "spice/fm_core.spice").read_text()
+    old, new = "xopamp x_n x_p", "xopamp x_n_offset x_p"
+    if text.count(old) != 1 or text.count("\n.ends fm_core\n") != 1:
+        raise MeasurementError("fm_core.spice has no single op-amp instance to offset")
+    text = text.replace(old, new).replace(
+        "\n.ends fm_core\n", f"\nvinjected x_n_offset x_n dc {offset_mv}m\n.ends fm_core\n")
+    path = Path(folder) / f"fm_core_offset_{offset_mv:+g}.spice"
+    path.write_text(text)
+    return path
+
+
+def trim_search(bench):
+    """Shift table, three-point fit, refit on the null's side, confirming run."""
+    table = bench.shift_table()
+
+    # three-point fit over the whole range
+    full = fit_at(bench, table, (-63, 0, 63))
+    code, _ = choose_code(full, table)
+
+    # Refit on the side that holds the null, since an odd curve bends
+    # where a fit through -63, 0, +63 cannot see it.
+    side = side_codes(code)
+    step = step_mv(full, table)
+    if side is not None:
+        local = fit_at(bench, table, side)
+        allowed = range(side[0], side[-1] + 1)
+        code, _ = choose_code(local, table, codes=allowed)
+        step = max(step, step_mv(local, table, codes=allowed))
+
+    # A code that was already run would give the same offset again in
+    # this session, so its value stands as the confirming run.
+    after = bench.offset(code)
+    return table, full, code, after, step
+
+
+def environment():
+    return (os.environ.get("SIGNOFF_DIR", "."), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"],
+            os.environ["SIGNOFF_VCM"], os.environ["SIGNOFF_VGATE"])
+
+
+def injected_cases(offset_mv):
+    """Trim the matched circuit with the offset injected each way."""
+    folder, header, netlist, vdd, vcm, vgate = environment()
+    failed = False
+    for sign in (1, -1):
+        injected = sign * offset_mv
+        try:
+            core = core_with_offset(folder, injected)
+        except MeasurementError as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        bench = TrimBench(folder, header, netlist, vdd, vcm, vgate, core=core,
+                          name=f"trim_injected_{'p' if sign > 0 else 'm'}")
+        try:
+            _, _, code, after, _ = trim_search(bench)
+            before = bench.offsets[0]
+        except MeasurementError as error:
+            print(f"trim: injected {injected:+g} mV: {error}", file=sys.stderr)
+            bench.session.close()
+            failed = True
+            continue
+        print(f"injected_mv = {injected:.3f}")
+        print(f"trim_code = {code}")
+        print(f"offset_before_mv = {before:.4f}")
+        print(f"offset_after_mv = {after:.4f}")
+        failed |= bool(bench.session.close())
+    return 1 if failed else 0
+
+
 def main():
-    bench = TrimBench(os.environ.get("SIGNOFF_DIR", "."), os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"],
-                      os.environ["SIGNOFF_VCM"], os.environ["SIGNOFF_VGATE"])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--inject-mv", type=float,
+                        help="trim the matched circuit with this op-amp offset, each way")
+    args = parser.parse_args()
+    if args.inject_mv is not None:
+        return injected_cases(args.inject_mv)
+
+    bench = TrimBench(*environment())
     try:
-        table = bench.shift_table()
+        table, full, code, after, step = trim_search(bench)
 
-        # three-point fit over the whole range
-        full = fit_at(bench, table, (-63, 0, 63))
-        code, _ = choose_code(full, table)
-
-        # Refit on the side that holds the null, since an odd curve bends
-        # where a fit through -63, 0, +63 cannot see it.
-        side = side_codes(code)
-        step = step_mv(full, table)
-        if side is not None:
-            local = fit_at(bench, table, side)
-            allowed = range(side[0], side[-1] + 1)
-            code, _ = choose_code(local, table, codes=allowed)
-            step = max(step, step_mv(local, table, codes=allowed))
-
-        # A code that was already run would give the same offset again in
-        # this session, so its value stands as the confirming run.
-        after = bench.offset(code)
+        # The curve bends most at the ends, where the fitted slope reads
+        # an average, so the end steps are measured as well.
+        ends = {code: bench.offset(code) for code in END_CODES}
+        step_up, step_down = end_steps_mv(ends)
+        step = worst_step_mv(step, ends)
         before = bench.offsets[0]
         ratio = before_over_span(before, span_mv(full, table))
     except MeasurementError as error:
@@ -155,6 +225,8 @@ def main():
     print(f"trim_code = {code}")
     print(f"offset_before_mv = {before:.4f}")
     print(f"offset_after_mv = {after:.4f}")
+    print(f"end_step_up_mv = {step_up:.4f}")
+    print(f"end_step_down_mv = {step_down:.4f}")
     print(f"step_mv = {step:.4f}")
     print(f"before_over_span = {ratio:.5f}")
     return 1 if bench.session.close() else 0

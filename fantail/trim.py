@@ -165,3 +165,25 @@ def roots_in_range(fit, shift_table):
     else:
         roots = set()
     return sum(1 for d in roots if low <= d <= high)
+
+
+# ----------------------------------------------------------------- end steps
+END_CODES = (62, 63, -62, -63)
+
+
+def end_steps_mv(offsets):
+    """Measured offset change from 62 to 63 and from -62 to -63, in mV."""
+    missing = [code for code in END_CODES if code not in offsets]
+    if missing:
+        raise MeasurementError(f"end steps need offsets at codes {missing}")
+    values = {code: float(offsets[code]) for code in END_CODES}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasurementError("NaN or inf among the end offsets")
+    return abs(values[63] - values[62]), abs(values[-63] - values[-62])
+
+
+def worst_step_mv(fitted_step, offsets):
+    """Larger of the fitted adjacent-code step and both measured end steps."""
+    if not math.isfinite(fitted_step) or fitted_step < 0:
+        raise MeasurementError(f"fitted step {fitted_step!r} is not a size")
+    return max(fitted_step, *end_steps_mv(offsets))

@@ -2,8 +2,6 @@
 # test_power_noise.py  Power sums and noise referral
 # ---------------------------------------------------------------------------
 
-import math
-
 import numpy as np
 import pytest
 
@@ -34,9 +32,10 @@ def test_mean_power_bad_input():
 
 
 def test_input_noise_referral():
-    # 46 static gain is 29.3 switched: 220 nV at the output is 7.51 nV at the input
-    assert input_noise_nv(220e-9, 46.0) == pytest.approx(220 / (46 * 2 / math.pi), rel=1e-9)
-    assert input_noise_nv(220e-9, 46.0) == pytest.approx(7.513, rel=1e-3)
+    # 220 nV/rtHz at the output through a running gain of 19.4 (25.76 dB)
+    assert input_noise_nv(220e-9, 19.4) == pytest.approx(11.34, rel=1e-3)
+    assert input_noise_nv(220e-9, 2 * 19.4) == pytest.approx(11.34 / 2, rel=1e-3)
+    assert input_noise_nv(2 * 220e-9, 19.4) == pytest.approx(2 * 11.34, rel=1e-3)
 
 
 @pytest.mark.parametrize("density, gain", [(0.0, 46.0), (1e-8, 0.0), (float("nan"), 46.0),

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from fantail import MeasurementError
-from fantail.trim import (before_over_span, candidates, choose_code, evaluate, fit_parabola,
-                          linear_slope, roots_in_range, side_codes, span_mv, step_mv)
+from fantail.trim import (before_over_span, candidates, choose_code, end_steps_mv, evaluate,
+                          fit_parabola, linear_slope, roots_in_range, side_codes, span_mv,
+                          step_mv, worst_step_mv)
 
 CODES = np.arange(-63, 64)
 LINEAR = {int(code): 5.0 * code for code in CODES}
@@ -171,3 +172,30 @@ def test_linear_slope_and_roots():
     assert roots_in_range(fit_through(lambda d: (d - 100) * (d + 100)), LINEAR) == 2
     assert roots_in_range(fit_through(lambda d: d - 400), LINEAR) == 0
     assert float(evaluate((1.0, 2.0, 3.0), 2.0)) == 17.0
+
+
+# ----------------------------------------------------------------- end steps
+def test_end_steps_of_a_bent_curve():
+    # 0.94 mV from the fit, but the curve bends to 1.05 mV at the top end
+    offsets = {62: 40.00, 63: 41.05, -62: -39.10, -63: -40.02}
+    up, down = end_steps_mv(offsets)
+    assert up == pytest.approx(1.05)
+    assert down == pytest.approx(0.92)
+    assert worst_step_mv(0.94, offsets) == pytest.approx(1.05)
+
+
+def test_worst_step_in_both_orders():
+    high_up = {62: 0.0, 63: 0.9, -62: 0.0, -63: -0.2}
+    high_down = {62: 0.0, 63: 0.2, -62: 0.0, -63: -0.9}
+    assert worst_step_mv(0.1, high_up) == pytest.approx(0.9)
+    assert worst_step_mv(0.1, high_down) == pytest.approx(0.9)
+    assert worst_step_mv(1.3, high_up) == pytest.approx(1.3)
+
+
+def test_end_steps_reject_missing_or_garbled():
+    with pytest.raises(MeasurementError):
+        end_steps_mv({62: 0.0, 63: 1.0, -62: 0.0})
+    with pytest.raises(MeasurementError):
+        end_steps_mv({62: 0.0, 63: float("nan"), -62: 0.0, -63: 1.0})
+    with pytest.raises(MeasurementError):
+        worst_step_mv(float("nan"), {62: 0.0, 63: 1.0, -62: 0.0, -63: 1.0})
