@@ -187,3 +187,18 @@ def worst_step_mv(fitted_step, offsets):
     if not math.isfinite(fitted_step) or fitted_step < 0:
         raise MeasurementError(f"fitted step {fitted_step!r} is not a size")
     return max(fitted_step, *end_steps_mv(offsets))
+
+
+# ----------------------------------------------------------------- linearity
+def dnl_lsb(shift_table):
+    """Largest |DNL| over every adjacent code pair, the sign change included.
+
+    The LSB is the end-to-end shift over the 126 steps, so a step twice the
+    average reads 1 LSB and a step backwards reads more than 1.
+    """
+    table = _table(shift_table)
+    values = np.array([table[code] for code in CODES])
+    lsb = (values[-1] - values[0]) / (len(values) - 1)
+    if abs(lsb) < 1e-9:
+        raise MeasurementError("the shift does not change from code -63 to +63")
+    return float(np.max(np.abs(np.diff(values) / lsb - 1)))

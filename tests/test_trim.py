@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from fantail import MeasurementError
-from fantail.trim import (before_over_span, candidates, choose_code, end_steps_mv, evaluate,
+from fantail.trim import (before_over_span, candidates, choose_code, dnl_lsb, end_steps_mv,
+                          evaluate,
                           fit_parabola, linear_slope, roots_in_range, side_codes, span_mv,
                           step_mv, worst_step_mv)
 
@@ -199,3 +200,34 @@ def test_end_steps_reject_missing_or_garbled():
         end_steps_mv({62: 0.0, 63: float("nan"), -62: 0.0, -63: 1.0})
     with pytest.raises(MeasurementError):
         worst_step_mv(float("nan"), {62: 0.0, 63: 1.0, -62: 0.0, -63: 1.0})
+
+
+# ----------------------------------------------------------------- linearity
+def binary_table(msb_scale=1.0, lsb_mv=2.0):
+    """Shift of a binary sign-magnitude DAC whose MSB is scaled."""
+    table = {}
+    for code in CODES:
+        magnitude = abs(int(code))
+        value = (magnitude & 31) + 32 * msb_scale * (magnitude >> 5)
+        table[int(code)] = float(np.sign(code) * value * lsb_mv)
+    return table
+
+
+def test_dnl_of_an_ideal_dac_is_zero():
+    assert dnl_lsb(binary_table()) == pytest.approx(0.0, abs=1e-9)
+    reversed_table = {code: -value for code, value in binary_table().items()}
+    assert dnl_lsb(reversed_table) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dnl_sees_a_high_msb():
+    # 5% on 32 units is 1.6 LSB extra at the 31 to 32 carry
+    assert dnl_lsb(binary_table(1.05)) == pytest.approx(1.6, rel=0.05)
+    assert dnl_lsb(binary_table(0.95)) == pytest.approx(1.6, rel=0.05)
+    assert dnl_lsb(binary_table(1.01)) < dnl_lsb(binary_table(1.05))
+
+
+def test_dnl_rejects_flat_and_garbled_tables():
+    with pytest.raises(MeasurementError):
+        dnl_lsb({int(code): 0.0 for code in CODES})
+    with pytest.raises(MeasurementError):
+        dnl_lsb({int(code): 1.0 * code for code in CODES if code != 5})
