@@ -31,35 +31,35 @@ C {lab_pin.sym} 480 -230 0 1 {name=l7 lab=lo_n}
 C {lab_pin.sym} 480 -170 0 1 {name=l8 lab=g4}
 T {C_LO 32 x 32 um, 2 pF: ten times the switch gate,} 0 -300 0 0 0.2 0.2 {}
 T {so the gates keep 90% of the LO swing} 0 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R2a W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R2a W=0.69 L=41.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l9 lab=g1}
 C {lab_pin.sym} 0 30 0 1 {name=l10 lab=hp}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 160 0 0 0 {name=R2b W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 0 0 0 {name=R2b W=0.69 L=41.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 160 -30 0 1 {name=l12 lab=g2}
 C {lab_pin.sym} 160 30 0 1 {name=l13 lab=hp}
 C {lab_pin.sym} 140 0 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=R2c W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=R2c W=0.69 L=41.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -30 0 1 {name=l15 lab=g3}
 C {lab_pin.sym} 320 30 0 1 {name=l16 lab=hn}
 C {lab_pin.sym} 300 0 0 0 {name=l17 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 0 0 0 {name=R2d W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 0 0 0 {name=R2d W=0.69 L=41.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 480 -30 0 1 {name=l18 lab=g4}
 C {lab_pin.sym} 480 30 0 1 {name=l19 lab=hn}
 C {lab_pin.sym} 460 0 0 0 {name=l20 lab=vss}
-T {R2 W 1 L 60, 20 kohm: 400 times the C_LO reactance at the LO,} 0 60 0 0 0.2 0.2 {}
+T {R2 W 0.69 L 41.1, 20 kohm: 400 times the C_LO reactance at the LO,} 0 60 0 0 0.2 0.2 {}
 T {so it barely loads the gate swing} 0 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R1a W=1 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R1a W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l21 lab=vgate}
 C {lab_pin.sym} 0 230 0 1 {name=l22 lab=hp}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 160 200 0 0 {name=R1b W=1 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 200 0 0 {name=R1b W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 160 170 0 1 {name=l24 lab=vgate}
 C {lab_pin.sym} 160 230 0 1 {name=l25 lab=hn}
 C {lab_pin.sym} 140 200 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=R_REF W=1 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=R_REF W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 170 0 1 {name=l27 lab=rref_a}
 C {lab_pin.sym} 320 230 0 1 {name=l28 lab=rref_b}
 C {lab_pin.sym} 300 200 0 0 {name=l29 lab=vss}
-T {R1 W 1 L 50, 16.5 kohm: sets the gate shift per DAC code} 0 260 0 0 0.2 0.2 {}
+T {R1 W 1.41 L 71, 16.6 kohm: sets the gate shift per DAC code} 0 260 0 0 0.2 0.2 {}
 T {R_REF the same size, drawn beside R1, so the step is a resistor ratio} 0 280 0 0 0.2 0.2 {}
