@@ -43,9 +43,12 @@ signoff: netlists
 check: netlists test signoff
 
 # ----------------------------------------------------------------- characterisation
-# Trim authority of both gate wirings; minutes of CPU, outside CI.
+# Trim reach, end steps and spread at the four corners, with mismatch
+# samples at tt; about 25 CPU minutes, outside CI. --wirings adds the gate
+# wiring study that the trim authority figure plots.
+CHARACTERISE_FLAGS ?= --jobs 3
 characterise: netlists
-	$(PYTHON) benches/characterise.py
+	$(PYTHON) benches/characterise.py $(CHARACTERISE_FLAGS)
 
 # committed figure, made from the characterisation results
 plots:

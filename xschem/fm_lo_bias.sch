@@ -57,9 +57,21 @@ C {sky130_fd_pr/res_high_po.sym} 160 200 0 0 {name=R1b W=1.41 L=71 model=res_hig
 C {lab_pin.sym} 160 170 0 1 {name=l24 lab=vgate}
 C {lab_pin.sym} 160 230 0 1 {name=l25 lab=hn}
 C {lab_pin.sym} 140 200 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=R_REF W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=R_REFa W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 170 0 1 {name=l27 lab=rref_a}
-C {lab_pin.sym} 320 230 0 1 {name=l28 lab=rref_b}
+C {lab_pin.sym} 320 230 0 1 {name=l28 lab=rref_1}
 C {lab_pin.sym} 300 200 0 0 {name=l29 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 480 200 0 0 {name=R_REFb W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 170 0 1 {name=l30 lab=rref_1}
+C {lab_pin.sym} 480 230 0 1 {name=l31 lab=rref_2}
+C {lab_pin.sym} 460 200 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 640 200 0 0 {name=R_REFc W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 170 0 1 {name=l33 lab=rref_2}
+C {lab_pin.sym} 640 230 0 1 {name=l34 lab=rref_3}
+C {lab_pin.sym} 620 200 0 0 {name=l35 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=R_REFd W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 170 0 1 {name=l36 lab=rref_3}
+C {lab_pin.sym} 800 230 0 1 {name=l37 lab=rref_b}
+C {lab_pin.sym} 780 200 0 0 {name=l38 lab=vss}
 T {R1 W 1.41 L 71, 16.6 kohm: sets the gate shift per DAC code} 0 260 0 0 0.2 0.2 {}
-T {R_REF the same size, drawn beside R1, so the step is a resistor ratio} 0 280 0 0 0.2 0.2 {}
+T {R_REF four segments of the R1 size, drawn beside R1, so R_REF / R1 is exactly 4} 0 280 0 0 0.2 0.2 {}

@@ -48,13 +48,13 @@ C {lab_pin.sym} 740 30 0 1 {name=l15 lab=x_n}
 C {lab_pin.sym} 740 0 0 1 {name=l16 lab=vss}
 T {W 100 L 0.15: 25 ohm at the LO peak (gate 1.65 V, source 0.6 V),} 0 80 0 0 0.2 0.2 {}
 T {min length for speed, 20 fingers of 5 um} 0 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=RBp W=1.41 L=85.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=RBp W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 210 0 1 {name=l17 lab=rf_p}
 C {lab_pin.sym} 0 270 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -20 240 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 240 240 0 0 {name=RBn W=1.41 L=85.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 240 0 0 {name=RBn W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 240 210 0 1 {name=l20 lab=rf_n}
 C {lab_pin.sym} 240 270 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 220 240 0 0 {name=l22 lab=vss}
-T {RB W 1.41 L 85.7, 20 kohm: sinks the bias current I_B (about 25 uA)} 0 300 0 0 0.2 0.2 {}
+T {RB W 1.41 L 42.2, 10 kohm: sinks I_B, about 45 uA a node at tt, for 40 mV of reach} 0 300 0 0 0.2 0.2 {}
 T {through the switches, which the gate shift steers} 0 320 0 0 0.2 0.2 {}
