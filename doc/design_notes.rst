@@ -25,10 +25,13 @@ The table below gives the leaves and their main sizes.
 =============  =====================================================================
 Cell           Contents
 =============  =====================================================================
-fm_quad        M1 to M4, nfet_01v8 W 100 L 0.15 nf 20, 25 ohm at the LO peak
-fm_lo_bias     C_LO 2 pF (4), R2 20 kohm (4), R1 16.5 kohm (2), R_REF 16.5 kohm
-fm_trim_dac    reference OTA and follower on R_REF, 60:1 mirror, 63 unit sinks
-               W 1 L 20, bit and sign switches, sign inverter
+fm_quad        M1 to M4, nfet_01v8 W 100 L 0.15 nf 20, 25 ohm at the LO peak;
+               bias sinks RB 10 kohm (2) from the RF nodes to vss
+fm_lo_bias     C_LO 2 pF (4), R2 20 kohm (4), R1 16.6 kohm (2), R_REF four
+               segments of the R1 size in series
+fm_trim_dac    replica switch on R_REF, NMOS-input reference amplifier, 64:1
+               mirror, 63 unit sinks W 1 L 20, bit and sign switches, sign
+               inverter
 fm_opamp       pfet_01v8_lvt input pair 3000 um2 a side, NMOS loads, NMOS common
                source second stage, 0.56 pF Miller capacitors, CMFB with 50 kohm
                sense, 40 uA always-on output pull-downs
@@ -271,3 +274,154 @@ printed. The band is short at both slow corners. The cause is the same as
 the loop margin's: the RF-CF pole at 10.6 MHz and the op-amp's
 gain-bandwidth of about 540 MHz against a noise gain near 47 each take part
 of the 3 dB.
+
+6. Steered bias current and tracking trim reference
+===================================================
+
+A DC bias current I_B flows through the quad, and the gate shift steers it
+between x_p and x_n by the conductance ratio of the two halves, so the output
+moves by about RF x I_B x (delta g / g). RB of 10 kohm (res_high_po W 1.41
+L 42.2) from each RF node to vss sinks about 44 uA a node at tt, drawn
+through the switches from x and through RF from the outputs. The op-amp
+inputs then sit at 0.44 V at every corner, because I_B x RF is a resistor
+ratio times the x level. Sinks were kept rather than sources from vgate or
+PMOS sources into x, because the lowered channel raises the switches'
+overdrive and so the gain at the slow corners (26.0 dB at ss_cold at the end
+codes, against 21.2 dB in the first revision with no I_B). The cost is
+headroom for the op-amp's input pair at ff_hot (section 6.1).
+
+The gate step follows the switches' overdrive. R_REF (four segments of the
+R1 size) runs from rref_a, which the reference amplifier holds at vgate,
+down to a replica switch MREP (nfet_01v8 W 20 L 0.15, four fingers of 5 um,
+diode connected to vss). The reference current is therefore
+(vgate - Vgs of MREP) / (4 R1), and the gate shift per code is that voltage
+over 256, which is 2.48 mV at tt. The reference amplifier has an NMOS input
+pair (its inputs sit at 1.2 V) with pfet_01v8_lvt loads and mirror devices,
+so rref_a stays at vgate with vdd at 1.71 V. CC of 1.8 pF on its output is
+needed, since the loop rings without it.
+
+The replica's current density was chosen from the quad's own spread. The
+reach per mV of gate shift of the first circuit with 20 kohm sinks, corrected
+for the op-amp's finite gain in place, was 0.199 at tt, 0.243 at ss_cold,
+0.207 at ss_hot and 0.176 at ff_hot. The replica's drop at 0.2 to 1 uA/um
+follows the inverse of that over the corners within about 5%.
+
+6.1 Characterisation
+--------------------
+
+The figures below come from ``python3 benches/characterise.py --jobs 2``
+(the ``characterise`` target), on the schematic, with the locked corners of
+the sign-off configuration. They took 13.0 CPU minutes and 6.6 minutes of
+wall time. Offsets are the mean differential IF over 20 LO periods after
+200 ns, with the LO running and no RF input, and the noise gain is the
+output change for a 0.2 mV source in series with one op-amp input at code 0.
+The operating-point figures are taken at code 0 with the LO off.
+
+The table below gives the matched circuit at each corner.
+
+=======  ========  =======  =======  ========  =====  =======  =======  =====  ======
+Corner   Shift 63  Reach +  Reach -  End step  Noise  Op-amp   Pair     x      IF CM
+         (mV)      (mV)     (mV)     (mV)      gain   DC gain  (V)      (V)    (mV)
+=======  ========  =======  =======  ========  =====  =======  =======  =====  ======
+tt       156.1     -41.80   41.80    0.789     36.4   340      0.114    0.440  -30.3
+ss_cold  135.6     -43.81   43.81    0.831     38.8   915      0.299    0.436  -38.2
+ss_hot   159.8     -43.19   43.18    0.827     37.7   270      0.090    0.446  -21.6
+ff_hot   172.4     -15.78   15.78    0.333     12.1   17       -0.052   0.437  -33.0
+=======  ========  =======  =======  ========  =====  =======  =======  =====  ======
+
+Pair is the input pair's source-drain voltage over saturation. The tail
+keeps 0.374 V or more at every corner. At tt, ss_cold and ss_hot the reach
+spreads by 1.048, against 1.97 for the first circuit with 20 kohm sinks and
+a resistor-ratio step. At ff_hot the present op-amp's input pair is in
+triode with the inputs at 0.44 V, its DC gain in place falls to 17, and the
+reach and the noise gain collapse with it. Over all four corners the spread
+is therefore 2.78. The op-amp must keep its pair 0.1 V over saturation with
+its inputs at 0.437 V at ff_hot for the trim to reach 40 mV there.
+
+The table below gives eight mismatch samples at tt (seeds 1 to 8), with the
+offsets in mV at codes -63, 0 and +63.
+
+====  =======  =======  =======  =====  ========  =====  ======
+Seed  -63      0        +63      Roots  Shift 63  DNL    IF CM
+                                        (mV)      (LSB)  (mV)
+====  =======  =======  =======  =====  ========  =====  ======
+1     35.948   1.497    -33.196  1      155.54    0.038  -70.8
+2     40.162   -6.426   -50.277  1      159.83    0.065  -19.6
+3     25.476   -21.997  -62.662  1      157.42    0.048  -20.3
+4     50.514   6.134    -40.138  1      158.19    0.072  -15.7
+5     23.918   -22.904  -62.214  1      154.11    0.063  -21.5
+6     41.819   2.191    -38.839  1      158.25    0.027  -41.9
+7     51.981   9.591    -35.954  1      154.25    0.210  -16.8
+8     50.124   8.649    -35.300  1      156.26    0.209  -26.3
+====  =======  =======  =======  =====  ========  =====  ======
+
+Every sample has a root in range. The before-trim offset has a mean of
+-2.91 mV and a sigma of 13.06 mV (eight samples), against the 7 mV of the
+offset budget, because the noise gain rose from 25 to 36 with I_B flowing
+and the op-amp's input offset is about 0.35 mV sigma. The mismatch samples
+were run at tt only.
+
+6.2 Conversion gain at the end codes
+------------------------------------
+
+The table below gives the mixer testbench's gain (``signoff sim
+signoff/fantail.toml mixer --corner CORNER``) with the 10 kohm sinks. The
+runs at tt, ss_cold and ff_hot were stopped by the 30 mV common-mode check,
+so their gains were read from the same waveforms with the testbench's own
+measurement and are not sign-off figures.
+
+=======  ========  ========  ========  ======
+Corner   -63 (dB)  0 (dB)    +63 (dB)  IF CM
+                                       (mV)
+=======  ========  ========  ========  ======
+tt       25.34     25.93     25.31     -30.8
+ss_cold  26.06     26.85     26.01     -38.3
+ss_hot   24.95     25.50     24.86     -22.8
+ff_hot   16.29     15.86     16.26     -32.0
+=======  ========  ========  ========  ======
+
+The ff_hot run had the replica at W 15 (2.43 mV a code at tt), the others
+the final W 20. At ff_hot the gain falls 5.8 dB from the 21.7 dB of the
+20 kohm sinks, for the same cause as the reach.
+
+6.3 Design failures
+-------------------
+
+Each entry gives what failed, its cause and the fix.
+
+Reference amplifier pinned low
+  With W 2 L 8 pfet_01v8 loads and a 3.6 uA tail the loads could not carry
+  half the tail below 1.4 V of source-gate voltage, both input devices fell
+  into triode and rref_a sat at 1.66 V. The loads are pfet_01v8_lvt W 8 L 2.
+
+rref_a short of vgate at ss_cold
+  The mirror devices at pfet_01v8 W 4 L 4 needed more source-gate voltage
+  than the amplifier's output could give at 1.71 V and -40 C, so rref_a sat
+  22 mV above vgate. They are pfet_01v8_lvt W 16 L 4.
+
+Reference loop oscillation
+  With no compensation, rref_a swung between 1.05 and 1.37 V at tt after a
+  supply ramp. CC of 1.8 pF on the amplifier output settles it at tt,
+  ss_cold and ff_hot.
+
+Tail device outside the model bins
+  An nfet_01v8 W 0.42 L 20 tail stopped ngspice at ss_cold on a parameter
+  check. The tail is W 1 L 20, the size of the unit sinks.
+
+6.4 Targets not met
+-------------------
+
+Reach at ff_hot
+  15.78 mV each way against 40 mV, with the present op-amp, whose input pair
+  is in triode there. The quad's own spread (1.048 over the other three
+  corners) leaves about 40 mV at ff_hot once the op-amp keeps its gain.
+
+Conversion gain at ff_hot
+  16.3 dB at the end codes against 20 dB, for the same cause.
+
+IF common mode
+  -30.3 to -38.2 mV at three corners on the matched circuit and -70.8 mV in
+  one mismatch sample at tt, against 30 mV, from the present CMFB.
+
+Before-trim sigma
+  13.06 mV at tt against the 7 mV of the offset budget.

@@ -47,8 +47,9 @@ figure here comes from an extracted layout or from the model.
 | if_rolloff (project row) | at most 3 dB, 2 to 10 MHz | 4.12 dB at ss_hot, 1.83 at ff_hot | signoff run | schematic |
 | model_gain, iip3 | 1 dB, +5 dBm | no model yet | none | none |
 
-The trim's authority, measured at tt on the schematic by `make characterise`
-and plotted by `make plots`, is shown below. Neither gate wiring reaches the
+The trim's authority of the first circuit, measured at tt on the schematic
+by `make characterise` with `--wirings` and plotted by `make plots`, is shown
+below. Neither gate wiring reaches the
 spread of the op-amp's offset; the design notes give the numbers.
 
 ![Offset against trim code](doc/figures/trim_authority.png)
@@ -90,8 +91,10 @@ and runs `signoff run` on every configuration in `signoff/`. CI
 A whole `signoff run signoff/fantail.toml -j 2` took 35 minutes of wall time
 (2,091 s) on this machine, and about 7 minutes with all 8 cores; the trim
 testbench's 32 runs take most of it.
-`make characterise` measures the trim's authority for both gate wirings
-(about 20 minutes of CPU on 6 cores, outside CI).
+`make characterise` measures the trim's reach, end steps and noise gain at
+the four corners and eight mismatch samples at tt (13 CPU minutes, outside
+CI). `CHARACTERISE_FLAGS='--jobs 3 --wirings'` adds the gate wiring study
+that `make plots` draws.
 
 ## 5. Layout of the repository
 
