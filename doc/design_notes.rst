@@ -303,8 +303,8 @@ needed, since the loop rings without it.
 The replica's current density was chosen from the quad's own spread. The
 reach per mV of gate shift of the first circuit with 20 kohm sinks, corrected
 for the op-amp's finite gain in place, was 0.199 at tt, 0.243 at ss_cold,
-0.207 at ss_hot and 0.176 at ff_hot. The replica's drop at 0.2 to 1 uA/um
-follows the inverse of that over the corners within about 5%.
+0.207 at ss_hot and 0.176 at ff_hot. Over the corners, vgate less the replica's
+Vgs at 0.2 to 1 uA/um follows the inverse of that figure to within 5 to 7%.
 
 6.1 Characterisation
 --------------------
@@ -380,9 +380,8 @@ ss_hot   24.95     25.50     24.86     -22.8
 ff_hot   16.29     15.86     16.26     -32.0
 =======  ========  ========  ========  ======
 
-The ff_hot run had the replica at W 15 (2.43 mV a code at tt), the others
-the final W 20. At ff_hot the gain falls 5.8 dB from the 21.7 dB of the
-20 kohm sinks, for the same cause as the reach.
+At ff_hot the gain falls 5.4 dB from the 21.7 dB that the first circuit
+with 20 kohm sinks gave at its end codes, for the same cause as the reach.
 
 6.3 Design failures
 -------------------
