@@ -1,0 +1,443 @@
+# ---------------------------------------------------------------------------
+# fm_trim_dac.tcl  Trim DAC: reference, switches and unit sink array
+# ---------------------------------------------------------------------------
+
+# ----------------------------------------------------------------- unit array
+set unit_w        1
+set unit_l        20
+set unit_pitch    2.4
+set reference_units 15      ;# MR1 to MR15, the mirror's input
+set bit_units     {bit5 32 bit4 16 bit3 8 bit2 4 bit1 2 bit0 1}
+
+# ----------------------------------------------------------------- divider
+set divider_w     0.35
+set divider_l     250       ;# RD1 to RD10, one length
+set divider_count 10
+set divider_tap   9         ;# vref sits after RD9
+set divider_segments 5      ;# segments a resistor
+set divider_pitch 1.4
+
+# ----------------------------------------------------------------- reference and switches
+# name type W L drain gate source, listed left to right; pfets share one
+# n-well and every body is its rail.
+set pmos_row {
+    {MT   pfet 0.42 8    tail    vss       vdd}
+    {MA   pfet 8    4    amp_d   rref_a    tail}
+    {MB   pfet 8    4    amp_out vref      tail}
+    {MP1a pfet 4    4    rref_a  amp_out   vdd}
+    {MP1b pfet 4    4    rref_a  amp_out   vdd}
+    {MP1c pfet 4    4    rref_a  amp_out   vdd}
+    {MP1d pfet 4    4    rref_a  amp_out   vdd}
+    {MP2  pfet 4    4    nbias   amp_out   vdd}
+    {MIP  pfet 1    0.15 sign_n  trim_sign vdd}
+}
+set nmos_row {
+    {MLA  nfet 2    8    amp_d   amp_d     vss}
+    {MLB  nfet 2    8    amp_out amp_d     vss}
+    {MG   nfet 10   0.15 rref_b  vdd       vss}
+    {MS5  nfet 4    0.5  sum     trim5     bit5}
+    {MS4  nfet 2    0.5  sum     trim4     bit4}
+    {MS3  nfet 1    0.5  sum     trim3     bit3}
+    {MS2  nfet 0.5  0.5  sum     trim2     bit2}
+    {MS1  nfet 0.42 0.5  sum     trim1     bit1}
+    {MS0  nfet 0.42 0.5  sum     trim0     bit0}
+    {MSP  nfet 2    0.5  hp      sign_n    sum}
+    {MSN  nfet 2    0.5  hn      trim_sign sum}
+    {MIN  nfet 0.42 0.15 sign_n  trim_sign vss}
+}
+set device_gap    1.2
+set track_pitch   0.8
+
+# ----------------------------------------------------------------- painting
+proc rect {layer x0 y0 x1 y1} {
+    box [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2   [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+}
+
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc place {cell x y {orient 0}} {
+    box 0 0 0 0
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
+proc tap_strip {x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    sky130::subconn_draw
+}
+
+# ----------------------------------------------------------------- cell
+# Start from an empty cell, never from the last build on disk.
+file delete -force fm_trim_dac.mag
+load fm_trim_dac -silent
+snap internal
+
+# ----------------------------------------------------------------- device rows
+# Gates rise to the channel above a row and both diffusion ends fall to
+# the channel below it, so each net needs one track a channel.
+proc device_geometry {type w l} {
+    set shift [expr {$type eq "pfet" ? 0.18 : 0.155}]
+    set pad   [expr {$type eq "pfet" ? 0.255 : 0.235}]
+    return [list [expr {-$w / 2.0 - $shift}] [expr {$w / 2.0 + $pad}] \
+                 [expr {$l / 2.0 + 0.145}] [expr {$l / 2.0 + 0.5}]]
+}
+
+proc device_row {row y x0 {draw 1}} {
+    upvar cells cells
+    set x $x0
+    set placed {}
+    foreach device $row {
+        lassign $device name type w l drain gate source
+        lassign [device_geometry $type $w $l] bottom pad_top strip half
+        set x [expr {$x + $half}]
+        if {$draw} { place $cells($type,$w,$l) $x $y }
+        lappend placed [list $name $x $y $bottom $pad_top $strip $drain $gate $source]
+        set x [expr {$x + $half + $::device_gap}]
+    }
+    return [list $placed $x]
+}
+
+foreach device [concat $pmos_row $nmos_row] {
+    lassign $device name type w l
+    if {![info exists cells($type,$w,$l)]} {
+        set cells($type,$w,$l) [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+            w $w l $l nf 1 guard 0 botc 0]
+    }
+}
+set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w $unit_w l $unit_l nf 1 guard 0]
+set divider_cell [magic::gencell_makecell \
+    sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $divider_w]] \
+    w $divider_w l [expr {double($divider_l) / $divider_segments}] guard 0]
+load fm_trim_dac
+
+proc nets_of {row which} {
+    set nets {}
+    foreach device $row {
+        lassign $device name type w l drain gate source
+        if {$which eq "gate"} { lappend nets $gate } else { lappend nets $drain $source }
+    }
+    return $nets
+}
+
+proc row_extent {row} {
+    set top 0
+    set bottom 0
+    foreach device $row {
+        lassign $device name type w l
+        lassign [device_geometry $type $w $l] low high
+        set top    [expr {max($top, $high)}]
+        set bottom [expr {min($bottom, $low)}]
+    }
+    return [list $bottom $top]
+}
+
+# channels and rows, from the top down
+set channel(A) [lsort -unique [nets_of $pmos_row gate]]
+set channel(B) [lsort -unique [concat [nets_of $pmos_row diffusion] [nets_of $nmos_row gate]]]
+set channel(C) [lsort -unique [concat [nets_of $nmos_row diffusion] \
+    nbias bit5 bit4 bit3 bit2 bit1 bit0 vgate rref_b vref vss]]
+
+set pmos_y 0.0
+lassign [row_extent $pmos_row] low high
+set channel_y(A) [expr {$pmos_y + $high + 1.2}]
+set channel_y(B) [expr {$pmos_y + min($low, -4.6) - 1.0}]
+set nmos_top [expr {$channel_y(B) - ([llength $channel(B)] - 1) * $track_pitch - 1.2}]
+lassign [row_extent $nmos_row] low high
+set nmos_y [expr {$nmos_top - $high}]
+set channel_y(C) [expr {$nmos_y + $low - 1.2}]
+foreach name {A B C} direction {1 -1 -1} {
+    set index 0
+    foreach net $channel($name) {
+        set track($name,$net) [expr {$channel_y($name) + $direction * $index * $track_pitch}]
+        incr index
+    }
+}
+# The pfet diffusion stubs and the nfet gate stubs meet in channel B, so
+# the nfet row is slid until no two of them share a column.
+lassign [device_row $pmos_row $pmos_y 3.0] pmos_placed pmos_x1
+set falling {}
+foreach device $pmos_placed {
+    lassign $device name x y bottom pad_top strip
+    lappend falling [expr {$x - $strip}] [expr {$x + $strip}]
+}
+set nmos_x0 ""
+for {set step 0} {$step <= 300} {incr step} {
+    set x0 [expr {3.0 + 0.1 * $step}]
+    set clear 1
+    foreach device [lindex [device_row $nmos_row $nmos_y $x0 0] 0] {
+        set x [lindex $device 1]
+        foreach other $falling {
+            if {abs($x - $other) < 0.5} { set clear 0 }
+        }
+    }
+    if {$clear} { set nmos_x0 $x0; break }
+}
+if {$nmos_x0 eq ""} { error "no clear offset for the nfet row" }
+lassign [device_row $nmos_row $nmos_y $nmos_x0] nmos_placed nmos_x1
+
+proc stub {x from to} {
+    if {$from < $to} {
+        rect m1 [expr {$x - 0.13}] $from [expr {$x + 0.13}] [expr {$to + 0.18}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$to - 0.18}] [expr {$x + 0.13}] $from
+    }
+    via1 $x $to
+}
+
+proc wire_row {placed gate_channel diffusion_channel} {
+    upvar track track reach reach
+    foreach device $placed {
+        lassign $device name x y bottom pad_top strip drain gate source
+        stub $x [expr {$y + $pad_top}] $track($gate_channel,$gate)
+        stub [expr {$x - $strip}] [expr {$y + $bottom}] $track($diffusion_channel,$source)
+        stub [expr {$x + $strip}] [expr {$y + $bottom}] $track($diffusion_channel,$drain)
+        lappend reach($gate_channel,$gate) $x
+        lappend reach($diffusion_channel,$source) [expr {$x - $strip}]
+        lappend reach($diffusion_channel,$drain) [expr {$x + $strip}]
+    }
+}
+wire_row $pmos_placed A B
+wire_row $nmos_placed B C
+
+# ----------------------------------------------------------------- wells and taps
+set pmos_half 4.6
+rect nwell 0.6 [expr {$pmos_y - $pmos_half}] [expr {$pmos_x1 + 0.3}] [expr {$pmos_y + $pmos_half}]
+rect nsc 1.2 [expr {$pmos_y - 3.0}] 1.5 [expr {$pmos_y + 3.0}]
+rect li  1.2 [expr {$pmos_y - 3.08}] 1.5 [expr {$pmos_y + 3.08}]
+rect nsd 1.2 [expr {$pmos_y - 3.12}] 1.5 [expr {$pmos_y + 3.12}]
+rect m1 1.2 [expr {$pmos_y - 3.0}] 1.5 [expr {$pmos_y + 3.0}]
+rect mcon 1.265 [expr {$pmos_y - 2.8}] 1.435 [expr {$pmos_y + 2.8}]
+stub 1.35 [expr {$pmos_y - 3.0}] $track(B,vdd)
+lappend reach(B,vdd) 1.35
+
+tap_strip 1.2 [expr {$nmos_y - 4.0}] 1.5 [expr {$nmos_y + 4.0}]
+rect m1 1.2 [expr {$nmos_y - 4.0}] 1.5 [expr {$nmos_y + 4.0}]
+rect mcon 1.265 [expr {$nmos_y - 3.8}] 1.435 [expr {$nmos_y + 3.8}]
+stub 1.35 [expr {$nmos_y - 4.0}] $track(C,vss)
+lappend reach(C,vss) 1.35
+
+# ----------------------------------------------------------------- unit array
+# Every unit sink and mirror input in one array of two columns, a dummy at
+# each end of a column. The codes are spread by error diffusion along the
+# array so that every bit keeps its centroid near the middle.
+set slots [expr {$reference_units + 63}]
+set rows  [expr {$slots / 2}]
+set wants [concat nbias $reference_units $bit_units]
+foreach {net count} $wants { set given($net) 0 }
+set assignment {}
+for {set slot 0} {$slot < $slots} {incr slot} {
+    set best ""
+    set best_lag -1e9
+    foreach {net count} $wants {
+        set lag [expr {double($count) * ($slot + 1) / $slots - $given($net)}]
+        if {$lag > $best_lag} { set best $net; set best_lag $lag }
+    }
+    incr given($best)
+    lappend assignment $best
+}
+
+set drain_nets {nbias bit0 bit1 bit2 bit3 bit4 bit5}
+set shared 0
+foreach net [lsort -unique [concat $channel(A) $channel(B) $channel(C)]] {
+    set seen 0
+    foreach name {A B C} { if {[lsearch $channel($name) $net] >= 0} { incr seen } }
+    if {$seen > 1} { incr shared }
+}
+set array_x  [expr {max($pmos_x1, $nmos_x1) + 1.0 + $shared * $track_pitch + 2.0}]
+set array_y  [expr {$track(C,[lindex $channel(C) end]) - 4.0}]
+set col1_x   [expr {$array_x + $unit_l / 2.0 + 1.4}]
+set track_x0 [expr {$col1_x + $unit_l / 2.0 + 1.1}]
+foreach net $drain_nets {
+    set array_track($net) [expr {$track_x0 + [lsearch $drain_nets $net] * $track_pitch}]
+}
+set col2_x   [expr {$array_track(bit5) + 1.4 + $unit_l / 2.0 + 0.3}]
+set strip    [expr {$unit_l / 2.0 + 0.145}]
+set pad      [expr {$unit_l / 2.0 - 0.02}]
+
+proc unit_y {column row} {
+    set y [expr {$::array_y - ($row + 1) * $::unit_pitch}]
+    if {$column == 2} { set y [expr {$y - $::unit_pitch / 2.0}] }
+    return $y
+}
+
+set arm(1) ""
+set arm(2) ""
+foreach column {1 2} cx [list $col1_x $col2_x] side {1 -1} orient {0 180} {
+    for {set row -1} {$row <= $rows} {incr row} {
+        set y [unit_y $column $row]
+        place $unit_cell $cx $y $orient
+        set rail_x [expr {$cx - $side * ($strip + 0.7)}]
+        rect m1 [expr {min($rail_x, $cx - $side * $strip)}] [expr {$y - 0.3}] \
+                [expr {max($rail_x, $cx - $side * $strip)}] [expr {$y + 0.3}]
+        if {$row < 0 || $row == $rows} {
+            foreach s {-1 1} {
+                rect m1 [expr {$cx + $s * ($strip + 0.115)}] [expr {$y + 0.3}] [expr {$cx + $s * ($pad - 0.1)}] [expr {$y + 0.89}]
+                rect m1 [expr {$cx + $s * ($strip + 0.115)}] [expr {$y - 0.89}] [expr {$cx + $s * ($pad - 0.1)}] [expr {$y - 0.3}]
+            }
+            continue
+        }
+        set slot [expr {$column == 1 ? $row : $slots - 1 - $row}]
+        set net  [lindex $assignment $slot]
+        set dx   [expr {$cx + $side * ($strip - 0.115)}]
+        rect m1 [expr {min($dx, $array_track($net))}] [expr {$y - 0.13}] \
+                [expr {max($dx, $array_track($net))}] [expr {$y + 0.13}]
+        via12 $array_track($net) $y
+        lappend used($column,$row) $net
+        if {$row < $rows - 1} {
+            rect m1 [expr {$cx - $pad}] [expr {$y - 1.74}] [expr {$cx + $pad}] [expr {$y - 0.66}]
+        }
+    }
+    set rail_x [expr {$cx - $side * ($strip + 0.7)}]
+    rect m1 [expr {$rail_x - 0.3}] [expr {[unit_y $column $rows] - 0.5}] [expr {$rail_x + 0.3}] [expr {$track(C,vss) + 0.18}]
+    via1 $rail_x $track(C,vss)
+    lappend reach(C,vss) $rail_x
+}
+
+# Gate arms to the nbias track, on rows where the other column's unit at
+# the same height is a mirror input, so the arm and that unit's drain
+# stub are one net.
+for {set row 0} {$row < $rows - 1} {incr row} {
+    set y [expr {[unit_y 1 $row] - $unit_pitch / 2.0}]
+    if {$arm(1) eq "" && [lindex $assignment [expr {$slots - 1 - $row}]] eq "nbias"} {
+        rect m1 [expr {$col1_x + $pad - 0.2}] [expr {$y - 0.13}] [expr {$array_track(nbias) + 0.13}] [expr {$y + 0.13}]
+        set arm(1) $row
+    }
+    set y [expr {[unit_y 2 $row] - $unit_pitch / 2.0}]
+    set other [expr {$row + 1}]
+    if {$arm(2) eq "" && [lindex $assignment $other] eq "nbias"} {
+        rect m1 [expr {$array_track(nbias) - 0.13}] [expr {$y - 0.13}] [expr {$col2_x - $pad + 0.2}] [expr {$y + 0.13}]
+        set arm(2) $row
+    }
+}
+if {$arm(1) eq "" || $arm(2) eq ""} { error "no row for an nbias gate arm" }
+
+set array_bottom [expr {[unit_y 2 $rows] - 1.8}]
+foreach net $drain_nets {
+    set x $array_track($net)
+    rect m3 [expr {$x - 0.2}] [expr {$array_bottom + 1.0}] [expr {$x + 0.2}] [expr {$track(C,$net) + 0.19}]
+    via2 $x $track(C,$net)
+    lappend reach(C,$net) $x
+}
+
+set ring_x0 [expr {$array_x - 0.4}]
+set ring_x1 [expr {$col2_x + $strip + 1.8}]
+box ${ring_x0}um ${array_bottom}um ${ring_x1}um [expr {$array_y + 1.6}]um
+sky130::subconn_guard_draw
+
+# ----------------------------------------------------------------- divider
+# RD1 to RD10 as one serpentine of equal segments with a dummy at each
+# end. Segments join alternately at the bottom and at the top.
+set segments  [expr {$divider_count * $divider_segments}]
+set seg_l     [expr {double($divider_l) / $divider_segments}]
+set head_x    [expr {$divider_w / 2.0 - 0.05}]
+set head_out  [expr {$seg_l / 2.0 + 2.05}]
+set div_x0    [expr {$ring_x1 + 4.0}]
+set div_top   [expr {$array_y - 1.0}]
+set div_y     [expr {$div_top - $head_out}]
+set div_bot   [expr {$div_y - $head_out}]
+set tap_after [expr {$divider_tap * $divider_segments - 1}]
+for {set index -1} {$index <= $segments} {incr index} {
+    set x [expr {$div_x0 + ($index + 1) * $divider_pitch}]
+    place $divider_cell $x $div_y
+    if {$index < 0 || $index == $segments} {
+        rect m1 [expr {$x - $head_x}] [expr {$div_bot - 1.6}] [expr {$x + $head_x}] $div_top
+        continue
+    }
+    if {$index < $segments - 1} {
+        set nx [expr {$x + $divider_pitch}]
+        if {$index % 2 == 0} {
+            rect m1 [expr {$x - $head_x}] $div_bot [expr {$nx + $head_x}] [expr {$div_bot + 0.6}]
+            if {$index == $tap_after} {
+                via12 [expr {($x + $nx) / 2.0}] [expr {$div_bot + 0.3}]
+                rect m3 [expr {($x + $nx) / 2.0 - 0.2}] [expr {$div_bot + 0.1}] [expr {($x + $nx) / 2.0 + 0.2}] [expr {$track(C,vref) + 0.19}]
+                via2 [expr {($x + $nx) / 2.0}] $track(C,vref)
+                lappend reach(C,vref) [expr {($x + $nx) / 2.0}]
+            }
+        } else {
+            rect m1 [expr {$x - $head_x}] [expr {$div_top - 0.6}] [expr {$nx + $head_x}] $div_top
+        }
+    }
+    if {$index == 0 || $index == $segments - 1} {
+        set net [expr {$index == 0 ? "vgate" : "rref_b"}]
+        stub $x $div_top $track(C,$net)
+        lappend reach(C,$net) $x
+    }
+}
+if {$tap_after % 2 != 0} { error "the vref tap must fall on a bottom joint" }
+set div_x1 [expr {$div_x0 + ($segments + 1) * $divider_pitch}]
+rect m1 [expr {$div_x0 - 0.3}] [expr {$div_bot - 1.6}] [expr {$div_x1 + 0.3}] [expr {$div_bot - 1.0}]
+tap_strip [expr {$div_x0 - 0.3}] [expr {$div_bot - 2.5}] [expr {$div_x1 + 0.3}] [expr {$div_bot - 2.2}]
+rect m1 [expr {$div_x0 - 0.3}] [expr {$div_bot - 2.5}] [expr {$div_x1 + 0.3}] [expr {$div_bot - 1.6}]
+rect mcon [expr {$div_x0}] [expr {$div_bot - 2.435}] [expr {$div_x1}] [expr {$div_bot - 2.265}]
+rect m1 [expr {$div_x1 + 0.3}] [expr {$div_bot - 2.5}] [expr {$div_x1 + 0.9}] [expr {$track(C,vss) + 0.18}]
+via1 [expr {$div_x1 + 0.6}] $track(C,vss)
+lappend reach(C,vss) [expr {$div_x1 + 0.6}]
+
+# ----------------------------------------------------------------- risers and tracks
+# A net found in more than one channel is joined by a metal 3 riser
+# beyond the rows.
+set riser_x [expr {max($pmos_x1, $nmos_x1) + 1.0}]
+foreach net [lsort -unique [concat $channel(A) $channel(B) $channel(C)]] {
+    set ys {}
+    foreach name {A B C} {
+        if {[info exists track($name,$net)]} { lappend ys $track($name,$net) }
+    }
+    if {[llength $ys] < 2} continue
+    rect m3 [expr {$riser_x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {$riser_x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+    foreach name {A B C} {
+        if {[info exists track($name,$net)]} {
+            via2 $riser_x $track($name,$net)
+            lappend reach($name,$net) $riser_x
+        }
+    }
+    set riser_x [expr {$riser_x + $track_pitch}]
+}
+if {$riser_x > $array_x - 0.5} { error "the risers run into the unit array" }
+
+set ports {hp hn rref_a rref_b vgate trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vss}
+set port_x 0.0
+foreach name {A B C} {
+    foreach net $channel($name) {
+        set y $track($name,$net)
+        set x1 [expr {[tcl::mathfunc::max {*}$reach($name,$net)] + 0.3}]
+        set x0 [expr {[tcl::mathfunc::min {*}$reach($name,$net)] - 0.3}]
+        if {[lsearch $ports $net] >= 0 && ![info exists labelled($net)]} {
+            set x0 $port_x
+            pin $net m2 [expr {$x0 + 0.2}] $y
+            set labelled($net) 1
+        }
+        rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    }
+}
+
+# ----------------------------------------------------------------- checks
+select top cell
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    puts "drc: $why ([llength $boxes]) at [lindex $boxes 0]"
+    incr errors [llength $boxes]
+}
+puts "fm_trim_dac: DRC errors $errors"
+writeall force fm_trim_dac {*}[cellname list children fm_trim_dac]
+quit -noprompt
