@@ -4,13 +4,15 @@
 
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES   = fm_quad fm_lo_bias fm_trim_dac fm_opamp fm_feedback
 NETLISTS = $(LEAVES:%=build/netlist/%.spice)
+DRAWN    = fm_quad fm_lo_bias fm_trim_dac fm_rfcore
 CONFIGS  = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test mixer signoff check characterise plots clean
+.PHONY: all netlists layout test mixer signoff check characterise plots layout-plot clean
 
-all: netlists
+all: netlists layout
 
 # ----------------------------------------------------------------- netlists
 # xschem needs a writable HOME with a .xschem folder, and parallel runs
@@ -26,6 +28,22 @@ build/netlist/%.spice: xschem/%.sch | build/netlist build/xhome/.xschem
 build/netlist build/xhome/.xschem:
 	mkdir -p $@
 
+# ----------------------------------------------------------------- layout
+# Each script draws one cell into build/layout and reports Magic's DRC
+# count last; a script that stops early leaves no such line.
+layout: build/layout/fm_rfcore.mag
+
+build/layout/%.mag: layout/%.tcl | build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || true
+	@grep -q '^$*: DRC errors 0$$' build/layout/$*.log || \
+	  { grep '^drc:\|rror' build/layout/$*.log; rm -f $@; exit 1; }
+
+build/layout/fm_rfcore.mag: $(filter-out %/fm_rfcore.mag,$(DRAWN:%=build/layout/%.mag))
+
+build/layout:
+	mkdir -p $@
+
 # ----------------------------------------------------------------- tests
 test:
 	$(PYTHON) -m pytest -q
@@ -34,13 +52,13 @@ test:
 mixer: netlists
 	signoff sim signoff/fantail.toml mixer --corner tt
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 # ----------------------------------------------------------------- characterisation
 # Trim authority of both gate wirings; minutes of CPU, outside CI.
@@ -50,6 +68,10 @@ characterise: netlists
 # committed figure, made from the characterisation results
 plots:
 	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_trim_authority.py
+
+# committed picture of the drawn core
+layout-plot: layout
+	klayout -zz -r doc/figures/plot_layout.py
 
 clean:
 	rm -rf build

@@ -19,7 +19,9 @@ set track_pitch   0.8
 
 # ----------------------------------------------------------------- nets
 set capacitors {{C1 lo_p g1} {C2 lo_n g2} {C3 lo_p g3} {C4 lo_n g4}}
-set gate_tracks {g1 g2 g3 g4}
+# Gate tracks from the top, as offsets from g1; they match the quad's
+# channel. Gates of one LO phase sit together and the phases apart.
+set gate_tracks {g1 0 g3 -0.8 g2 -3.6 g4 -4.4}
 set bias_tracks {hp hn vgate rref_a rref_b}
 
 # Each resistor is listed with its two ends; both ends sit at the top
@@ -84,8 +86,8 @@ set strip_y   [expr {$cap_unit / 2.0 + 0.14}]
 set plate_m3y [expr {$cap_unit / 2.0 + 0.2}]
 
 set gate_y0   [expr {-$plate_m3y - 3.0}]
-foreach net $gate_tracks {
-    set track_y($net) [expr {$gate_y0 - [lsearch $gate_tracks $net] * $track_pitch}]
+foreach {net offset} $gate_tracks {
+    set track_y($net) [expr {$gate_y0 + $offset}]
 }
 set bias_y0   [expr {$track_y(g4) - 1.6}]
 foreach net $bias_tracks {
@@ -189,7 +191,7 @@ set r1_x1 [resistor_group $r1_cell $r1_group $r1_segments $r1_pitch $r1_x0 $res_
 # to the right edge, so the four gate wires load alike.
 set gate_x0 [expr {$drop(g1) - 1.0}]
 set gate_x1 [expr {$cap_x1 + 1.0}]
-foreach net $gate_tracks {
+foreach {net offset} $gate_tracks {
     rect m2 $gate_x0 [expr {$track_y($net) - 0.2}] $gate_x1 [expr {$track_y($net) + 0.2}]
     pin $net m2 [expr {$gate_x1 - 0.2}] $track_y($net)
 }

@@ -7,7 +7,7 @@ set finger_w     5.0      ;# M1 to M4: W 100 / nf 20
 set gate_l       0.15
 set pairs        10       ;# finger pairs a switch
 set pair_pitch   1.6
-set row_y        4.7      ;# row centre to channel centre
+set row_y        5.5      ;# row centre to channel centre
 set rb_w         1.41
 set rb_l         85.7
 set rb_segments  4        ;# even, so both ends of RB sit at the top
@@ -15,12 +15,14 @@ set rb_pitch     3.0
 
 # Row A from left to right; row B is its mirror through the centre, so
 # every switch has its centroid in the middle of the array.
-set pattern {1 2 3 4 4 3 2 1 1 2 3 4 4 3 2 1 1 2 3 4}
+set pattern {1 3 2 4 4 2 3 1 1 3 2 4 4 2 3 1 1 3 2 4}
 
 # ----------------------------------------------------------------- nets
 array set rf_net {1 rf_p 2 rf_n 3 rf_n 4 rf_p}
 array set x_net  {1 x_p  2 x_p  3 x_n  4 x_n}
-array set gate_y {1 1.2  2 0.4  3 -0.4 4 -1.2}
+# Gates of one LO phase side by side and the two phases apart, because
+# coupling between opposite phases loads a gate twice over.
+array set gate_y {1 2.2  3 1.4  2 -1.4 4 -2.2}
 array set sd_y   {x_p -1.875 x_n -0.625 rf_p 0.625 rf_n 1.875}
 
 # ----------------------------------------------------------------- painting
