@@ -16,35 +16,12 @@ xopamp x_n x_p if_p if_n if_p if_n vcm ibias vdd vss       fm_opamp
 .subckt fm_core_open rf_p rf_n lo_p lo_n if_p if_n x_p x_n vgate
 + trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vss
 
-* ----------------------------------------------------------------- leaves
-xquad     rf_p rf_n x_p x_n g1 g2 g3 g4 vss                    fm_quad
-xlo_bias  lo_p lo_n g1 g2 g3 g4 hp hn vgate rref_a rref_b vss  fm_lo_bias
-xtrim_dac hp hn rref_a rref_b vgate trim5 trim4 trim3 trim2 trim1 trim0
-+         trim_sign vdd vss                                    fm_trim_dac
+* ----------------------------------------------------------------- drawn core and feedback
+* fm_rfcore is extracted from its layout, wires between its leaves
+* included, so it carries no estimated wire loads here.
+xrfcore   rf_p rf_n x_p x_n lo_p lo_n vgate trim5 trim4 trim3 trim2 trim1 trim0
++         trim_sign vdd vss                                    fm_rfcore
 xfeedback x_p x_n if_p if_n vss                                fm_feedback
-
-* ----------------------------------------------------------------- wire loads, fm_quad
-* Estimates for the undrawn quad: gate straps, RF and IF rails of a
-* 100 um common-centroid array.
-cw_quad_g1  g1   vss 12f
-cw_quad_g2  g2   vss 12f
-cw_quad_g3  g3   vss 12f
-cw_quad_g4  g4   vss 12f
-cw_quad_rfp rf_p vss 20f
-cw_quad_rfn rf_n vss 20f
-cw_quad_xp  x_p  vss 20f
-cw_quad_xn  x_n  vss 20f
-
-* ----------------------------------------------------------------- wire loads, fm_lo_bias
-cw_bias_lop lo_p vss 15f
-cw_bias_lon lo_n vss 15f
-cw_bias_hp  hp   vss 5f
-cw_bias_hn  hn   vss 5f
-cw_bias_ra  rref_a vss 3f
-
-* ----------------------------------------------------------------- wire loads, fm_trim_dac
-cw_dac_hp   hp   vss 8f
-cw_dac_hn   hn   vss 8f
 
 * ----------------------------------------------------------------- wire loads, fm_opamp
 cw_amp_ifp  if_p vss 30f
