@@ -18,7 +18,7 @@ set r1_pitch      3.0
 set track_pitch   0.8
 
 # ----------------------------------------------------------------- nets
-set capacitors {{C1 lo_p g1} {C2 lo_n g2} {C3 lo_p g3} {C4 lo_n g4}}
+set capacitors {{C1 lo_p g1} {C3 lo_p g3} {C2 lo_n g2} {C4 lo_n g4}}
 # Gate tracks from the top, as offsets from g1; they match the quad's
 # channel. Gates of one LO phase sit together and the phases apart.
 set gate_tracks {g1 0 g3 -0.8 g2 -3.6 g4 -4.4}
@@ -119,16 +119,37 @@ foreach entry $capacitors {
     set band_gap [expr {$lo eq "lo_p" ? $cap_units - 1.5 : $cap_units - 2.5}]
     set band_y($lo) [expr {$band_gap * $cap_pitch_y}]
     lappend band_vias($lo) [expr {$x + ($plate_x0 + $plate_x1) / 2.0}]
+    lappend shields [list $x $lo]
     incr column
 }
 set cap_x1 [expr {($column - 1) * $cap_pitch_x + $half_m3}]
 
 # ----------------------------------------------------------------- LO bands
-set band_x0 [expr {-$half_m3 - 2.0}]
+set band_x0 [expr {-$half_m3 - 3.0}]
 foreach lo {lo_p lo_n} {
     rect m5 $band_x0 [expr {$band_y($lo) - 1.5}] [expr {$cap_x1 - 2.0}] [expr {$band_y($lo) + 1.5}]
     foreach x $band_vias($lo) { via4 $x $band_y($lo) }
     pin $lo m5 [expr {$band_x0 + 0.8}] $band_y($lo)
+}
+
+# ----------------------------------------------------------------- bottom plate shields
+# The bottom plate faces the gate, so a metal 2 plate under each column,
+# tied to that column's LO input, turns the plate's capacitance to the
+# substrate into coupling from the LO. It is fed from the band through a
+# via stack in the gap to the left of the column; vias on one plane are
+# staggered because Magic cannot stack them.
+foreach entry $shields {
+    lassign $entry x lo
+    set y_top [expr {($cap_units - 1) * $cap_pitch_y + $plate_m3y}]
+    rect m2 [expr {$x - $half_m3}] [expr {-$plate_m3y}] [expr {$x + $half_m3}] $y_top
+    set gap_x [expr {$x - $half_m3 - ($cap_pitch_x - 2 * $half_m3) / 2.0}]
+    set y     $band_y($lo)
+    via4 $gap_x $y
+    rect m4   [expr {$gap_x - 0.6}] [expr {$y - 1.8}] [expr {$gap_x + 0.6}] [expr {$y + 0.6}]
+    rect via3 [expr {$gap_x - 0.16}] [expr {$y - 1.56}] [expr {$gap_x + 0.16}] [expr {$y - 1.24}]
+    rect m3   [expr {$gap_x - 0.3}] [expr {$y - 2.7}] [expr {$gap_x + 0.3}] [expr {$y - 1.15}]
+    via2 $gap_x [expr {$y - 2.4}]
+    rect m2   [expr {$gap_x - 0.3}] [expr {$y - 2.8}] [expr {$x - $half_m3 + 0.5}] [expr {$y - 2.0}]
 }
 
 # ----------------------------------------------------------------- resistor columns
