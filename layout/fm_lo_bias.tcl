@@ -234,6 +234,7 @@ pin vss m1 [expr {$ring_x0 + 1.0}] $ring_bottom
 
 # ----------------------------------------------------------------- checks
 select top cell
+drc style drc(full)
 drc check
 drc catchup
 set errors 0

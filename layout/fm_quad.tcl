@@ -228,6 +228,7 @@ foreach net {x_p x_n} bar [list $bar_xp $bar_xn] {
 
 # ----------------------------------------------------------------- checks
 select top cell
+drc style drc(full)
 drc check
 drc catchup
 set errors 0

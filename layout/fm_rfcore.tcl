@@ -161,6 +161,7 @@ foreach net {vgate trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vss} {
 select top cell
 lassign [box values] x0 y0 x1 y1
 puts [format "fm_rfcore: %.1f um by %.1f um" [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
+drc style drc(full)
 drc check
 drc catchup
 set errors 0

@@ -156,14 +156,19 @@ set channel(B) [lsort -unique [concat [nets_of $pmos_row diffusion] [nets_of $nm
 set channel(C) [lsort -unique [concat [nets_of $nmos_row diffusion] \
     nbias bit5 bit4 bit3 bit2 bit1 bit0 vgate rref_b vref vss]]
 
+# A tap strip runs under each row, so every diffusion keeps within the
+# 15 um latch-up distance of a tap.
 set pmos_y 0.0
 lassign [row_extent $pmos_row] low high
 set channel_y(A) [expr {$pmos_y + $high + 1.2}]
-set channel_y(B) [expr {$pmos_y + min($low, -4.6) - 1.0}]
+set ntap_y       [expr {$pmos_y + $low - 0.9}]
+set well_bottom  [expr {$ntap_y - 0.65}]
+set channel_y(B) [expr {$well_bottom - 1.0}]
 set nmos_top [expr {$channel_y(B) - ([llength $channel(B)] - 1) * $track_pitch - 1.2}]
 lassign [row_extent $nmos_row] low high
 set nmos_y [expr {$nmos_top - $high}]
-set channel_y(C) [expr {$nmos_y + $low - 1.2}]
+set ptap_y       [expr {$nmos_y + $low - 0.9}]
+set channel_y(C) [expr {$ptap_y - 1.4}]
 foreach name {A B C} direction {1 -1 -1} {
     set index 0
     foreach net $channel($name) {
@@ -220,16 +225,20 @@ wire_row $nmos_placed B C
 
 # ----------------------------------------------------------------- wells and taps
 set pmos_half 4.6
-rect nwell 0.6 [expr {$pmos_y - $pmos_half}] [expr {$pmos_x1 + 0.3}] [expr {$pmos_y + $pmos_half}]
-rect nsc 1.2 [expr {$pmos_y - 3.0}] 1.5 [expr {$pmos_y + 3.0}]
-rect li  1.2 [expr {$pmos_y - 3.08}] 1.5 [expr {$pmos_y + 3.08}]
-rect nsd 1.2 [expr {$pmos_y - 3.12}] 1.5 [expr {$pmos_y + 3.12}]
+rect nwell 0.6 $well_bottom [expr {$pmos_x1 + 0.3}] [expr {$pmos_y + $pmos_half}]
+rect nsc 1.2 [expr {$ntap_y - 0.15}] 1.5 [expr {$pmos_y + 3.0}]
+rect li  1.2 [expr {$ntap_y - 0.15}] 1.5 [expr {$pmos_y + 3.08}]
+rect nsd 1.2 [expr {$ntap_y - 0.15}] 1.5 [expr {$pmos_y + 3.12}]
+rect nsc 1.2 [expr {$ntap_y - 0.15}] [expr {$pmos_x1 - 0.6}] [expr {$ntap_y + 0.15}]
+rect li  1.12 [expr {$ntap_y - 0.15}] [expr {$pmos_x1 - 0.52}] [expr {$ntap_y + 0.15}]
+rect nsd 1.08 [expr {$ntap_y - 0.15}] [expr {$pmos_x1 - 0.48}] [expr {$ntap_y + 0.15}]
 rect m1 1.2 [expr {$pmos_y - 3.0}] 1.5 [expr {$pmos_y + 3.0}]
 rect mcon 1.265 [expr {$pmos_y - 2.8}] 1.435 [expr {$pmos_y + 2.8}]
 stub 1.35 [expr {$pmos_y - 3.0}] $track(B,vdd)
 lappend reach(B,vdd) 1.35
 
-tap_strip 1.2 [expr {$nmos_y - 4.0}] 1.5 [expr {$nmos_y + 4.0}]
+tap_strip 1.2 [expr {$ptap_y - 0.15}] 1.5 [expr {$nmos_y + 4.0}]
+tap_strip 1.2 [expr {$ptap_y - 0.15}] [expr {$nmos_x1 - 0.6}] [expr {$ptap_y + 0.15}]
 rect m1 1.2 [expr {$nmos_y - 4.0}] 1.5 [expr {$nmos_y + 4.0}]
 rect mcon 1.265 [expr {$nmos_y - 3.8}] 1.435 [expr {$nmos_y + 3.8}]
 stub 1.35 [expr {$nmos_y - 4.0}] $track(C,vss)
@@ -265,11 +274,11 @@ foreach net [lsort -unique [concat $channel(A) $channel(B) $channel(C)]] {
 set array_x  [expr {max($pmos_x1, $nmos_x1) + 1.0 + $shared * $track_pitch + 2.0}]
 set array_y  [expr {$track(C,[lindex $channel(C) end]) - 4.0}]
 set col1_x   [expr {$array_x + $unit_l / 2.0 + 1.4}]
-set track_x0 [expr {$col1_x + $unit_l / 2.0 + 1.1}]
+set track_x0 [expr {$col1_x + $unit_l / 2.0 + 1.6}]
 foreach net $drain_nets {
     set array_track($net) [expr {$track_x0 + [lsearch $drain_nets $net] * $track_pitch}]
 }
-set col2_x   [expr {$array_track(bit5) + 1.4 + $unit_l / 2.0 + 0.3}]
+set col2_x   [expr {$array_track(bit5) + 1.9 + $unit_l / 2.0 + 0.3}]
 set strip    [expr {$unit_l / 2.0 + 0.145}]
 set pad      [expr {$unit_l / 2.0 - 0.02}]
 
@@ -336,6 +345,12 @@ foreach net $drain_nets {
     rect m3 [expr {$x - 0.2}] [expr {$array_bottom + 1.0}] [expr {$x + 0.2}] [expr {$track(C,$net) + 0.19}]
     via2 $x $track(C,$net)
     lappend reach(C,$net) $x
+}
+
+# inner tap strips, between each column and the drain tracks
+foreach cx [list $col1_x $col2_x] side {1 -1} {
+    set tap_x [expr {$cx + $side * ($strip + 0.9)}]
+    tap_strip [expr {$tap_x - 0.15}] [expr {$array_bottom}] [expr {$tap_x + 0.15}] [expr {$array_y + 1.6}]
 }
 
 set ring_x0 [expr {$array_x - 0.4}]
@@ -431,6 +446,7 @@ foreach name {A B C} {
 
 # ----------------------------------------------------------------- checks
 select top cell
+drc style drc(full)
 drc check
 drc catchup
 set errors 0
