@@ -11,9 +11,10 @@ set r2_w          0.69
 set r2_l          41.1
 set r2_segments   2
 set r2_pitch      2.2
-set r1_w          1.41      ;# R1a, R1b and R_REF share one width and length
+set r1_w          1.41      ;# R1a, R1b and each part of R_REF: one width and length
 set r1_l          71
 set r1_segments   2
+set ref_parts     4         ;# R_REFa to R_REFd in series
 set r1_pitch      3.0
 set track_pitch   0.8
 
@@ -24,10 +25,11 @@ set capacitors {{C1 lo_p g1} {C3 lo_p g3} {C2 lo_n g2} {C4 lo_n g4}}
 set gate_tracks {g1 0 g3 -0.8 g2 -3.6 g4 -4.4}
 set bias_tracks {hp hn vgate rref_a rref_b}
 
-# Each resistor is listed with its two ends; both ends sit at the top
-# because every resistor has an even number of segments.
-set r2_group {{R2a g1 hp} {R2b g2 hp} {R2c g3 hn} {R2d g4 hn}}
-set r1_group {{R1a hp vgate} {R_REF rref_a rref_b} {R1b hn vgate}}
+# Each resistor is listed with its two ends and its segments; both ends
+# sit at the top because every count is even. R_REF lies between the two
+# R1, so the three share one centroid.
+set r2_group [list {R2a g1 hp} {R2b g2 hp} {R2c g3 hn} {R2d g4 hn}]
+set r1_group [list {R1a hp vgate} [list R_REF rref_a rref_b [expr {$ref_parts * $r1_segments}]] {R1b hn vgate}]
 
 # ----------------------------------------------------------------- painting
 proc rect {layer x0 y0 x1 y1} {
@@ -167,7 +169,8 @@ proc resistor_group {cell group segments pitch x0 top w seg_l} {
 
     set columns [list dummy]
     foreach entry $group {
-        for {set s 0} {$s < $segments} {incr s} { lappend columns [list $entry $s] }
+        set count [expr {[llength $entry] > 3 ? [lindex $entry 3] : $segments}]
+        for {set s 0} {$s < $count} {incr s} { lappend columns [list $entry $s $count] }
     }
     lappend columns dummy
 
@@ -178,7 +181,7 @@ proc resistor_group {cell group segments pitch x0 top w seg_l} {
         if {$column eq "dummy"} {
             rect m1 [expr {$x - $head_x}] [expr {$ring_bottom + 0.1}] [expr {$x + $head_x}] $top_hi
         } else {
-            lassign $column entry s
+            lassign $column entry s count
             lassign $entry name end_a end_b
             if {$s % 2 == 1} {
                 rect m1 [expr {$x - $pitch - $head_x}] $bot_lo [expr {$x + $head_x}] [expr {$bot_lo + 0.6}]
@@ -187,7 +190,7 @@ proc resistor_group {cell group segments pitch x0 top w seg_l} {
             }
             set net ""
             if {$s == 0} { set net $end_a }
-            if {$s == $segments - 1} { set net $end_b }
+            if {$s == $count - 1} { set net $end_b }
             if {$net ne ""} {
                 rect m1 [expr {$x - 0.13}] $top_hi [expr {$x + 0.13}] [expr {$track_y($net) + 0.18}]
                 via1 $x $track_y($net)

@@ -9,8 +9,8 @@ set pairs        10       ;# finger pairs a switch
 set pair_pitch   1.6
 set row_y        5.5      ;# row centre to channel centre
 set rb_w         1.41
-set rb_l         85.7
-set rb_segments  4        ;# even, so both ends of RB sit at the top
+set rb_l         42.2
+set rb_segments  2        ;# even, so both ends of RB sit at the top
 set rb_pitch     3.0
 
 # Row A from left to right; row B is its mirror through the centre, so

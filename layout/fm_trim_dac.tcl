@@ -6,45 +6,44 @@
 set unit_w        1
 set unit_l        20
 set unit_pitch    2.4
-set reference_units 15      ;# MR1 to MR15, the mirror's input
+set reference_units 16      ;# MR1 to MR16, the mirror's input
 set bit_units     {bit5 32 bit4 16 bit3 8 bit2 4 bit1 2 bit0 1}
-
-# ----------------------------------------------------------------- divider
-set divider_w     0.35
-set divider_l     250       ;# RD1 to RD10, one length
-set divider_count 10
-set divider_tap   9         ;# vref sits after RD9
-set divider_segments 5      ;# segments a resistor
-set divider_pitch 1.4
 
 # ----------------------------------------------------------------- reference and switches
 # name type W L drain gate source, listed left to right; pfets share one
-# n-well and every body is its rail.
+# n-well and every body is its rail. The replica switch MREP (W 15, nf 3)
+# is drawn as three single fingers.
 set pmos_row {
-    {MT   pfet 0.42 8    tail    vss       vdd}
-    {MA   pfet 8    4    amp_d   rref_a    tail}
-    {MB   pfet 8    4    amp_out vref      tail}
-    {MP1a pfet 4    4    rref_a  amp_out   vdd}
-    {MP1b pfet 4    4    rref_a  amp_out   vdd}
-    {MP1c pfet 4    4    rref_a  amp_out   vdd}
-    {MP1d pfet 4    4    rref_a  amp_out   vdd}
-    {MP2  pfet 4    4    nbias   amp_out   vdd}
-    {MIP  pfet 1    0.15 sign_n  trim_sign vdd}
+    {MLA   pfet_01v8_lvt 8  2    amp_d   amp_d     vdd}
+    {MLB   pfet_01v8_lvt 8  2    amp_out amp_d     vdd}
+    {MP1a  pfet_01v8_lvt 16 4    rref_a  amp_out   vdd}
+    {MP1b  pfet_01v8_lvt 16 4    rref_a  amp_out   vdd}
+    {MP1c  pfet_01v8_lvt 16 4    rref_a  amp_out   vdd}
+    {MP1d  pfet_01v8_lvt 16 4    rref_a  amp_out   vdd}
+    {MP2   pfet_01v8_lvt 16 4    nbias   amp_out   vdd}
+    {MIP   pfet_01v8     1  0.15 sign_n  trim_sign vdd}
 }
 set nmos_row {
-    {MLA  nfet 2    8    amp_d   amp_d     vss}
-    {MLB  nfet 2    8    amp_out amp_d     vss}
-    {MG   nfet 10   0.15 rref_b  vdd       vss}
-    {MS5  nfet 4    0.5  sum     trim5     bit5}
-    {MS4  nfet 2    0.5  sum     trim4     bit4}
-    {MS3  nfet 1    0.5  sum     trim3     bit3}
-    {MS2  nfet 0.5  0.5  sum     trim2     bit2}
-    {MS1  nfet 0.42 0.5  sum     trim1     bit1}
-    {MS0  nfet 0.42 0.5  sum     trim0     bit0}
-    {MSP  nfet 2    0.5  hp      sign_n    sum}
-    {MSN  nfet 2    0.5  hn      trim_sign sum}
-    {MIN  nfet 0.42 0.15 sign_n  trim_sign vss}
+    {MT    nfet_01v8     1    20   tail    vdd       vss}
+    {MA    nfet_01v8     8    4    amp_d   rref_a    tail}
+    {MB    nfet_01v8     8    4    amp_out vgate     tail}
+    {MREPa nfet_01v8     5    0.15 rref_b  rref_b    vss}
+    {MREPb nfet_01v8     5    0.15 rref_b  rref_b    vss}
+    {MREPc nfet_01v8     5    0.15 rref_b  rref_b    vss}
+    {MS5   nfet_01v8     4    0.5  sum     trim5     bit5}
+    {MS4   nfet_01v8     2    0.5  sum     trim4     bit4}
+    {MS3   nfet_01v8     1    0.5  sum     trim3     bit3}
+    {MS2   nfet_01v8     0.5  0.5  sum     trim2     bit2}
+    {MS1   nfet_01v8     0.42 0.5  sum     trim1     bit1}
+    {MS0   nfet_01v8     0.42 0.5  sum     trim0     bit0}
+    {MSP   nfet_01v8     2    0.5  hp      sign_n    sum}
+    {MSN   nfet_01v8     2    0.5  hn      trim_sign sum}
+    {MIN   nfet_01v8     0.42 0.15 sign_n  trim_sign vss}
 }
+
+# compensation capacitor CC, top plate on vdd
+set cc_w          30
+set cc_l          30
 set device_gap    1.2
 set track_pitch   0.8
 
@@ -94,8 +93,9 @@ snap internal
 # Gates rise to the channel above a row and both diffusion ends fall to
 # the channel below it, so each net needs one track a channel.
 proc device_geometry {type w l} {
-    set shift [expr {$type eq "pfet" ? 0.18 : 0.155}]
-    set pad   [expr {$type eq "pfet" ? 0.255 : 0.235}]
+    set pfet  [string match pfet* $type]
+    set shift [expr {$pfet ? 0.18 : 0.155}]
+    set pad   [expr {$pfet ? 0.255 : 0.235}]
     return [list [expr {-$w / 2.0 - $shift}] [expr {$w / 2.0 + $pad}] \
                  [expr {$l / 2.0 + 0.145}] [expr {$l / 2.0 + 0.5}]]
 }
@@ -118,15 +118,13 @@ proc device_row {row y x0 {draw 1}} {
 foreach device [concat $pmos_row $nmos_row] {
     lassign $device name type w l
     if {![info exists cells($type,$w,$l)]} {
-        set cells($type,$w,$l) [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+        set cells($type,$w,$l) [magic::gencell_makecell sky130::sky130_fd_pr__${type} \
             w $w l $l nf 1 guard 0 botc 0]
     }
 }
 set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w $unit_w l $unit_l nf 1 guard 0]
-set divider_cell [magic::gencell_makecell \
-    sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $divider_w]] \
-    w $divider_w l [expr {double($divider_l) / $divider_segments}] guard 0]
+set cc_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_l]
 load fm_trim_dac
 
 proc nets_of {row which} {
@@ -154,13 +152,14 @@ proc row_extent {row} {
 set channel(A) [lsort -unique [nets_of $pmos_row gate]]
 set channel(B) [lsort -unique [concat [nets_of $pmos_row diffusion] [nets_of $nmos_row gate]]]
 set channel(C) [lsort -unique [concat [nets_of $nmos_row diffusion] \
-    nbias bit5 bit4 bit3 bit2 bit1 bit0 vgate rref_b vref vss]]
+    nbias bit5 bit4 bit3 bit2 bit1 bit0 amp_out vdd vss]]
 
 # A tap strip runs under each row, so every diffusion keeps within the
 # 15 um latch-up distance of a tap.
 set pmos_y 0.0
 lassign [row_extent $pmos_row] low high
-set channel_y(A) [expr {$pmos_y + $high + 1.2}]
+set ntap_top     [expr {$pmos_y + $high + 0.7}]
+set channel_y(A) [expr {$ntap_top + 1.2}]
 set ntap_y       [expr {$pmos_y + $low - 0.9}]
 set well_bottom  [expr {$ntap_y - 0.65}]
 set channel_y(B) [expr {$well_bottom - 1.0}]
@@ -224,14 +223,16 @@ wire_row $pmos_placed A B
 wire_row $nmos_placed B C
 
 # ----------------------------------------------------------------- wells and taps
-set pmos_half 4.6
-rect nwell 0.6 $well_bottom [expr {$pmos_x1 + 0.3}] [expr {$pmos_y + $pmos_half}]
-rect nsc 1.2 [expr {$ntap_y - 0.15}] 1.5 [expr {$pmos_y + 3.0}]
-rect li  1.2 [expr {$ntap_y - 0.15}] 1.5 [expr {$pmos_y + 3.08}]
-rect nsd 1.2 [expr {$ntap_y - 0.15}] 1.5 [expr {$pmos_y + 3.12}]
-rect nsc 1.2 [expr {$ntap_y - 0.15}] [expr {$pmos_x1 - 0.6}] [expr {$ntap_y + 0.15}]
-rect li  1.12 [expr {$ntap_y - 0.15}] [expr {$pmos_x1 - 0.52}] [expr {$ntap_y + 0.15}]
-rect nsd 1.08 [expr {$ntap_y - 0.15}] [expr {$pmos_x1 - 0.48}] [expr {$ntap_y + 0.15}]
+lassign [row_extent $pmos_row] low high
+rect nwell 0.6 $well_bottom [expr {$pmos_x1 + 0.3}] [expr {$ntap_top + 0.65}]
+rect nsc 1.2 [expr {$ntap_y - 0.15}] 1.5 [expr {$ntap_top + 0.15}]
+rect li  1.2 [expr {$ntap_y - 0.15}] 1.5 [expr {$ntap_top + 0.15}]
+rect nsd 1.2 [expr {$ntap_y - 0.15}] 1.5 [expr {$ntap_top + 0.15}]
+foreach y [list $ntap_y $ntap_top] {
+    rect nsc 1.2  [expr {$y - 0.15}] [expr {$pmos_x1 - 0.6}]  [expr {$y + 0.15}]
+    rect li  1.12 [expr {$y - 0.15}] [expr {$pmos_x1 - 0.52}] [expr {$y + 0.15}]
+    rect nsd 1.08 [expr {$y - 0.15}] [expr {$pmos_x1 - 0.48}] [expr {$y + 0.15}]
+}
 rect m1 1.2 [expr {$pmos_y - 3.0}] 1.5 [expr {$pmos_y + 3.0}]
 rect mcon 1.265 [expr {$pmos_y - 2.8}] 1.435 [expr {$pmos_y + 2.8}]
 stub 1.35 [expr {$pmos_y - 3.0}] $track(B,vdd)
@@ -247,9 +248,10 @@ lappend reach(C,vss) 1.35
 # ----------------------------------------------------------------- unit array
 # Every unit sink and mirror input in one array of two columns, a dummy at
 # each end of a column. The codes are spread by error diffusion along the
-# array so that every bit keeps its centroid near the middle.
+# array so that every bit keeps its centroid near the middle; an odd count
+# leaves one more dummy at the top of the second column.
 set slots [expr {$reference_units + 63}]
-set rows  [expr {$slots / 2}]
+set rows  [expr {($slots + 1) / 2}]
 set wants [concat nbias $reference_units $bit_units]
 foreach {net count} $wants { set given($net) 0 }
 set assignment {}
@@ -262,6 +264,14 @@ for {set slot 0} {$slot < $slots} {incr slot} {
     }
     incr given($best)
     lappend assignment $best
+}
+while {[llength $assignment] < 2 * $rows} { lappend assignment dummy }
+
+# column 1 runs down the array and column 2 back up
+proc slot_net {column row} {
+    if {$row < 0 || $row >= $::rows} { return dummy }
+    set slot [expr {$column == 1 ? $row : 2 * $::rows - 1 - $row}]
+    return [lindex $::assignment $slot]
 }
 
 set drain_nets {nbias bit0 bit1 bit2 bit3 bit4 bit5}
@@ -288,31 +298,28 @@ proc unit_y {column row} {
     return $y
 }
 
-set arm(1) ""
-set arm(2) ""
 foreach column {1 2} cx [list $col1_x $col2_x] side {1 -1} orient {0 180} {
     for {set row -1} {$row <= $rows} {incr row} {
-        set y [unit_y $column $row]
+        set y   [unit_y $column $row]
+        set net [slot_net $column $row]
         place $unit_cell $cx $y $orient
         set rail_x [expr {$cx - $side * ($strip + 0.7)}]
         rect m1 [expr {min($rail_x, $cx - $side * $strip)}] [expr {$y - 0.3}] \
                 [expr {max($rail_x, $cx - $side * $strip)}] [expr {$y + 0.3}]
-        if {$row < 0 || $row == $rows} {
+        if {$net eq "dummy"} {
             foreach s {-1 1} {
                 rect m1 [expr {$cx + $s * ($strip + 0.115)}] [expr {$y + 0.3}] [expr {$cx + $s * ($pad - 0.1)}] [expr {$y + 0.89}]
                 rect m1 [expr {$cx + $s * ($strip + 0.115)}] [expr {$y - 0.89}] [expr {$cx + $s * ($pad - 0.1)}] [expr {$y - 0.3}]
             }
             continue
         }
-        set slot [expr {$column == 1 ? $row : $slots - 1 - $row}]
-        set net  [lindex $assignment $slot]
-        set dx   [expr {$cx + $side * ($strip - 0.115)}]
+        set dx [expr {$cx + $side * ($strip - 0.115)}]
         rect m1 [expr {min($dx, $array_track($net))}] [expr {$y - 0.13}] \
                 [expr {max($dx, $array_track($net))}] [expr {$y + 0.13}]
         via12 $array_track($net) $y
-        lappend used($column,$row) $net
-        if {$row < $rows - 1} {
+        if {[slot_net $column [expr {$row + 1}]] ne "dummy"} {
             rect m1 [expr {$cx - $pad}] [expr {$y - 1.74}] [expr {$cx + $pad}] [expr {$y - 0.66}]
+            set bridged($column,$row) 1
         }
     }
     set rail_x [expr {$cx - $side * ($strip + 0.7)}]
@@ -324,15 +331,16 @@ foreach column {1 2} cx [list $col1_x $col2_x] side {1 -1} orient {0 180} {
 # Gate arms to the nbias track, on rows where the other column's unit at
 # the same height is a mirror input, so the arm and that unit's drain
 # stub are one net.
+set arm(1) ""
+set arm(2) ""
 for {set row 0} {$row < $rows - 1} {incr row} {
-    set y [expr {[unit_y 1 $row] - $unit_pitch / 2.0}]
-    if {$arm(1) eq "" && [lindex $assignment [expr {$slots - 1 - $row}]] eq "nbias"} {
+    if {$arm(1) eq "" && [info exists bridged(1,$row)] && [slot_net 2 $row] eq "nbias"} {
+        set y [expr {[unit_y 1 $row] - $unit_pitch / 2.0}]
         rect m1 [expr {$col1_x + $pad - 0.2}] [expr {$y - 0.13}] [expr {$array_track(nbias) + 0.13}] [expr {$y + 0.13}]
         set arm(1) $row
     }
-    set y [expr {[unit_y 2 $row] - $unit_pitch / 2.0}]
-    set other [expr {$row + 1}]
-    if {$arm(2) eq "" && [lindex $assignment $other] eq "nbias"} {
+    if {$arm(2) eq "" && [info exists bridged(2,$row)] && [slot_net 1 [expr {$row + 1}]] eq "nbias"} {
+        set y [expr {[unit_y 2 $row] - $unit_pitch / 2.0}]
         rect m1 [expr {$array_track(nbias) - 0.13}] [expr {$y - 0.13}] [expr {$col2_x - $pad + 0.2}] [expr {$y + 0.13}]
         set arm(2) $row
     }
@@ -358,54 +366,26 @@ set ring_x1 [expr {$col2_x + $strip + 1.8}]
 box ${ring_x0}um ${array_bottom}um ${ring_x1}um [expr {$array_y + 1.6}]um
 sky130::subconn_guard_draw
 
-# ----------------------------------------------------------------- divider
-# RD1 to RD10 as one serpentine of equal segments with a dummy at each
-# end. Segments join alternately at the bottom and at the top.
-set segments  [expr {$divider_count * $divider_segments}]
-set seg_l     [expr {double($divider_l) / $divider_segments}]
-set head_x    [expr {$divider_w / 2.0 - 0.05}]
-set head_out  [expr {$seg_l / 2.0 + 2.05}]
-set div_x0    [expr {$ring_x1 + 4.0}]
-set div_top   [expr {$array_y - 1.0}]
-set div_y     [expr {$div_top - $head_out}]
-set div_bot   [expr {$div_y - $head_out}]
-set tap_after [expr {$divider_tap * $divider_segments - 1}]
-for {set index -1} {$index <= $segments} {incr index} {
-    set x [expr {$div_x0 + ($index + 1) * $divider_pitch}]
-    place $divider_cell $x $div_y
-    if {$index < 0 || $index == $segments} {
-        rect m1 [expr {$x - $head_x}] [expr {$div_bot - 1.6}] [expr {$x + $head_x}] $div_top
-        continue
-    }
-    if {$index < $segments - 1} {
-        set nx [expr {$x + $divider_pitch}]
-        if {$index % 2 == 0} {
-            rect m1 [expr {$x - $head_x}] $div_bot [expr {$nx + $head_x}] [expr {$div_bot + 0.6}]
-            if {$index == $tap_after} {
-                via12 [expr {($x + $nx) / 2.0}] [expr {$div_bot + 0.3}]
-                rect m3 [expr {($x + $nx) / 2.0 - 0.2}] [expr {$div_bot + 0.1}] [expr {($x + $nx) / 2.0 + 0.2}] [expr {$track(C,vref) + 0.19}]
-                via2 [expr {($x + $nx) / 2.0}] $track(C,vref)
-                lappend reach(C,vref) [expr {($x + $nx) / 2.0}]
-            }
-        } else {
-            rect m1 [expr {$x - $head_x}] [expr {$div_top - 0.6}] [expr {$nx + $head_x}] $div_top
-        }
-    }
-    if {$index == 0 || $index == $segments - 1} {
-        set net [expr {$index == 0 ? "vgate" : "rref_b"}]
-        stub $x $div_top $track(C,$net)
-        lappend reach(C,$net) $x
-    }
-}
-if {$tap_after % 2 != 0} { error "the vref tap must fall on a bottom joint" }
-set div_x1 [expr {$div_x0 + ($segments + 1) * $divider_pitch}]
-rect m1 [expr {$div_x0 - 0.3}] [expr {$div_bot - 1.6}] [expr {$div_x1 + 0.3}] [expr {$div_bot - 1.0}]
-tap_strip [expr {$div_x0 - 0.3}] [expr {$div_bot - 2.5}] [expr {$div_x1 + 0.3}] [expr {$div_bot - 2.2}]
-rect m1 [expr {$div_x0 - 0.3}] [expr {$div_bot - 2.5}] [expr {$div_x1 + 0.3}] [expr {$div_bot - 1.6}]
-rect mcon [expr {$div_x0}] [expr {$div_bot - 2.435}] [expr {$div_x1}] [expr {$div_bot - 2.265}]
-rect m1 [expr {$div_x1 + 0.3}] [expr {$div_bot - 2.5}] [expr {$div_x1 + 0.9}] [expr {$track(C,vss) + 0.18}]
-via1 [expr {$div_x1 + 0.6}] $track(C,vss)
-lappend reach(C,vss) [expr {$div_x1 + 0.6}]
+# ----------------------------------------------------------------- compensation capacitor
+# CC sits under channel C, left of the array. Its bottom plate rises on
+# metal 3 to amp_out; its top plate rises on metal 4 and steps down to
+# vdd beside the track, since Magic cannot stack via 2 and via 3.
+set cc_half_x [expr {$cc_w / 2.0 + 0.93}]
+set cc_half_y [expr {$cc_l / 2.0 + 0.2}]
+set cc_x      [expr {3.0 + $cc_half_x}]
+set cc_y      [expr {$track(C,[lindex $channel(C) end]) - 3.0 - $cc_half_y}]
+place $cc_cell $cc_x $cc_y
+set x [expr {$cc_x - $cc_w / 2.0 + 2.0}]
+rect m3 [expr {$x - 0.3}] [expr {$cc_y + $cc_half_y - 0.5}] [expr {$x + 0.3}] [expr {$track(C,amp_out) + 0.19}]
+via2 $x $track(C,amp_out)
+lappend reach(C,amp_out) $x
+set x [expr {$cc_x + 2.0}]
+set y $track(C,vdd)
+rect m4 [expr {$x - 0.4}] [expr {$cc_y + $cc_l / 2.0 - 1.5}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+rect m3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 1.3}] [expr {$y + 0.25}]
+via2 [expr {$x + 1.0}] $y
+lappend reach(C,vdd) [expr {$x + 1.0}]
 
 # ----------------------------------------------------------------- risers and tracks
 # A net found in more than one channel is joined by a metal 3 riser
