@@ -78,7 +78,7 @@ while k < 127
   alter vt0 dc = $&pin0
   alter vts dc = $&pins
   op
-  let shift_mv[k] = 1e3 * (v(xdut.xcore.xopen.hn) - v(xdut.xcore.xopen.hp))
+  let shift_mv[k] = 1e3 * (v(xdut.xcore.xopen.xrfcore.hn) - v(xdut.xcore.xopen.xrfcore.hp))
   destroy all
   let k = k + 1
 end

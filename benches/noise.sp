@@ -61,14 +61,14 @@ cl_n if_n 0 2p
 * gates on one half node carry equal and opposite currents through R2,
 * so the DAC's shift of that node is kept. rforce = 1T releases the gates
 * to the LO for the gain run.
-bg1 gs1 0 v = v(xdut.xopen.hp) + lo_pk
-bg2 gs2 0 v = v(xdut.xopen.hp) - lo_pk
-bg3 gs3 0 v = v(xdut.xopen.hn) + lo_pk
-bg4 gs4 0 v = v(xdut.xopen.hn) - lo_pk
-rg1 gs1 xdut.xopen.g1 {rforce}
-rg2 gs2 xdut.xopen.g2 {rforce}
-rg3 gs3 xdut.xopen.g3 {rforce}
-rg4 gs4 xdut.xopen.g4 {rforce}
+bg1 gs1 0 v = v(xdut.xopen.xrfcore.hp) + lo_pk
+bg2 gs2 0 v = v(xdut.xopen.xrfcore.hp) - lo_pk
+bg3 gs3 0 v = v(xdut.xopen.xrfcore.hn) + lo_pk
+bg4 gs4 0 v = v(xdut.xopen.xrfcore.hn) - lo_pk
+rg1 gs1 xdut.xopen.xrfcore.g1 {rforce}
+rg2 gs2 xdut.xopen.xrfcore.g2 {rforce}
+rg3 gs3 xdut.xopen.xrfcore.g3 {rforce}
+rg4 gs4 xdut.xopen.xrfcore.g4 {rforce}
 
 .control
 set num_threads = 1

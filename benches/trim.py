@@ -25,8 +25,8 @@ T_SETTLE  = 200e-9
 PERIODS   = 20
 T_STEP    = 10e-12
 PINS      = ("vt5", "vt4", "vt3", "vt2", "vt1", "vt0")
-HALF_P    = "v(xdut.xcore.xopen.hp)"
-HALF_N    = "v(xdut.xcore.xopen.hn)"
+HALF_P    = "v(xdut.xcore.xopen.xrfcore.hp)"
+HALF_N    = "v(xdut.xcore.xopen.xrfcore.hn)"
 
 BENCH = """* Fantail mixer trim search
 .include {header}
