@@ -11,8 +11,8 @@ set bit_units     {bit5 32 bit4 16 bit3 8 bit2 4 bit1 2 bit0 1}
 
 # ----------------------------------------------------------------- reference and switches
 # name type W L drain gate source, listed left to right; pfets share one
-# n-well and every body is its rail. The replica switch MREP (W 15, nf 3)
-# is drawn as three single fingers.
+# n-well and every body is its rail. The replica switch MREP (W 20, nf 4)
+# is drawn as four single fingers.
 set pmos_row {
     {MLA   pfet_01v8_lvt 8  2    amp_d   amp_d     vdd}
     {MLB   pfet_01v8_lvt 8  2    amp_out amp_d     vdd}
@@ -30,6 +30,7 @@ set nmos_row {
     {MREPa nfet_01v8     5    0.15 rref_b  rref_b    vss}
     {MREPb nfet_01v8     5    0.15 rref_b  rref_b    vss}
     {MREPc nfet_01v8     5    0.15 rref_b  rref_b    vss}
+    {MREPd nfet_01v8     5    0.15 rref_b  rref_b    vss}
     {MS5   nfet_01v8     4    0.5  sum     trim5     bit5}
     {MS4   nfet_01v8     2    0.5  sum     trim4     bit4}
     {MS3   nfet_01v8     1    0.5  sum     trim3     bit3}
