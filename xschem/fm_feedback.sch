@@ -4,34 +4,64 @@ K {}
 V {}
 S {}
 E {}
-T {fm_feedback  transimpedance feedback network} -200 -380 0 0 0.5 0.5 {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=x_p}
-C {iopin.sym} -400 -260 0 0 {name=p2 lab=x_n}
-C {iopin.sym} -400 -220 0 0 {name=p3 lab=if_p}
-C {iopin.sym} -400 -180 0 0 {name=p4 lab=if_n}
-C {iopin.sym} -400 -140 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RFp W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -230 0 1 {name=l1 lab=if_p}
-C {lab_pin.sym} 0 -170 0 1 {name=l2 lab=x_p}
-C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 160 -200 0 0 {name=RFn W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 160 -230 0 1 {name=l4 lab=if_n}
-C {lab_pin.sym} 160 -170 0 1 {name=l5 lab=x_n}
-C {lab_pin.sym} 140 -200 0 0 {name=l6 lab=vss}
-T {RF W 2 L 17.2, 3 kohm: sets the conversion gain} 0 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=CFp model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -230 0 1 {name=l7 lab=if_p}
-C {lab_pin.sym} 400 -170 0 1 {name=l8 lab=x_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -200 0 0 {name=CFn model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 560 -230 0 1 {name=l9 lab=if_n}
-C {lab_pin.sym} 560 -170 0 1 {name=l10 lab=x_n}
-T {CF 50 x 50 um, 5 pF: IF pole at 10.6 MHz, and the zero that the loop} 400 -140 0 0 0.2 0.2 {}
-T {needs with the RF side AC-coupled} 400 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 60 0 0 {name=CXp model=cap_mim_m3_1 W=50 L=50 MF=20 spiceprefix=X}
-C {lab_pin.sym} 0 30 0 1 {name=l11 lab=x_p}
-C {lab_pin.sym} 0 90 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 60 0 0 {name=CXn model=cap_mim_m3_1 W=50 L=50 MF=20 spiceprefix=X}
-C {lab_pin.sym} 160 30 0 1 {name=l13 lab=x_n}
-C {lab_pin.sym} 160 90 0 1 {name=l14 lab=vss}
-T {C_X 20 x 50 x 50 um, 100 pF: holds the op-amp input quiet at the LO,} 0 130 0 0 0.2 0.2 {}
-T {and sets the loop crossover below the op-amp's second pole} 0 150 0 0 0.2 0.2 {}
+T {fm_feedback  transimpedance feedback network} -320 -160 0 0 0.5 0.5 {}
+C {iopin.sym} -260 -80 0 0 {name=p1 lab=x_p}
+C {iopin.sym} -260 -40 0 0 {name=p2 lab=x_n}
+C {iopin.sym} -260 0 0 0 {name=p3 lab=if_p}
+C {iopin.sym} -260 40 0 0 {name=p4 lab=if_n}
+C {iopin.sym} -260 80 0 0 {name=p5 lab=vss}
+T {RF 3 kohm sets the conversion gain, and CF 3.6 pF puts the RF-CF pole at 14.7 MHz,} 0 -100 0 0 0.2 0.2 {}
+T {above 11 MHz with resistors and capacitors high. C_X holds the op-amp inputs quiet} 0 -80 0 0 0.2 0.2 {}
+T {at the LO, and R_X in series gives the no-LO loop a resistive input above 3 MHz.} 0 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 100 0 0 {name=RFp W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
+T {W 2 L 17.2, 3 kohm} 125 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 100 0 0 {name=CFp model=cap_mim_m3_1 W=42.3 L=42.3 MF=1 spiceprefix=X}
+T {42.3 x 42.3 um, 3.6 pF} 245 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 260 0 0 {name=CXp model=cap_mim_m3_1 W=50 L=50 MF=20 spiceprefix=X}
+T {20 x 50 x 50 um, 100 pF} 365 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 340 380 0 0 {name=RXp W=16 L=0.5 model=res_high_po spiceprefix=X mult=1}
+T {W 16 L 0.5, 37 ohm} 365 355 0 0 0.2 0.2 {}
+N 100 70 100 20 {}
+N 220 70 220 20 {}
+N 100 20 220 20 {}
+C {lab_pin.sym} 100 20 0 0 {name=l1 lab=if_p}
+N 100 130 100 180 {}
+N 220 130 220 180 {}
+N 340 230 340 180 {}
+N 100 180 220 180 {}
+N 220 180 340 180 {}
+C {lab_pin.sym} 100 180 0 0 {name=l2 lab=x_p}
+N 340 290 340 350 {}
+C {lab_pin.sym} 340 290 0 1 {name=l3 lab=cx_p}
+N 340 410 340 430 {}
+C {lab_pin.sym} 340 430 0 1 {name=l4 lab=vss}
+N 80 100 60 100 {}
+C {lab_pin.sym} 60 100 0 0 {name=l5 lab=vss}
+N 320 380 300 380 {}
+C {lab_pin.sym} 300 380 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RFn W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
+T {} 625 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 100 0 0 {name=CFn model=cap_mim_m3_1 W=42.3 L=42.3 MF=1 spiceprefix=X}
+T {} 745 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 260 0 0 {name=CXn model=cap_mim_m3_1 W=50 L=50 MF=20 spiceprefix=X}
+T {} 865 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 380 0 0 {name=RXn W=16 L=0.5 model=res_high_po spiceprefix=X mult=1}
+T {} 865 355 0 0 0.2 0.2 {}
+N 600 70 600 20 {}
+N 720 70 720 20 {}
+N 600 20 720 20 {}
+C {lab_pin.sym} 600 20 0 0 {name=l7 lab=if_n}
+N 600 130 600 180 {}
+N 720 130 720 180 {}
+N 840 230 840 180 {}
+N 600 180 720 180 {}
+N 720 180 840 180 {}
+C {lab_pin.sym} 600 180 0 0 {name=l8 lab=x_n}
+N 840 290 840 350 {}
+C {lab_pin.sym} 840 290 0 1 {name=l9 lab=cx_n}
+N 840 410 840 430 {}
+C {lab_pin.sym} 840 430 0 1 {name=l10 lab=vss}
+N 580 100 560 100 {}
+C {lab_pin.sym} 560 100 0 0 {name=l11 lab=vss}
+N 820 380 800 380 {}
+C {lab_pin.sym} 800 380 0 0 {name=l12 lab=vss}

@@ -4,273 +4,410 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -1200 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 -1160 0 0 {name=p2 lab=inn}
-C {opin.sym} -400 -1120 0 0 {name=p3 lab=outp}
-C {opin.sym} -400 -1080 0 0 {name=p4 lab=outn}
-C {ipin.sym} -400 -1040 0 0 {name=p9 lab=sense_p}
-C {ipin.sym} -400 -1000 0 0 {name=p10 lab=sense_n}
-C {ipin.sym} -400 -960 0 0 {name=p5 lab=vcm}
-C {ipin.sym} -400 -920 0 0 {name=p6 lab=ibias}
-C {iopin.sym} -400 -880 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -840 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MB0 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {fm_opamp  IF op-amp, two-stage Miller with CMFB} -620 -460 0 0 0.5 0.5 {}
+C {ipin.sym} -560 -360 0 0 {name=p1 lab=inp}
+C {ipin.sym} -560 -320 0 0 {name=p2 lab=inn}
+C {opin.sym} -560 -280 0 0 {name=p3 lab=outp}
+C {opin.sym} -560 -240 0 0 {name=p4 lab=outn}
+C {ipin.sym} -560 -200 0 0 {name=p5 lab=sense_p}
+C {ipin.sym} -560 -160 0 0 {name=p6 lab=sense_n}
+C {ipin.sym} -560 -120 0 0 {name=p7 lab=vcm}
+C {ipin.sym} -560 -80 0 0 {name=p8 lab=ibias}
+C {iopin.sym} -560 -40 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -560 0 0 0 {name=p10 lab=vss}
+T {The sense inputs are pins so that the loop testbench} -620 60 0 0 0.2 0.2 {}
+T {can break the CMFB loop at the outputs. fm_core ties} -620 80 0 0 0.2 0.2 {}
+T {them to the outputs.} -620 100 0 0 0.2 0.2 {}
+L 4 -300 -60 340 -60 {dash=5}
+L 4 340 -60 340 420 {dash=5}
+L 4 340 420 -300 420 {dash=5}
+L 4 -300 420 -300 -60 {dash=5}
+T {Bias} -290 -50 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 300 0 0 {name=MB0 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -1030 0 1 {name=l1 lab=ibias}
-C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} 20 -970 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 -1000 0 1 {name=l4 lab=vss}
-T {10 uA diode, takes ibias} 60 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -1000 0 0 {name=MB1 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 4 L 2, 10 uA reference diode} -155 275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 300 0 0 {name=MB1 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -1030 0 1 {name=l5 lab=pbias}
-C {lab_pin.sym} 380 -1000 0 0 {name=l6 lab=ibias}
-C {lab_pin.sym} 420 -970 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 420 -1000 0 1 {name=l8 lab=vss}
-T {2x MB0, 20 uA into PMOS diode} 460 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -1000 0 0 {name=MB2 W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 8 L 2, 20 uA into MB2} -15 275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 60 0 0 {name=MB2 W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 -970 0 1 {name=l9 lab=pbias}
-C {lab_pin.sym} 780 -1000 0 0 {name=l10 lab=pbias}
-C {lab_pin.sym} 820 -1030 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 820 -1000 0 1 {name=l12 lab=vdd}
-T {PMOS diode, low Vov for tail headroom} 860 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -1000 0 0 {name=MT W=280 L=1 nf=14 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 16 L 1, PMOS diode} -15 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 60 0 0 {name=MT W=720 L=1 nf=36 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -970 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} 1180 -1000 0 0 {name=l14 lab=pbias}
-C {lab_pin.sym} 1220 -1030 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 1220 -1000 0 1 {name=l16 lab=vdd}
-T {tail 350 uA, 17.5x MB2} 1260 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -1000 0 0 {name=MTC W=32 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 720 L 1, 900 uA tail,} 145 35 0 0 0.2 0.2 {}
+T {Vdsat under 0.2 V at ss_cold} 145 55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 60 0 0 {name=MTC W=20 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 -970 0 1 {name=l17 lab=tailc}
-C {lab_pin.sym} 1580 -1000 0 0 {name=l18 lab=pbias}
-C {lab_pin.sym} 1620 -1030 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 1620 -1000 0 1 {name=l20 lab=vdd}
-T {CMFB tail 40 uA} 1660 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -1000 0 0 {name=M1A W=750 L=2 nf=25 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {W 20 L 1,} 285 35 0 0 0.2 0.2 {}
+T {25 uA CMFB tail} 285 55 0 0 0.2 0.2 {}
+N -180 270 -180 240 {}
+N -220 300 -240 300 {}
+N -240 300 -240 240 {}
+N -80 300 -100 300 {}
+N -100 300 -100 240 {}
+N -240 240 -180 240 {}
+N -180 240 -100 240 {}
+C {lab_pin.sym} -240 240 0 0 {name=l1 lab=ibias}
+N -40 270 -40 160 {}
+N -40 90 -40 160 {}
+N -80 60 -100 60 {}
+N -100 60 -100 160 {}
+N 80 60 60 60 {}
+N 60 60 60 160 {}
+N 220 60 200 60 {}
+N 200 60 200 160 {}
+N -100 160 -40 160 {}
+N -40 160 60 160 {}
+N 60 160 200 160 {}
+C {lab_pin.sym} 200 160 0 1 {name=l2 lab=pbias}
+N 120 90 120 120 {}
+C {lab_pin.sym} 120 120 0 1 {name=l3 lab=tail}
+N 260 90 260 120 {}
+C {lab_pin.sym} 260 120 0 1 {name=l4 lab=tailc}
+N -180 330 -180 350 {}
+C {lab_pin.sym} -180 350 0 1 {name=l5 lab=vss}
+N -180 300 -160 300 {}
+C {lab_pin.sym} -160 300 0 1 {name=l6 lab=vss}
+N -40 330 -40 350 {}
+C {lab_pin.sym} -40 350 0 1 {name=l7 lab=vss}
+N -40 300 -20 300 {}
+C {lab_pin.sym} -20 300 0 1 {name=l8 lab=vss}
+N -40 30 -40 10 {}
+C {lab_pin.sym} -40 10 0 1 {name=l9 lab=vdd}
+N -40 60 -20 60 {}
+C {lab_pin.sym} -20 60 0 1 {name=l10 lab=vdd}
+N 120 30 120 10 {}
+C {lab_pin.sym} 120 10 0 1 {name=l11 lab=vdd}
+N 120 60 140 60 {}
+C {lab_pin.sym} 140 60 0 1 {name=l12 lab=vdd}
+N 260 30 260 10 {}
+C {lab_pin.sym} 260 10 0 1 {name=l13 lab=vdd}
+N 260 60 280 60 {}
+C {lab_pin.sym} 280 60 0 1 {name=l14 lab=vdd}
+L 4 400 -60 1180 -60 {dash=5}
+L 4 1180 -60 1180 460 {dash=5}
+L 4 1180 460 400 460 {dash=5}
+L 4 400 460 400 -60 {dash=5}
+T {Input stage} 410 -50 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 100 0 0 {name=M1A W=2400 L=1.5 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 -970 0 1 {name=l21 lab=d1}
-C {lab_pin.sym} 1980 -1000 0 0 {name=l22 lab=inp}
-C {lab_pin.sym} 2020 -1030 0 1 {name=l23 lab=tail}
-C {lab_pin.sym} 2020 -1000 0 1 {name=l24 lab=tail}
-T {half of M1, 2 x 1500 um2 for 0.15 mV offset} 2060 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -680 0 0 {name=M1B W=750 L=2 nf=25 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {} 545 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M1B W=2400 L=1.5 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -650 0 1 {name=l25 lab=d1}
-C {lab_pin.sym} -20 -680 0 0 {name=l26 lab=inp}
-C {lab_pin.sym} 20 -710 0 1 {name=l27 lab=tail}
-C {lab_pin.sym} 20 -680 0 1 {name=l28 lab=tail}
-T {half of M1, low Vt leaves tail headroom} 60 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -680 0 0 {name=M2A W=750 L=2 nf=25 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {} 665 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 100 0 0 {name=M2A W=2400 L=1.5 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -650 0 1 {name=l29 lab=d2}
-C {lab_pin.sym} 380 -680 0 0 {name=l30 lab=inn}
-C {lab_pin.sym} 420 -710 0 1 {name=l31 lab=tail}
-C {lab_pin.sym} 420 -680 0 1 {name=l32 lab=tail}
-T {half of M2, 2 x 1500 um2 for 0.15 mV offset} 460 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -680 0 0 {name=M2B W=750 L=2 nf=25 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {} 945 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 100 0 0 {name=M2B W=2400 L=1.5 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 -650 0 1 {name=l33 lab=d2}
-C {lab_pin.sym} 780 -680 0 0 {name=l34 lab=inn}
-C {lab_pin.sym} 820 -710 0 1 {name=l35 lab=tail}
-C {lab_pin.sym} 820 -680 0 1 {name=l36 lab=tail}
-T {half of M2, low Vt leaves tail headroom} 860 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -680 0 0 {name=M3 W=64 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+T {} 1065 75 0 0 0.2 0.2 {}
+T {M1A, M1B, M2A, M2B: lvt W 2400 L 1.5 each, 7200 um2 a side for} 410 -20 0 0 0.2 0.2 {}
+T {0.18 mV of pair offset; bulk at vdd lifts Vt for headroom at ff_hot} 410 0 0 0 0.2 0.2 {}
+N 520 100 540 100 {}
+C {lab_pin.sym} 540 100 0 1 {name=l15 lab=vdd}
+N 520 70 520 20 {}
+N 640 100 660 100 {}
+C {lab_pin.sym} 660 100 0 1 {name=l16 lab=vdd}
+N 640 70 640 20 {}
+N 920 100 940 100 {}
+C {lab_pin.sym} 940 100 0 1 {name=l17 lab=vdd}
+N 920 70 920 20 {}
+N 1040 100 1060 100 {}
+C {lab_pin.sym} 1060 100 0 1 {name=l18 lab=vdd}
+N 1040 70 1040 20 {}
+N 520 20 640 20 {}
+N 640 20 920 20 {}
+N 920 20 1040 20 {}
+C {lab_pin.sym} 520 20 0 0 {name=l19 lab=tail}
+N 480 100 480 240 {}
+N 600 100 600 240 {}
+N 480 240 600 240 {}
+C {lab_pin.sym} 480 240 0 0 {name=l20 lab=inp}
+N 880 100 880 240 {}
+N 1000 100 1000 240 {}
+N 880 240 1000 240 {}
+C {lab_pin.sym} 1000 240 0 1 {name=l21 lab=inn}
+C {sky130_fd_pr/nfet_01v8.sym} 540 330 0 0 {name=M3 W=480 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -710 0 1 {name=l37 lab=d1}
-C {lab_pin.sym} 1180 -680 0 0 {name=l38 lab=lgate}
-C {lab_pin.sym} 1220 -650 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1220 -680 0 1 {name=l40 lab=vss}
-T {first-stage load, long L for flicker} 1260 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -680 0 0 {name=M4 W=64 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+T {} 585 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 330 0 0 {name=M4 W=480 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 -710 0 1 {name=l41 lab=d2}
-C {lab_pin.sym} 1580 -680 0 0 {name=l42 lab=lgate}
-C {lab_pin.sym} 1620 -650 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1620 -680 0 1 {name=l44 lab=vss}
-T {first-stage load, long L for flicker} 1660 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 -680 0 0 {name=RL1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 -710 0 1 {name=l45 lab=d1}
-C {lab_pin.sym} 2000 -650 0 1 {name=l46 lab=lgate}
-C {lab_pin.sym} 1980 -680 0 0 {name=l47 lab=vss}
-T {50k, sets first-stage common mode} 2060 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -360 0 0 {name=RL2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -390 0 1 {name=l48 lab=d2}
-C {lab_pin.sym} 0 -330 0 1 {name=l49 lab=lgate}
-C {lab_pin.sym} -20 -360 0 0 {name=l50 lab=vss}
-T {50k, sets first-stage common mode} 60 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -360 0 0 {name=M6 W=140 L=1 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
+T {} 1005 305 0 0 0.2 0.2 {}
+T {M3, M4: W 480 L 8, long strongly inverted loads, under a third of the offset} 410 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=RL1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+T {} 745 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 260 0 0 {name=RL2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+T {} 845 235 0 0 0.2 0.2 {}
+T {RL1, RL2: 50 k, first-stage} 680 300 0 0 0.2 0.2 {}
+T {common-mode sense} 680 320 0 0 0.2 0.2 {}
+N 520 130 520 180 {}
+N 640 130 640 180 {}
+N 560 300 560 180 {}
+N 720 230 720 180 {}
+N 520 180 560 180 {}
+N 560 180 640 180 {}
+N 640 180 720 180 {}
+C {lab_pin.sym} 520 180 0 0 {name=l22 lab=d1}
+N 920 130 920 180 {}
+N 1040 130 1040 180 {}
+N 980 300 980 180 {}
+N 820 230 820 180 {}
+N 820 180 920 180 {}
+N 920 180 980 180 {}
+N 980 180 1040 180 {}
+C {lab_pin.sym} 1040 180 0 1 {name=l23 lab=d2}
+N 520 330 500 330 {}
+N 500 330 500 420 {}
+N 940 330 920 330 {}
+N 920 330 920 420 {}
+N 720 290 720 420 {}
+N 820 290 820 420 {}
+N 500 420 720 420 {}
+N 720 420 820 420 {}
+N 820 420 920 420 {}
+C {lab_pin.sym} 500 420 0 0 {name=l24 lab=lgate}
+N 700 260 680 260 {}
+C {lab_pin.sym} 680 260 0 0 {name=l25 lab=vss}
+N 800 260 780 260 {}
+C {lab_pin.sym} 780 260 0 0 {name=l26 lab=vss}
+N 560 360 560 380 {}
+C {lab_pin.sym} 560 380 0 1 {name=l27 lab=vss}
+N 560 330 580 330 {}
+C {lab_pin.sym} 580 330 0 1 {name=l28 lab=vss}
+N 980 360 980 380 {}
+C {lab_pin.sym} 980 380 0 1 {name=l29 lab=vss}
+N 980 330 1000 330 {}
+C {lab_pin.sym} 1000 330 0 1 {name=l30 lab=vss}
+L 4 1280 -60 2060 -60 {dash=5}
+L 4 2060 -60 2060 460 {dash=5}
+L 4 2060 460 1280 460 {dash=5}
+L 4 1280 460 1280 -60 {dash=5}
+T {Second stage and compensation} 1290 -50 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M8 W=100 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -390 0 1 {name=l51 lab=outp}
-C {lab_pin.sym} 380 -360 0 0 {name=l52 lab=d1}
-C {lab_pin.sym} 420 -330 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 420 -360 0 1 {name=l54 lab=vss}
-T {about 560 uA, short L keeps first-stage node light} 460 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -360 0 0 {name=M7 W=140 L=1 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 100 L 0.5, CMFB-set source; high} 1445 75 0 0 0.2 0.2 {}
+T {Vsg keeps pgate low at ff_hot} 1445 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 330 0 0 {name=M6 W=70 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 -390 0 1 {name=l55 lab=outn}
-C {lab_pin.sym} 780 -360 0 0 {name=l56 lab=d2}
-C {lab_pin.sym} 820 -330 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 820 -360 0 1 {name=l58 lab=vss}
-T {about 560 uA, short L keeps first-stage node light} 860 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -360 0 0 {name=M8 W=112 L=0.35 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 70 L 0.5, about 490 uA,} 1445 305 0 0 0.2 0.2 {}
+T {gm 5.5 mS for the second pole} 1445 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 260 0 0 {name=CC1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+T {0.65 pF} 1545 235 0 0 0.2 0.2 {}
+T {Miller, sets GBW} 1545 255 0 0 0.2 0.2 {}
+N 1420 70 1420 50 {}
+C {lab_pin.sym} 1420 50 0 1 {name=l31 lab=vdd}
+N 1420 100 1440 100 {}
+C {lab_pin.sym} 1440 100 0 1 {name=l32 lab=vdd}
+N 1380 100 1360 100 {}
+C {lab_pin.sym} 1360 100 0 0 {name=l33 lab=pgate}
+N 1420 130 1420 200 {}
+N 1420 200 1420 300 {}
+N 1520 230 1520 200 {}
+N 1420 200 1520 200 {}
+N 1520 200 1600 200 {}
+C {lab_pin.sym} 1600 200 0 1 {name=l34 lab=outp}
+N 1380 330 1360 330 {}
+N 1360 330 1360 420 {}
+N 1360 420 1520 420 {}
+N 1520 420 1520 290 {}
+C {lab_pin.sym} 1360 420 0 0 {name=l35 lab=d1}
+N 1420 360 1420 380 {}
+C {lab_pin.sym} 1420 380 0 1 {name=l36 lab=vss}
+N 1420 330 1440 330 {}
+C {lab_pin.sym} 1440 330 0 1 {name=l37 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M9 W=100 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -330 0 1 {name=l59 lab=outp}
-C {lab_pin.sym} 1180 -360 0 0 {name=l60 lab=pgate}
-C {lab_pin.sym} 1220 -390 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1220 -360 0 1 {name=l62 lab=vdd}
-T {600 uA source set by CMFB} 1260 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -360 0 0 {name=M9 W=112 L=0.35 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 100 L 0.5} 1845 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 330 0 0 {name=M7 W=70 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 -330 0 1 {name=l63 lab=outn}
-C {lab_pin.sym} 1580 -360 0 0 {name=l64 lab=pgate}
-C {lab_pin.sym} 1620 -390 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 1620 -360 0 1 {name=l66 lab=vdd}
-T {600 uA source set by CMFB} 1660 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -360 0 0 {name=M10 W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 70 L 0.5} 1845 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 260 0 0 {name=CC2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+T {} 1945 235 0 0 0.2 0.2 {}
+N 1820 70 1820 50 {}
+C {lab_pin.sym} 1820 50 0 1 {name=l38 lab=vdd}
+N 1820 100 1840 100 {}
+C {lab_pin.sym} 1840 100 0 1 {name=l39 lab=vdd}
+N 1780 100 1760 100 {}
+C {lab_pin.sym} 1760 100 0 0 {name=l40 lab=pgate}
+N 1820 130 1820 200 {}
+N 1820 200 1820 300 {}
+N 1920 230 1920 200 {}
+N 1820 200 1920 200 {}
+N 1920 200 2000 200 {}
+C {lab_pin.sym} 2000 200 0 1 {name=l41 lab=outn}
+N 1780 330 1760 330 {}
+N 1760 330 1760 420 {}
+N 1760 420 1920 420 {}
+N 1920 420 1920 290 {}
+C {lab_pin.sym} 1760 420 0 0 {name=l42 lab=d2}
+N 1820 360 1820 380 {}
+C {lab_pin.sym} 1820 380 0 1 {name=l43 lab=vss}
+N 1820 330 1840 330 {}
+C {lab_pin.sym} 1840 330 0 1 {name=l44 lab=vss}
+L 4 2100 -60 2520 -60 {dash=5}
+L 4 2520 -60 2520 460 {dash=5}
+L 4 2520 460 2100 460 {dash=5}
+L 4 2100 460 2100 -60 {dash=5}
+T {Start-up} 2110 -50 0 0 0.4 0.4 {}
+T {M10, M11: W 4 L 2, 10 uA always-on} 2110 -20 0 0 0.2 0.2 {}
+T {pull-downs, pull the outputs out} 2110 0 0 0 0.2 0.2 {}
+T {of the all-high state} 2110 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 330 0 0 {name=M10 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 -390 0 1 {name=l67 lab=outp}
-C {lab_pin.sym} 1980 -360 0 0 {name=l68 lab=ibias}
-C {lab_pin.sym} 2020 -330 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 2020 -360 0 1 {name=l70 lab=vss}
-T {always-on 40 uA pull-down for start-up} 2060 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=M11 W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {} 2245 305 0 0 0.2 0.2 {}
+N 2220 300 2220 260 {}
+C {lab_pin.sym} 2220 260 0 1 {name=l45 lab=outp}
+N 2180 330 2160 330 {}
+C {lab_pin.sym} 2160 330 0 0 {name=l46 lab=ibias}
+N 2220 360 2220 380 {}
+C {lab_pin.sym} 2220 380 0 1 {name=l47 lab=vss}
+N 2220 330 2240 330 {}
+C {lab_pin.sym} 2240 330 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=M11 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -70 0 1 {name=l71 lab=outn}
-C {lab_pin.sym} -20 -40 0 0 {name=l72 lab=ibias}
-C {lab_pin.sym} 20 -10 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 20 -40 0 1 {name=l74 lab=vss}
-T {always-on 40 uA pull-down for start-up} 60 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -40 0 0 {name=CC1 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -70 0 1 {name=l75 lab=d1}
-C {lab_pin.sym} 400 -10 0 1 {name=l76 lab=outp}
-T {Miller cap 0.56 pF} 460 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -40 0 0 {name=CC2 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 -70 0 1 {name=l77 lab=d2}
-C {lab_pin.sym} 800 -10 0 1 {name=l78 lab=outn}
-T {Miller cap 0.56 pF} 860 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -40 0 0 {name=RS1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -70 0 1 {name=l79 lab=sense_p}
-C {lab_pin.sym} 1200 -10 0 1 {name=l80 lab=sense}
-C {lab_pin.sym} 1180 -40 0 0 {name=l81 lab=vss}
-T {50k sense, light load on the output} 1260 20 0 0 0.2 0.2 {}
-T {The sense inputs are pins so the loop testbench can break the CMFB loop at the outputs.} 1200 60 0 0 0.2 0.2 {}
-T {fm_core ties them to the outputs.} 1200 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -40 0 0 {name=RS2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 -70 0 1 {name=l82 lab=sense_n}
-C {lab_pin.sym} 1600 -10 0 1 {name=l83 lab=sense}
-C {lab_pin.sym} 1580 -40 0 0 {name=l84 lab=vss}
-T {50k sense, light load on the output} 1660 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -40 0 0 {name=CS1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -70 0 1 {name=l85 lab=sense_p}
-C {lab_pin.sym} 2000 -10 0 1 {name=l86 lab=sense}
-T {0.4 pF, cancels the sense pole} 2060 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 280 0 0 {name=CS2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 250 0 1 {name=l87 lab=sense_n}
-C {lab_pin.sym} 0 310 0 1 {name=l88 lab=sense}
-T {0.4 pF, cancels the sense pole} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 280 0 0 {name=MC1 W=40 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {} 2445 305 0 0 0.2 0.2 {}
+N 2420 300 2420 260 {}
+C {lab_pin.sym} 2420 260 0 1 {name=l49 lab=outn}
+N 2380 330 2360 330 {}
+C {lab_pin.sym} 2360 330 0 0 {name=l50 lab=ibias}
+N 2420 360 2420 380 {}
+C {lab_pin.sym} 2420 380 0 1 {name=l51 lab=vss}
+N 2420 330 2440 330 {}
+C {lab_pin.sym} 2440 330 0 1 {name=l52 lab=vss}
+L 4 400 560 1620 560 {dash=5}
+L 4 1620 560 1620 1160 {dash=5}
+L 4 1620 1160 400 1160 {dash=5}
+L 4 400 1160 400 560 {dash=5}
+T {CMFB} 410 570 0 0 0.4 0.4 {}
+T {RS1, RS2: 50 k sense, light output load; CS1, CS2: 1 pF, cancel the sense pole} 410 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 750 0 0 {name=RS1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+T {} 525 725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=CS1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {} 625 725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 750 0 0 {name=RS2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+T {} 725 725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 750 0 0 {name=CS2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {} 825 725 0 0 0.2 0.2 {}
+N 500 720 500 680 {}
+N 500 780 500 820 {}
+N 600 720 600 680 {}
+N 600 780 600 820 {}
+N 500 680 600 680 {}
+C {lab_pin.sym} 500 680 0 0 {name=l53 lab=sense_p}
+N 700 720 700 680 {}
+N 700 780 700 820 {}
+N 800 720 800 680 {}
+N 800 780 800 820 {}
+N 700 680 800 680 {}
+C {lab_pin.sym} 800 680 0 1 {name=l54 lab=sense_n}
+N 480 750 460 750 {}
+C {lab_pin.sym} 460 750 0 0 {name=l55 lab=vss}
+N 680 750 660 750 {}
+C {lab_pin.sym} 660 750 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 900 0 0 {name=MC1 W=40 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 310 0 1 {name=l89 lab=cfb1}
-C {lab_pin.sym} 380 280 0 0 {name=l90 lab=sense}
-C {lab_pin.sym} 420 250 0 1 {name=l91 lab=sdeg1}
-C {lab_pin.sym} 420 280 0 1 {name=l92 lab=tailc}
-T {CMFB pair, sense side} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 280 0 0 {name=MC2 W=40 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {} 1025 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MC2 W=40 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 310 0 1 {name=l93 lab=cfb2}
-C {lab_pin.sym} 780 280 0 0 {name=l94 lab=vcm}
-C {lab_pin.sym} 820 250 0 1 {name=l95 lab=sdeg2}
-C {lab_pin.sym} 820 280 0 1 {name=l96 lab=tailc}
-T {CMFB pair, reference side} 860 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 280 0 0 {name=RD1 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 250 0 1 {name=l97 lab=tailc}
-C {lab_pin.sym} 1200 310 0 1 {name=l98 lab=sdeg1}
-C {lab_pin.sym} 1180 280 0 0 {name=l99 lab=vss}
-T {5k degeneration, sets CMFB gm} 1260 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 280 0 0 {name=RD2 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 250 0 1 {name=l100 lab=tailc}
-C {lab_pin.sym} 1600 310 0 1 {name=l101 lab=sdeg2}
-C {lab_pin.sym} 1580 280 0 0 {name=l102 lab=vss}
-T {5k degeneration, sets CMFB gm} 1660 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 280 0 0 {name=MC3 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {} 1245 875 0 0 0.2 0.2 {}
+T {MC1, MC2: lvt W 40 L 2, bulk at vdd keeps MC2} 880 640 0 0 0.2 0.2 {}
+T {saturated at ff_hot} 880 660 0 0 0.2 0.2 {}
+N 960 900 960 820 {}
+N 500 820 600 820 {}
+N 600 820 700 820 {}
+N 700 820 800 820 {}
+N 800 820 960 820 {}
+C {lab_pin.sym} 960 820 0 1 {name=l57 lab=sense}
+N 1180 900 1160 900 {}
+C {lab_pin.sym} 1160 900 0 0 {name=l58 lab=vcm}
+N 1000 870 1000 850 {}
+N 1000 900 1020 900 {}
+C {lab_pin.sym} 1020 900 0 1 {name=l59 lab=vdd}
+N 1220 870 1220 850 {}
+N 1220 900 1240 900 {}
+C {lab_pin.sym} 1240 900 0 1 {name=l60 lab=vdd}
+N 1000 850 1220 850 {}
+C {lab_pin.sym} 1000 850 0 0 {name=l61 lab=tailc}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1060 0 0 {name=MC3 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 250 0 1 {name=l103 lab=cfb1}
-C {lab_pin.sym} 1980 280 0 0 {name=l104 lab=cfb1}
-C {lab_pin.sym} 2020 310 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 2020 280 0 1 {name=l106 lab=vss}
-T {diode load, 20 uA} 2060 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MC4 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {} 1025 1035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1060 0 0 {name=MC4 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 570 0 1 {name=l107 lab=cfb2}
-C {lab_pin.sym} -20 600 0 0 {name=l108 lab=cfb2}
-C {lab_pin.sym} 20 630 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l110 lab=vss}
-T {dummy diode, keeps pair symmetric} 60 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MC5 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 570 0 1 {name=l111 lab=pgate}
-C {lab_pin.sym} 380 600 0 0 {name=l112 lab=cfb1}
-C {lab_pin.sym} 420 630 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 420 600 0 1 {name=l114 lab=vss}
-T {3x MC3, 60 uA into PMOS diode} 460 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MC6 W=11.2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 630 0 1 {name=l115 lab=pgate}
-C {lab_pin.sym} 780 600 0 0 {name=l116 lab=pgate}
-C {lab_pin.sym} 820 570 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 820 600 0 1 {name=l118 lab=vdd}
-T {1/10 of M8, sets output sources} 860 660 0 0 0.2 0.2 {}
-T {fm_opamp.sch  IF op-amp, two-stage Miller with CMFB} -400 -1400 0 0 0.4 0.4 {}
-T {bias} 0 -1080 0 0 0.4 0.4 {}
-T {input pair and first stage} 400 -1080 0 0 0.4 0.4 {}
-T {second stage} 0 -440 0 0 0.4 0.4 {}
-T {common-mode feedback} 1200 -120 0 0 0.4 0.4 {}
+T {} 1245 1035 0 0 0.2 0.2 {}
+T {MC3, MC4: W 4 L 4 mirror load, output drives pgate directly} 880 1130 0 0 0.2 0.2 {}
+N 1000 930 1000 980 {}
+N 1000 1030 1000 980 {}
+N 960 1060 940 1060 {}
+N 940 1060 940 980 {}
+N 1180 1060 1160 1060 {}
+N 1160 1060 1160 980 {}
+N 940 980 1000 980 {}
+N 1000 980 1160 980 {}
+C {lab_pin.sym} 940 980 0 0 {name=l62 lab=cfb}
+N 1220 930 1220 1000 {}
+N 1220 1000 1220 1030 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1060 0 0 {name=CM1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {} 1385 1035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1060 0 0 {name=CM2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {} 1505 1035 0 0 0.2 0.2 {}
+T {CM1, CM2: 0.3 pF, Miller} 1300 930 0 0 0.2 0.2 {}
+T {compensation of the CMFB} 1300 950 0 0 0.2 0.2 {}
+N 1360 1030 1360 1000 {}
+N 1480 1030 1480 1000 {}
+N 1220 1000 1360 1000 {}
+N 1360 1000 1480 1000 {}
+C {lab_pin.sym} 1480 1000 0 1 {name=l63 lab=pgate}
+N 1360 1090 1360 1110 {}
+C {lab_pin.sym} 1360 1110 0 1 {name=l64 lab=outp}
+N 1480 1090 1480 1110 {}
+C {lab_pin.sym} 1480 1110 0 1 {name=l65 lab=outn}
+N 1000 1090 1000 1110 {}
+C {lab_pin.sym} 1000 1110 0 1 {name=l66 lab=vss}
+N 1000 1060 1020 1060 {}
+C {lab_pin.sym} 1020 1060 0 1 {name=l67 lab=vss}
+N 1220 1090 1220 1110 {}
+C {lab_pin.sym} 1220 1110 0 1 {name=l68 lab=vss}
+N 1220 1060 1240 1060 {}
+C {lab_pin.sym} 1240 1060 0 1 {name=l69 lab=vss}
