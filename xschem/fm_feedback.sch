@@ -10,17 +10,17 @@ C {iopin.sym} -260 -40 0 0 {name=p2 lab=x_n}
 C {iopin.sym} -260 0 0 0 {name=p3 lab=if_p}
 C {iopin.sym} -260 40 0 0 {name=p4 lab=if_n}
 C {iopin.sym} -260 80 0 0 {name=p5 lab=vss}
-T {RF 3 kohm sets the conversion gain, and CF 3.6 pF puts the RF-CF pole at 14.7 MHz,} 0 -100 0 0 0.2 0.2 {}
-T {above 11 MHz with resistors and capacitors high. C_X holds the op-amp inputs quiet} 0 -80 0 0 0.2 0.2 {}
+T {RF 3 kohm sets the conversion gain, and CF 3.5 pF puts the RF-CF pole at 15.3 MHz,} 0 -100 0 0 0.2 0.2 {}
+T {above 12 MHz with resistors and capacitors high. C_X holds the op-amp inputs quiet} 0 -80 0 0 0.2 0.2 {}
 T {at the LO, and R_X in series gives the no-LO loop a resistive input above 3 MHz.} 0 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 100 0 0 {name=RFp W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
 T {W 2 L 17.2, 3 kohm} 125 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 100 0 0 {name=CFp model=cap_mim_m3_1 W=42.3 L=42.3 MF=1 spiceprefix=X}
-T {42.3 x 42.3 um, 3.6 pF} 245 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 100 0 0 {name=CFp model=cap_mim_m3_1 W=41.5 L=41.5 MF=1 spiceprefix=X}
+T {41.5 x 41.5 um, 3.5 pF} 245 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 260 0 0 {name=CXp model=cap_mim_m3_1 W=50 L=50 MF=20 spiceprefix=X}
 T {20 x 50 x 50 um, 100 pF} 365 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 340 380 0 0 {name=RXp W=16 L=0.5 model=res_high_po spiceprefix=X mult=1}
-T {W 16 L 0.5, 37 ohm} 365 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 340 380 0 0 {name=RXp W=16 L=1 model=res_high_po spiceprefix=X mult=1}
+T {W 16 L 1, 47 ohm} 365 355 0 0 0.2 0.2 {}
 N 100 70 100 20 {}
 N 220 70 220 20 {}
 N 100 20 220 20 {}
@@ -41,11 +41,11 @@ N 320 380 300 380 {}
 C {lab_pin.sym} 300 380 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RFn W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
 T {} 625 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 100 0 0 {name=CFn model=cap_mim_m3_1 W=42.3 L=42.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 100 0 0 {name=CFn model=cap_mim_m3_1 W=41.5 L=41.5 MF=1 spiceprefix=X}
 T {} 745 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 260 0 0 {name=CXn model=cap_mim_m3_1 W=50 L=50 MF=20 spiceprefix=X}
 T {} 865 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 380 0 0 {name=RXn W=16 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 380 0 0 {name=RXn W=16 L=1 model=res_high_po spiceprefix=X mult=1}
 T {} 865 355 0 0 0.2 0.2 {}
 N 600 70 600 20 {}
 N 720 70 720 20 {}
