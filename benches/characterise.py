@@ -87,7 +87,9 @@ def build_case(folder, corner, seed, edits=()):
     cells = {leaf: (ROOT / f"build/netlist/{leaf}.spice").read_text() for leaf in LEAVES}
     for cell, cell_edits in edits:
         cells[cell] = edited(cells[cell], cell_edits)
-    (folder / "cells.spice").write_text("\n".join(cells.values()))
+    # the drawn core's schematic level joins the three leaves
+    drawn = (ROOT / "spice/fm_rfcore.spice").read_text()
+    (folder / "cells.spice").write_text("\n".join(list(cells.values()) + [drawn]))
     (folder / "fm_core.spice").write_text(edited((ROOT / "spice/fm_core.spice").read_text(),
                                                  OPAMP_EDIT))
     (folder / "header.spice").write_text(header(corner, seed))
@@ -281,6 +283,15 @@ def report_wirings(rows):
               + f" {row['slope_mv_per_code']:9.4f} {row['roots_in_range']:5d} {row['cm_error_mv']:6.1f}")
 
 
+def simulator_setup(folder):
+    """The kit's models bin multi-finger devices only in ngspice's hsa mode,
+    so every run here reads the same start-up settings as the sign-off decks."""
+    init = Path(folder) / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Trim characterisation over corners")
     parser.add_argument("--jobs", type=int, default=3)
@@ -312,6 +323,7 @@ def main():
         cases += [("wiring", "tt", wiring, "mismatch", seed, out) for wiring in ("half", "lo")
                   for seed in range(1, args.samples + 1)]
 
+    simulator_setup(out)
     start = time.monotonic()
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         rows = list(pool.map(run_case, cases))
