@@ -81,6 +81,7 @@ crossings: netlists
 # committed figure, made from the characterisation results
 plots:
 	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_trim_authority.py
+	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_offset_trim.py
 
 # committed picture of the drawn core
 layout-plot: layout
