@@ -49,7 +49,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 # main job: conversion gain and power at the typical corner
-mixer: netlists
+mixer: netlists layout
 	signoff sim signoff/fantail.toml mixer --corner tt
 
 signoff: netlists layout
@@ -69,13 +69,13 @@ characterise: netlists
 	$(PYTHON) benches/characterise.py $(CHARACTERISE_FLAGS)
 
 # Transient loop method against the AC analysis, LO off, outside CI
-loop-check: netlists
+loop-check: netlists layout
 	signoff sim signoff/fantail.toml loop --corner tt --at lo_amp=0 --out build/loop_check
 
 # Shortest testbenches at the crossing corners, outside CI
 CROSSINGS = ff_hot_low,ss_hot_rlow,ff_cold_rhigh
-crossings: netlists
-	signoff sim benches/crossings.toml mixer loop noise startup --corner $(CROSSINGS) \
+crossings: netlists layout
+	signoff sim benches/crossings.toml mixer loop noise startup dac trim_4sigma --corner $(CROSSINGS) \
 	  --out build/crossings
 
 # committed figure, made from the characterisation results
