@@ -424,3 +424,243 @@ IF common mode
 
 Before-trim sigma
   13.06 mV at tt against the 7 mV of the offset budget.
+
+7. Revision with the steered bias current and the drawn core
+=============================================================
+
+Op-amp and feedback network
+===========================
+
+The op-amp keeps the first revision's topology, a PMOS input pair into NMOS
+loads with a resistive first-stage common-mode sense, then NMOS
+common-source second stages with Miller compensation. It was resized for
+the inputs at 0.44 V that the bias sinks give, for the no-LO state that sets
+the differential margin, and for a CMFB with real loop gain. The table below
+gives the main devices and the reason for each size.
+
+=============  ==================================  ================================================
+Device         Size                                Reason
+=============  ==================================  ================================================
+MT             pfet_01v8 W 720 L 1                 900 uA tail with Vdsat under 0.2 V for ss_cold
+M1A to M2B     pfet_01v8_lvt W 2400 L 1.5, 2 a     7200 um2 a side for 0.18 mV of pair offset;
+               side, bulk at vdd                   L 1.5 keeps the pair fast; bulk at vdd raises
+                                                   Vt for headroom at ff_hot
+M3, M4         nfet_01v8 W 480 L 8                 long, strongly inverted loads, 0.04 mV
+M6, M7         nfet_01v8 W 70 L 0.5                about 490 uA and 5.5 mS for the second pole
+M8, M9         pfet_01v8 W 100 L 0.5               CMFB-driven current sources
+CC1, CC2       MIM 18 x 18 um, 0.65 pF             gain-bandwidth against the no-LO margin
+M10, M11       nfet_01v8 W 4 L 2                   10 uA always-on pull-downs for the all-high state
+MC1, MC2       pfet_01v8_lvt W 40 L 2, bulk at vdd CMFB error amplifier, saturated at ff_hot
+MC3, MC4       nfet_01v8 W 4 L 4                   mirror load, high-impedance output on pgate
+CM1, CM2       MIM 12 x 12 um, 0.3 pF              Miller compensation of the CMFB, pgate to out
+RS, CS         50 kohm, 1 pF                       output common-mode sense, sense pole cancelled
+CF             MIM 41.5 x 41.5 um, 3.5 pF          RF-CF pole at 15.3 MHz, 12.1 MHz with R and C high
+C_X, R_X       100 pF in series with 47 ohm        quiet inputs at the LO; R_X keeps the input
+                                                   resistive above about 3 MHz with no LO
+=============  ==================================  ================================================
+
+R_X is the change that moved the no-LO margin from about 35 to over 60
+degrees. It sits on the ground side of C_X, because between x and C_X the
+uncharged midpoint discharged x in the held-high start. The input-referred
+offset sigma is 0.153 mV at tt, ss_cold and ff_hot, from 16 fixed-seed
+draws (seeds 1 to 16) of the op-amp alone in unity feedback with its inputs
+at 0.52 V. The kit's matching constants (10.89 mV um for pfet_01v8_lvt and
+3.356 mV um for nfet_01v8) predict 0.185 mV, of which the loads give a
+fifth. The CMFB's DC loop gain, from a scratch copy of the loop testbench
+swept from 1 Hz, is 64.5 to 69.4 dB over the four corners.
+
+The op-amp was designed on the schematic with the first 20 kohm sinks and
+checked with 12 and 25 kohm in scratch runs. Its failures during design are
+listed under design failures below.
+
+Drawn core
+==========
+
+fm_rfcore places fm_quad, fm_lo_bias and fm_trim_dac and draws the nets
+between them, from four Magic Tcl scripts under layout/ that use the kit's
+device generators. The quad is a common-centroid array of finger pairs
+(pattern 1 3 2 4 4 2 3 1, repeated) with dummies at both ends and a guard
+ring, and its gate tracks are grouped by LO phase. The four LO capacitors
+are each four 16 by 16 um units, because the generator stops at 30 um, and
+a metal 2 shield under each capacitor column is tied to its LO input. The
+DAC's 17 mirror inputs and 63 unit sinks form one two-column array with a
+dummy at each end, the bits spread along it by error diffusion. The cell is
+133.7 by 303.8 um (40,628 um2) and its extracted wiring is 2306 fF.
+
+The LO coupling onto each RF node from its two gates balances within 2 aF
+in the extracted core (rf_p 2.071 against 2.073 fF), and the x nodes within
+8 aF.
+
+The figure below shows the drawn core (``make layout-plot``, from the built
+layout).
+
+.. image:: figures/fm_rfcore_layout.png
+
+Testbench methods
+=================
+
+The loop testbench breaks both loops at the op-amp outputs by Tian's double
+injection. The running loop (LO at 0.5 V peak through 50 ohm) is measured in
+transient: tones of 1 mV and 1 uA a side at 5, 10, 15, 20, 25, 30, 40, 50, 70
+and 100 MHz are injected together, each phasor is read over 100 to 300 ns,
+which holds a whole number of periods of every tone and 300 LO periods, and
+the return ratio is formed tone by tone. The no-LO state is an AC analysis.
+Each margin row takes the lower margin of the two conditions, and the
+testbench also prints the common mode of every transient.
+
+The transient method was checked against the AC analysis on the static
+no-LO state (``make loop-check``, which runs the same deck with the LO
+amplitude at zero, at tt on the schematic). The table below gives the largest
+difference over the ten tones and the two margins.
+
+===========  ==============  ===============  ==================  ===========
+Loop         Gain error      Phase error      Margin, transient   Margin, AC
+===========  ==============  ===============  ==================  ===========
+differential 0.002 dB        0.005 deg        42.69 deg           42.85 deg
+common mode  0.289 dB        3.12 deg         68.75 deg           65.98 deg
+===========  ==============  ===============  ==================  ===========
+
+Both agree within the 1 dB and 5 degrees required of the method, so the
+transient figures of the running loop are trusted. The circuit was the first
+op-amp with 20 kohm bias sinks.
+
+The noise testbench holds one phase of the quad on for ``.noise`` and refers
+the output noise through the conversion gain at 1 MHz, measured in the same
+testbench with the LO running, the gates released and the same code, over
+one IF period after 100 ns. With the first op-amp and 20 kohm sinks at tt the
+running gain was 26.35 to 27.25 dB over codes -63 to +63, against 27.5 to
+28.0 dB from the static gain times 2/pi, so the old referral understated the
+noise by about 1 dB.
+
+The trim testbench also measures the offset at codes 62 and -62, and step_mv
+is the larger of the fitted adjacent step and the two measured end steps.
+The four-sigma case (testbench trim_4sigma) injects 0.8 mV, four times the
+budget's op-amp offset sigma, in series with one op-amp input of the matched
+circuit, each way, and trims it as a part. The DAC testbench takes the DC
+shift at every code and prints its largest DNL, so a DAC fault is caught on
+one short run a corner.
+
+Testbench failures
+==================
+
+Each entry gives what failed, its cause and the fix.
+
+Noise transient many times too slow
+  With 1 F blocking capacitors between the source and the RF nodes, the
+  running-gain transient at code -63 rejected about 6% of its time points
+  and took three times as long as with 1 uF (60 ns scratch runs at tt,
+  16.5 s against 5.4 s). The capacitors are 1 uF, 0.16 ohm at 1 MHz.
+
+Tone list not written
+  wrdata refuses a vector with no scale while wr_singlescale is set, and
+  any ngspice error voids the run. The conditions that a deck passes to its
+  post-processing are written with an index vector as their scale.
+
+Deck margins not judged
+  With a post-processing script, a figure that the deck prints and the
+  script prints again under the same name is judged on the script's value
+  alone. The no-LO margins are therefore formed in the script from the AC
+  analysis, with the same crossing method as the tones, and the deck prints
+  its own measured margins as ac_pm_dm_deg and ac_pm_cm_deg.
+
+Design failures of this revision
+================================
+
+Slow large input pair
+  A pair of W 1800 L 4 a side at 450 uA gave 31 to 37 degrees with no LO.
+  Its fT was about 11 MHz, and its drain transcapacitance (3.25 pF against
+  1.35 mS a device) put a right-half-plane zero near 66 MHz. The tail is
+  900 uA and the pair L 1.5 at the same area.
+
+Input pair in triode at ff_hot
+  With the inputs at 0.44 V the pair sat 0.047 V inside triode with its
+  bulk at the tail, which cut the op-amp's DC gain in place to 17 and the
+  trim's reach at ff_hot to 15.8 mV. The pair's bulk is at vdd, which
+  raises Vt, and wider loads lower the first-stage output, for 0.12 V over
+  saturation in the whole mixer at ff_hot.
+
+Lost operating point with short loads
+  Loads of W 20 L 8 left d1 at 1.39 V and the op-amp drew 8.5 mA. The loads
+  are W 480 L 8.
+
+CMFB unstable
+  A capacitor from pgate to vdd gave -28 degrees and large Miller
+  capacitors 5 degrees, the rest being set by the sense pole. CS of 1 pF
+  across the sense resistors and CM of 0.3 pF from pgate to the outputs
+  give 63 to 65 degrees.
+
+CMFB error at ff_hot
+  8.8 mV, because MC2 sat near triode. The CMFB pair's bulk is at vdd,
+  for 1.8 mV.
+
+IF band lost to damping
+  R_X with a large Miller capacitor raised the no-LO margin to 63 to 80
+  degrees but the IF fall reached 5.6 to 7.4 dB, from the low
+  gain-bandwidth and R_X damping the C_X peaking. R_X is 47 ohm and the
+  Miller capacitors 0.65 pF.
+
+IF fall at ss_hot
+  3.30 dB with CF of 4 pF. CF is 3.5 pF, for 2.63 dB in the op-amp's own
+  runs.
+
+Held-high start lost through R_X
+  With R_X between x and C_X the uncharged midpoint discharged x, and the
+  outputs read 1.655 V at 1 ns at tt. R_X is on the ground side of C_X.
+
+No-LO margin at the slow crossing
+  50.9 degrees at ss, 85 C with resistors and capacitors low, with R_X of
+  37 ohm and CF of 3.6 pF. R_X of 47 ohm and CF of 3.5 pF give 55.4 degrees
+  there.
+
+Gate swing of the drawn core
+  The first drawing gave 0.4476 V at tt and 0.4412 V at ff_hot against
+  0.45 V, because each gate carried about 30 fF to ground, mostly the MIM
+  bottom plate, and about 24 fF to gates of the opposite phase. Grouping the
+  gate tracks by phase, reordering the fingers and the capacitor columns
+  gave 0.4491 V at ff_hot. A metal 2 shield under each capacitor column,
+  tied to its LO input, moves about 15 fF a gate from ground to the LO and
+  gives 0.452 V at ff_hot. It adds about 110 fF of LO-to-gate coupling,
+  about 5% of C_LO.
+
+Latch-up rules in the DAC
+  LU.2 and LU.3 (15 and 84 hits) with taps only at the row ends. Tap
+  strips run under and over the device rows and beside each unit column.
+
+DAC ports shorted in LVS
+  A pfet drain stub and an nfet gate stub fell in one column and joined
+  trim3 to vdd. The nfet row slides in 0.1 um steps, at most 300 of them,
+  until no stub shares a column.
+
+Replica switch drawn at the earlier size
+  The sheet's replica went from three fingers to four after the DAC
+  script was written, and LVS of the core failed on MREP (W 20 against
+  W 15). The script draws four fingers. Note that ``signoff sim`` still
+  simulates an extracted core that does not match its sheet, so the core's
+  own configuration must pass before the whole mixer's figures count.
+
+Characterisation lost the kit's binning
+  The characterisation's own ngspice runs stopped with 'could not find a
+  valid modelname' on the new input pair (25 um fingers), while the
+  sign-off runs of the same netlist passed. The kit's models bin
+  multi-finger devices in ngspice's hsa compatibility mode, which the
+  sign-off decks start in. The characterisation now starts its runs with
+  the same mode.
+
+End step too close to its limit
+  With the final op-amp the characterisation gave 0.975 mV of end step at
+  ss_cold against 1 mV, with 44.6 mV of reach at tt. The reach and the step
+  both scale with the gate step, and the pair of targets holds for a scale
+  of 0.90 to 1.03, so the mirror's input has 17 units in place of 16
+  (x 0.941). A replica of three fingers in place of four moved the shift
+  only 2% and was not kept.
+
+Quad fault no longer seen
+  The planted quad fault changed only the fm_quad sheet, which the whole
+  mixer no longer simulates once the core is extracted. Both planted
+  circuit faults now change the sheet and the layout script alike, so the
+  core still matches and only the simulated figure catches them.
+
+dac_step attempts
+=================
+
+Attempt 1, mirror of 16 units (2.48 mV a code at tt): 0.975 mV end step at ss_cold on the matched schematic (make characterise). Attempt 2, 17 units (2.27 mV a code): 0.886 mV matched, but 0.873 to 1.073 mV over the 32 mismatch runs of signoff run, 5 over 1 mV. Attempt 3, 20 units, is drawn and passes LVS in a branch but was not run in full, so it is not in this revision.

@@ -20,39 +20,58 @@ gates, so no DC servo sits in the IF path.
 
 ## 1. Status
 
-This revision is the first whole circuit on transistors. Nothing is drawn,
-the Verilog-A model is not written, and several specification rows are not
-met yet. Every unmet row and unbuilt part is listed, with its figure and
-reason, in `signoff/pending`, which CI prints.
+This revision carries a DC bias current through the quad (RB of 10 kohm
+from each RF node to vss) that the gate shift steers, a DAC whose LSB
+current follows a replica switch's overdrive, a reworked op-amp with an
+error-amplifier CMFB, and the drawn core fm_rfcore (quad, gate bias network
+and DAC in Magic Tcl), which every testbench simulates from its extracted
+layout. The Verilog-A model and the datasheet are not written yet. Every
+unmet row, missed planted case and unbuilt part is listed, with its figure
+and reason, in `signoff/pending`, which CI prints.
 
 ## 2. Results
 
-The figures below come from the schematic (xschem leaves with estimated wire
-loads), from `signoff run signoff/fantail.toml` unless the run is named. No
-figure here comes from an extracted layout or from the model.
+The figures below come from one `signoff run signoff/fantail.toml` of this
+revision. The drawn core (fm_rfcore) is extracted and the op-amp and
+feedback network are schematics with estimated wire loads, so the source of
+every figure is "extracted core". No figure comes from the model. The table
+gives the limit, the typical figure (tt), and the worst figure with its
+corner.
 
-| Row | Limit | Figure | Run | Source |
+| Row | Limit | Typical (tt) | Worst | Corner |
 |---|---|---|---|---|
-| gain_tt | at least 20 dB | 22.52 dB (codes -63, 0, +63; 24.64 at code 0) | signoff run | schematic |
-| gain | at least 20 dB, every corner | 21.21 dB at ss_cold | signoff run | schematic (no layout yet) |
-| power | at most 5 mW, tt | 3.10 mW | signoff run | schematic |
-| noise | at most 12 nV/rtHz | 13.96 nV/rtHz at ff_hot, 10.2 at best | signoff run | schematic, .noise estimate |
-| pm_dm | at least 55 deg | 33.4 deg at ff_hot, 45.0 at best | signoff run | schematic |
-| pm_cm | at least 45 deg | 59.4 deg at ss_cold | signoff run | schematic |
-| startup | at most 30 mV | 9.1 mV at ss_cold | signoff run | schematic |
-| offset | within +-3 mV after trim | up to 9.8 mV; 3 to 4 of 8 samples inside | signoff run | schematic |
-| dac_step | at most 1 mV | 0.03 to 0.18 mV (30 of 32 runs) | signoff run | schematic |
-| dac_span | sigma at most 0.25 | not met: reach far below the spread | signoff run | schematic |
-| loop_op_cm (project row) | at most 30 mV | 9.1 mV at ss_cold | signoff run | schematic |
-| if_rolloff (project row) | at most 3 dB, 2 to 10 MHz | 4.12 dB at ss_hot, 1.83 at ff_hot | signoff run | schematic |
-| model_gain, iip3 | 1 dB, +5 dBm | no model yet | none | none |
+| gain_tt | at least 20 dB | 26.23 dB | 26.23 dB | tt, codes +-63 |
+| gain | at least 20 dB | 26.23 dB | 24.69 dB | ff_hot |
+| offset (after trim, 8 samples) | within +-3 mV | | -0.47 mV | ss_hot sample 2 |
+| offset_before_sigma (reported) | none | 6.30 mV | 6.83 mV | |
+| dac_step | at most 1 mV | | 1.073 mV, not met | ss_cold sample 7 |
+| dac_span (sigma of before/span) | at most 0.25 | | 0.161 | ss_hot |
+| noise (.noise estimate) | at most 12 nV/rtHz | | 6.87 nV/rtHz | ff_hot |
+| pm_dm (running loop and no LO) | at least 55 deg | | 74.1 deg | ss_cold |
+| pm_cm | at least 45 deg | | 63.1 deg | ff_hot |
+| startup | at most 30 mV | | 4.97 mV | ss_cold |
+| power | at most 5 mW | 3.73 mW | 3.73 mW | tt |
+| model_gain, iip3 | 1 dB, +5 dBm | no model yet | | |
+| if_rolloff (project row) | at most 3 dB | | 2.89 dB | ss_hot |
+| loop_op_cm (project row) | at most 30 mV | | 5.05 mV | ss_cold |
+| pair_headroom (project row) | at least 0.1 V | | 0.120 V | ff_hot |
+| tail_headroom (project row) | at least 0.1 V | | 0.277 V | ss_cold |
+| trim_4sigma (project row) | within +-3 mV | | -0.49 mV | ss_cold |
+| dac_dnl (project row, matched) | at most 0.3 LSB | | 0.006 LSB | ff_hot |
+| span_mean (project row) | mean +- 3 sigma within +-0.75 | | 0.49 | ss_hot |
+| gate_swing (fm_rfcore configuration) | at least 0.45 V | 0.457 V | 0.452 V | ff_hot |
 
-The trim's authority of the first circuit, measured at tt on the schematic
-by `make characterise` with `--wirings` and plotted by `make plots`, is shown
-below. Neither gate wiring reaches the
-spread of the op-amp's offset; the design notes give the numbers.
+The planted fault dac_msb_high (MSB units 5% wide in sheet and layout) was
+caught by dac_dnl. The planted fault quad_switch_to_wrong_half was not
+caught: the miswired quad still gives 20.60 dB at tt, and it stands in the
+pending list as a listed miss. The whole run took 31.7 minutes of wall time
+on 8 cores (205 CPU minutes). A run with `-j 2` was not timed in this
+revision.
 
-![Offset against trim code](doc/figures/trim_authority.png)
+The trim's reach and end step, measured on the matched schematic at the
+four corners by `make characterise`, are in the design notes. The offset
+before and after trim over the samples is plotted by `make plots` from a
+sign-off run.
 
 ## 3. Ports
 
