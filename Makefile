@@ -10,7 +10,7 @@ NETLISTS = $(LEAVES:%=build/netlist/%.spice)
 DRAWN    = fm_quad fm_lo_bias fm_trim_dac fm_rfcore
 CONFIGS  = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout test mixer signoff check characterise loop-check crossings plots layout-plot clean
+.PHONY: all netlists layout test mixer signoff check characterise loop-check crossings plots wirings-plot layout-plot clean
 
 all: netlists layout
 
@@ -78,10 +78,13 @@ crossings: netlists layout
 	signoff sim benches/crossings.toml mixer loop noise startup dac trim_4sigma --corner $(CROSSINGS) \
 	  --out build/crossings
 
-# committed figure, made from the characterisation results
+# committed figures: offset over the samples from a sign-off run, and the
+# gate wiring study from characterisation results made with --wirings
 plots:
-	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_trim_authority.py
 	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_offset_trim.py
+
+wirings-plot:
+	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_trim_authority.py
 
 # committed picture of the drawn core
 layout-plot: layout

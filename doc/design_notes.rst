@@ -3,22 +3,24 @@ Fantail-Mixer: design notes
 ============================
 
 These notes keep the measurements that chose the design, and every design
-failure met while building it, with its cause and fix. Figures name the run
-that made them. All figures in this revision come from schematics (netlists
-of the xschem leaves with estimated wire loads), never from an extracted
-layout or from the model.
+failure met while building it, with its cause and fix. Each figure names the
+run that made it and its source: the schematic (netlists of the xschem
+leaves with estimated wire loads), the extracted core (fm_rfcore from its
+layout, with the op-amp and feedback network as schematics), or the model.
+No figure here comes from the model, which is not built yet.
 
 1. Circuit as built
 ===================
 
-The mixer is a current-mode passive quad of four nfet_01v8 switches (W 100,
-L 0.15, 20 fingers each) driven from the LO through 2 pF MIM capacitors and
-biased at 1.2 V through res_high_po resistors. The quad feeds a fully
-differential two-stage Miller op-amp whose feedback is RF 3 kohm, CF 5 pF and
-an input capacitor C_X of 100 pF per side. The offset trim is a 6-bit plus
-sign current DAC that sinks current from one half node of the gate bias
-network, which lowers the two gates that feed x_p (M1, M2) or x_n (M3, M4).
-Its step is 2 mV of gate shift per code, a resistor ratio of vgate.
+The mixer is a current-mode passive quad of four nfet_01v8 switches driven
+from the LO through 2 pF MIM capacitors and biased at vgate (1.2 V) through
+res_high_po resistors. A DC bias current flows through the quad into two
+sinks at the RF nodes, and the trim steers it between the two halves by
+lowering the gates of one half, so the output offset moves with the code.
+The quad feeds a fully differential two-stage Miller op-amp with RF 3 kohm,
+CF 3.5 pF and an input capacitor C_X of 100 pF per side. The DAC sinks a
+current from one half node of the gate bias network (hp or hn), and its LSB
+current follows the overdrive of a replica switch.
 
 The table below gives the leaves and their main sizes.
 
@@ -26,85 +28,338 @@ The table below gives the leaves and their main sizes.
 Cell           Contents
 =============  =====================================================================
 fm_quad        M1 to M4, nfet_01v8 W 100 L 0.15 nf 20, 25 ohm at the LO peak;
-               bias sinks RB 10 kohm (2) from the RF nodes to vss
-fm_lo_bias     C_LO 2 pF (4), R2 20 kohm (4), R1 16.6 kohm (2), R_REF four
-               segments of the R1 size in series
-fm_trim_dac    replica switch on R_REF, NMOS-input reference amplifier, 64:1
-               mirror, 63 unit sinks W 1 L 20, bit and sign switches, sign
-               inverter
-fm_opamp       pfet_01v8_lvt input pair 3000 um2 a side, NMOS loads, NMOS common
-               source second stage, 0.56 pF Miller capacitors, CMFB with 50 kohm
-               sense, 40 uA always-on output pull-downs
-fm_feedback    RF 3 kohm, CF 5 pF, C_X 100 pF, each side
+               RB 10 kohm (res_high_po W 1.41 L 42.2) from each RF node to vss
+fm_lo_bias     C_LO 2 pF (4), R2 20 kohm W 0.69 L 41.1 (4), R1 16.6 kohm W 1.41
+               L 71 (2), R_REF four segments of the R1 size in series
+fm_trim_dac    replica switch MREP (nfet_01v8 W 20 L 0.15 nf 4) under R_REF,
+               NMOS-input reference amplifier, mirror of 19 unit inputs to 63
+               unit sinks (W 1 L 20), bit and sign switches, sign inverter
+fm_opamp       pfet_01v8_lvt input pair 7200 um2 a side, 900 uA tail, NMOS loads
+               W 480 L 8, NMOS common-source second stage, 0.65 pF Miller
+               capacitors, error-amplifier CMFB, 10 uA output pull-downs
+fm_feedback    RF 3 kohm, CF 3.5 pF, C_X 100 pF in series with R_X 47 ohm, each side
+fm_rfcore      fm_quad, fm_lo_bias and fm_trim_dac drawn as one cell (section 4)
 =============  =====================================================================
 
-2. Choice of gate wiring and step
-=================================
+2. Offset trim
+==============
 
-The trim's authority was measured with ``make characterise`` at tt
-(1.80 V, 27 C) on the schematic, at codes -63, -32, 0, +32 and +63, first on
-the matched circuit with a 0.2 mV source in series with one op-amp input,
-then with a 3 mV source in series with the gate of M1, then over 8 mismatch
-samples (seeds 1 to 8). The DAC step was 2 mV of gate shift per code
-(126.0 mV at code 63). Offsets are the mean differential IF over 20 LO
-periods after 200 ns, in mV.
+2.1 Steered bias current
+------------------------
 
-The table below gives the offsets and the least-squares slope.
+A DC bias current I_B flows through the quad, and the gate shift steers it
+between x_p and x_n by the conductance ratio of the two halves, so the output
+moves by about RF x I_B x (delta g / g). RB of 10 kohm from each RF node to
+vss sinks about 44 uA a node at tt, drawn through the switches from x and
+through RF from the outputs. The op-amp inputs then sit at 0.44 V at every
+corner, because I_B x RF is a resistor ratio times the x level. Sinks were
+kept rather than sources from vgate or PMOS sources into x, because the
+lowered channel raises the switches' overdrive and so the gain at the slow
+corners (26.0 dB at ss_cold at the end codes, against 21.2 dB in the first
+revision with no I_B). The cost is headroom for the op-amp's input pair at
+ff_hot, which rows pair_headroom and tail_headroom hold.
 
-=====  ===========  ====  ======  ======  ======  ======  ======  =======  =====
-Wiring Case         Seed   -63     -32      0      +32     +63    mV/code  Roots
-=====  ===========  ====  ======  ======  ======  ======  ======  =======  =====
-half   0.2 mV amp   -      2.135   3.732   5.077   5.351   5.569   0.0269    0
-half   3 mV gate    -     -1.733  -0.825  -0.016   0.788   1.696   0.0268    1
-LO     0.2 mV amp   -      3.856   4.542   5.076   4.541   3.854   0.0000    0
-LO     3 mV gate    -     -0.019  -0.019  -0.016  -0.019  -0.019   0.0000    0
-half   mismatch     1     -0.643   0.474   1.427   2.075   2.801   0.0269    1
-half   mismatch     2     -0.174   1.094   2.230   2.847   3.437   0.0284    1
-half   mismatch     3     -9.870 -10.535 -10.902  -8.780  -6.243   0.0285    0
-half   mismatch     4      1.186   2.709   4.088   4.477   4.718   0.0280    0
-half   mismatch     5    -12.612 -13.847 -14.642 -12.105  -9.017   0.0283    0
-half   mismatch     6      2.474   4.084   5.449   5.682   5.830   0.0263    0
-half   mismatch     7     -7.708  -7.899  -7.926  -6.243  -4.239   0.0272    0
-half   mismatch     8      4.494   6.424   8.027   7.990   7.835   0.0261    0
-LO     mismatch     1..8   symmetric about code 0 in every sample   0.0000    0
-=====  ===========  ====  ======  ======  ======  ======  ======  =======  =====
+2.2 Tracking reference
+----------------------
 
-The figure below plots the same runs (``make plots``, from the results of
-``make characterise``, schematic).
+The steered share follows the switches' overdrive at the LO crossing, so a
+fixed gate step spreads the reach over the corners. The first circuit with
+20 kohm sinks and a resistor-ratio step reached 0.199 mV of offset per mV of
+gate shift at tt, 0.243 at ss_cold, 0.207 at ss_hot and 0.176 at ff_hot,
+corrected for the op-amp's finite gain in place. The gate step therefore
+follows the overdrive too. R_REF (four segments of the R1 size) runs from
+rref_a, which the reference amplifier holds at vgate, down to a replica
+switch MREP (nfet_01v8 W 20 L 0.15, four fingers of 5 um, diode connected to
+vss). Over the corners, vgate less the replica's Vgs at 0.2 to 1 uA/um
+follows the inverse of the reach per mV to within 5 to 7%. The reference
+current is (vgate - Vgs of MREP) / (4 R1), a quarter of it is copied into
+the mirror's 19 unit inputs, and each of the 63 unit sinks carries
+I_REF / 76. The gate shift per code is that voltage over 304, about
+2.05 mV at tt on the extracted core. The reference amplifier has an
+NMOS input pair (its inputs sit at 1.2 V) with pfet_01v8_lvt loads and
+mirror devices, so rref_a stays at vgate with vdd at 1.71 V. CC of 1.8 pF on
+its output is needed, since the loop rings without it.
 
-.. image:: figures/trim_authority.png
+2.3 Characterisation
+--------------------
 
-The results are these:
+The figures below come from ``make characterise
+CHARACTERISE_FLAGS='--jobs 6'`` (``benches/characterise.py``) on the
+schematic, with the locked corners, in 18.0 CPU minutes and 3.4 minutes of
+wall time. Offsets are the mean differential IF over 20 LO periods after
+200 ns, with the LO running and no RF input. The noise gain is the output
+change for a 0.2 mV source in series with one op-amp input at code 0, with
+the LO running. The operating-point figures are taken at code 0 with the LO
+off.
 
-* Neither wiring reaches the op-amp's offset. The before-trim spread over the
-  8 samples is 8.0 mV (sigma), while the half wiring moves the offset by
-  about 1.7 mV each way at full scale, and the LO wiring not at all in odd
-  part. Only 2 of 8 samples have a root in range with the half wiring, and 0
-  of 8 with the LO wiring.
-* The half wiring's slope, 0.027 mV per code (0.013 mV per mV of gate shift),
-  is the same in the matched circuit and in every sample. It comes from the
-  LO leakage at the RF nodes, rectified by a quad whose two halves are driven
-  unequally, and not from mismatch. A 3 mV gate offset alone gives 0.02 mV.
-* The op-amp's offset reaches the output with a gain of 25 (0.2 mV gives
-  5.08 mV), and a gate shift changes it only evenly: it falls 24% at 126 mV
-  of shift in either wiring, because the weakened switches raise the source
-  impedance that the op-amp sees.
-* The LO wiring keeps the quad symmetric, so its curve is even in every
-  sample and its span is zero.
+The table below gives the matched circuit at each corner.
 
-The half wiring is therefore kept, as the only wiring with any odd
-authority. The step was chosen from the gain cost of a large shift rather
-than from the slope: at 5 mV a code the mixer testbench at tt gave 25.7 dB at
-code 0, 24.7 dB at code 16, 22.6 dB at code 32 and 18.2 dB at code 48 (8.3 dB
-at code 63), so that DAC range cost the gain row. At 2 mV a code the gain at
-codes +-63 is 22.5 dB against 24.6 dB at code 0, and the output step is
-0.054 mV, far inside the 1 mV limit. The rows offset and dac_span stay unmet
-with this result and are listed in the pending file.
+=======  ========  =======  =======  ========  =====  =======  =====  =====  =====  ======
+Corner   Shift 63  Step     Reach +  End step  Noise  Op-amp   Pair   Tail   x      IF CM
+         (mV)      (mV)     (mV)     (mV)      gain   DC gain  (V)    (V)    (V)    (mV)
+=======  ========  =======  =======  ========  =====  =======  =====  =====  =====  ======
+tt       127.81    2.029    35.89    0.695     35.2   603      0.277  0.507  0.462  -3.6
+ss_cold  111.15    1.764    37.57    0.742     35.5   1047     0.425  0.279  0.467  -5.4
+ss_hot   131.24    2.083    37.30    0.726     38.2   583      0.235  0.425  0.461  -4.4
+ff_hot   142.69    2.265    37.04    0.711     30.9   328      0.148  0.720  0.462  -1.9
+=======  ========  =======  =======  ========  =====  =======  =====  =====  =====  ======
 
-3. Design failures
+Step is the gate shift per code. Reach + is the smaller of the two reaches
+(they agree within 0.02 mV), End step the larger of the two end steps, and
+Pair and Tail the source-drain voltage over saturation of the input pair and
+the tail. The reach spreads by 1.05 over the four corners, against 1.97 for
+the first circuit with 20 kohm sinks and a resistor-ratio step, so the
+tracking reference does its work. The weakest reach is 35.89 mV at tt and
+the largest matched end step 0.742 mV at ss_cold.
+
+The table below gives eight mismatch samples at tt (seeds 1 to 8), with the
+offsets in mV at codes -63, 0 and +63.
+
+====  =======  =======  =======  =====  ========  =====  ======
+Seed  -63      0        +63      Roots  Shift 63  DNL    IF CM
+                                        (mV)      (LSB)  (mV)
+====  =======  =======  =======  =====  ========  =====  ======
+1     28.156   -7.595   -41.877  1      124.95    0.123  -3.5
+2     34.959   -1.084   -36.740  1      127.52    0.073  -2.9
+3     34.794   -0.436   -35.747  1      125.22    0.102  -1.9
+4     38.514   2.048    -35.050  1      130.10    0.063  -2.1
+5     30.558   -7.266   -43.480  1      130.82    0.141  -2.7
+6     39.773   3.566    -33.638  1      130.01    0.121  -3.7
+7     38.925   3.046    -33.503  1      129.88    0.274  -6.2
+8     29.651   -6.222   -40.709  1      126.13    0.058  -4.0
+====  =======  =======  =======  =====  ========  =====  ======
+
+Every sample has a root in range. The before-trim offset has a mean of
+-1.74 mV and a sigma of 4.67 mV over these eight samples, inside the 7 mV of
+the offset budget, and the IF common mode stays within 6.2 mV of vcm.
+
+The reach falls short of the 40 mV each way that the trim was first sized
+for. That figure allowed a before-trim sigma of 10 mV. The measured sigma is
+{SIGMA_RANGE} over the sign-off draws and 4.7 mV here, so 35.9 mV is 5.1
+sigma at the budget's 7 mV and 7.7 sigma at the measured spread, and row dac_span
+(4 sigma) is met with a ratio of 0.15 or less. Both 40 mV of reach and a
+1 mV end step over mismatch cannot be had from one binary DAC on this curve
+(section 2.4): the 17-unit mirror gave 41.3 mV of reach and missed dac_step
+at 1.073 mV.
+
+2.4 Mirror ratio
+----------------
+
+The reach and the end step both scale with the gate step, and the end step
+grows faster than the reach, because the offset bends upward at large
+shifts. The mirror's input sets that scale. The runs below are all on the
+extracted core: the trim testbench at each corner over 8 mismatch samples
+(``signoff sim signoff/fantail.toml trim --corner CORNER --samples 8``, or
+the whole ``signoff run``). The samples are drawn afresh whenever the
+netlist's devices change, so each attempt has its own draws.
+
+==========  ======================  ===================  ==============  =================
+Mirror      Run                     Worst dac_step       Worst           Worst span_mean
+input                               (mV)                 dac_span
+==========  ======================  ===================  ==============  =================
+16 units    characterise, matched   0.975 (ss_cold)      not run         not run
+17 units    signoff run             1.073 (ss_cold)      0.161 (ss_hot)  0.49 (ss_hot)
+20 units    signoff sim, 3 corners  0.777 (ss_cold)      0.224 (ss_hot)  -0.7496 (ss_hot)
+19 units    signoff sim, 4 corners  0.874 (ss_cold)      0.148 (ss_hot)  0.481 (ss_hot)
+==========  ======================  ===================  ==============  =================
+
+Sixteen units left the matched end step 2.5% under its limit, and 17 units
+missed over mismatch (5 of the 32 runs over 1 mV), because mismatch moves
+the curve's vertex and steepens one end by 10 to 20%. Twenty units met
+dac_step with 22% to spare but left the project's row span_mean within
+0.0004 of its bound at ss_hot (the 20-unit runs at tt and ss_cold gave
+-0.718 and -0.669). Nineteen units balance the two, and that is the
+design. The 20-unit run at ff_hot was not made.
+
+The table below gives the 19-unit runs at each corner.
+
+The table gives, at each corner, the gate shift at code +63 over the
+samples, the before-trim sigma, the offset after trim, the worst step, the
+sigma of before/span and the codes chosen. The before-trim sigma of these
+draws (4.05 to 5.46 mV) is lower than that of the 17-unit draws (5.6 to
+6.8 mV); at the 7 mV of the offset budget the reach at ss_hot would still
+give a ratio of about 0.19.
+
+=======  ==============  ========  ================  ========  ==========  ===========
+Corner   Shift at +63    Before    After trim        dac_step  dac_span    Codes
+         (mV)            sigma     (mV)              (mV)                  chosen
+                         (mV)
+=======  ==============  ========  ================  ========  ==========  ===========
+tt       127.1 to 131.4  5.12      -0.276 to 0.149   0.776     0.144       -13 to +19
+ss_cold  109.9 to 114.9  5.24      -0.199 to 0.323   0.874     0.136       -13 to +19
+ss_hot   130.1 to 134.5  5.46      -0.327 to 0.342   0.810     0.148       -14 to +20
+ff_hot   142.4 to 146.4  4.05      -0.315 to 0.265   0.763     0.112       -10 to +15
+=======  ==============  ========  ================  ========  ==========  ===========
+
+Row span_mean (mean plus and minus three sigma of before/span) reads 0.364
+to 0.481 over the four corners.
+
+3. Op-amp and feedback network
+==============================
+
+The op-amp keeps the first revision's topology, a PMOS input pair into NMOS
+loads with a resistive first-stage common-mode sense, then NMOS
+common-source second stages with Miller compensation. It was resized for
+the inputs at 0.44 V that the bias sinks give, for the no-LO state that sets
+the differential margin, and for a CMFB with real loop gain. The table below
+gives the main devices and the reason for each size.
+
+=============  ==================================  ================================================
+Device         Size                                Reason
+=============  ==================================  ================================================
+MT             pfet_01v8 W 720 L 1                 900 uA tail with Vdsat under 0.2 V for ss_cold
+M1A to M2B     pfet_01v8_lvt W 2400 L 1.5, 2 a     7200 um2 a side for 0.18 mV of pair offset;
+               side, bulk at vdd                   L 1.5 keeps the pair fast; bulk at vdd raises
+                                                   Vt for headroom at ff_hot
+M3, M4         nfet_01v8 W 600 L 8                 long, strongly inverted loads, 0.04 mV; width
+                                                   sets d1 for the pair's headroom at ff, 1.71 V
+M6, M7         nfet_01v8 W 70 L 0.5                about 490 uA and 5.5 mS for the second pole
+M8, M9         pfet_01v8 W 100 L 0.5               CMFB-driven current sources
+CC1, CC2       MIM 18 x 18 um, 0.65 pF             gain-bandwidth against the no-LO margin
+M10, M11       nfet_01v8 W 4 L 2                   10 uA always-on pull-downs for the all-high state
+MC1, MC2       pfet_01v8_lvt W 40 L 2, bulk at     CMFB error amplifier, saturated at ff_hot
+               vdd
+MC3, MC4       nfet_01v8 W 4 L 4                   mirror load, high-impedance output on pgate
+CM1, CM2       MIM 12 x 12 um, 0.3 pF              Miller compensation of the CMFB, pgate to out
+RS, CS         50 kohm, 1 pF                       output common-mode sense, sense pole cancelled
+CF             MIM 41.5 x 41.5 um, 3.5 pF          RF-CF pole at 15.3 MHz, 12.1 MHz with R and C high
+C_X, R_X       100 pF in series with 47 ohm        quiet inputs at the LO; R_X keeps the input
+                                                   resistive above about 3 MHz with no LO
+=============  ==================================  ================================================
+
+R_X is the change that moved the no-LO margin from about 35 to over 60
+degrees. It sits on the ground side of C_X, because between x and C_X the
+uncharged midpoint discharged x in the held-high start. The input-referred
+offset sigma is 0.153 mV at tt, ss_cold and ff_hot, from 16 fixed-seed
+draws (seeds 1 to 16) of the op-amp alone in unity feedback with its inputs
+at 0.52 V. The kit's matching constants (10.89 mV um for pfet_01v8_lvt and
+3.356 mV um for nfet_01v8) predict 0.185 mV, of which the loads give a
+fifth. The CMFB's DC loop gain, from a scratch copy of the loop testbench
+swept from 1 Hz, is 64.5 to 69.4 dB over the four corners.
+
+The op-amp was designed on the schematic with the first 20 kohm sinks and
+checked with 12 and 25 kohm in scratch runs. Its failures during design are
+listed under design failures below.
+
+4. Drawn core
+=============
+
+fm_rfcore places fm_quad, fm_lo_bias and fm_trim_dac and draws the nets
+between them, from four Magic Tcl scripts under layout/ that use the kit's
+device generators. The quad is a common-centroid array of finger pairs
+(pattern 1 3 2 4 4 2 3 1, repeated) with dummies at both ends and a guard
+ring, and its gate tracks are grouped by LO phase. The four LO capacitors
+are each four 16 by 16 um units, because the generator stops at 30 um, and
+a metal 2 shield under each capacitor column is tied to its LO input. The
+DAC's 19 mirror inputs and 63 unit sinks form one two-column array with a
+dummy at each end, the bits spread along it by error diffusion. The cell is
+133.7 by 306.4 um (40,949 um2) and its extracted wiring is 2330 fF
+(``signoff run signoff/fm_rfcore.toml``).
+
+The LO coupling onto each RF node from its two gates balances within 2 aF
+in the extracted core (rf_p 2.071 against 2.073 fF), and the x nodes within
+8 aF.
+
+The figure below shows the drawn core (``make layout-plot``, from the built
+layout).
+
+.. image:: figures/fm_rfcore_layout.png
+
+5. Testbench methods
+====================
+
+The loop testbench breaks both loops at the op-amp outputs by Tian's double
+injection. The running loop (LO at 0.5 V peak through 50 ohm) is measured in
+transient: tones of 1 mV and 1 uA a side at 5, 10, 15, 20, 25, 30, 40, 50, 70
+and 100 MHz are injected together, each phasor is read over 100 to 300 ns,
+which holds a whole number of periods of every tone and 300 LO periods, and
+the return ratio is formed tone by tone. The no-LO state is an AC analysis.
+Each margin row takes the lower margin of the two conditions, and the
+testbench also prints the common mode of every transient.
+
+The transient method was checked against the AC analysis on the static
+no-LO state (``make loop-check``, which runs the same deck with the LO
+amplitude at zero, at tt on the schematic). The table below gives the largest
+difference over the ten tones and the two margins.
+
+============  ==============  ===============  ==================  ===========
+Loop          Gain error      Phase error      Margin, transient   Margin, AC
+============  ==============  ===============  ==================  ===========
+differential  0.002 dB        0.005 deg        42.69 deg           42.85 deg
+common mode   0.289 dB        3.12 deg         68.75 deg           65.98 deg
+============  ==============  ===============  ==================  ===========
+
+Both agree within the 1 dB and 5 degrees required of the method, so the
+transient figures of the running loop are trusted. The circuit was the first
+op-amp with 20 kohm bias sinks.
+
+The noise testbench holds one phase of the quad on for ``.noise`` and refers
+the output noise through the conversion gain at 1 MHz, measured in the same
+testbench with the LO running, the gates released and the same code, over
+one IF period after 100 ns. With the first op-amp and 20 kohm sinks at tt the
+running gain was 26.35 to 27.25 dB over codes -63 to +63, against 27.5 to
+28.0 dB from the static gain times 2/pi, so the old referral understated the
+noise by about 1 dB.
+
+The trim testbench also measures the offset at codes 62 and -62, and step_mv
+is the larger of the fitted adjacent step and the two measured end steps.
+The four-sigma case (testbench trim_4sigma) injects 0.8 mV, four times the
+budget's op-amp offset sigma, in series with one op-amp input of the matched
+circuit, each way, and trims it as a part. The DAC testbench takes the DC
+shift at every code and prints its largest DNL, so a DAC fault is caught on
+one short run a corner.
+
+6. Crossings
+============
+
+The specification's ranges allow corners beyond the four locked ones. Three
+crossings are defined in ``benches/crossings.toml`` (which includes the
+sign-off configuration): ff_hot_low (ff, 85 C, 1.71 V, passives typical),
+ss_hot_rlow (ss, 85 C, 1.71 V, resistors and capacitors low) and
+ff_cold_rhigh (ff, -40 C, 1.89 V, resistors and capacitors high). Slow and
+cold is the locked corner ss_cold. ``make crossings`` runs the mixer, loop,
+noise, startup, DAC and four-sigma trim testbenches there with
+``signoff sim``, outside CI, on the extracted core, in 9.7 minutes of wall
+time (58 CPU minutes).
+
+The first run, with the op-amp's loads at W 480, missed one row: the input
+pair had 0.092 V over saturation at ff_hot_low against 0.1 V (section 7.2).
+Every other row was met. The loads are now W 600, and the table below gives
+the second run, in which every row is met.
+
+==============  ===========  ===========  =============
+Row             ff_hot_low   ss_hot_rlow  ff_cold_rhigh
+==============  ===========  ===========  =============
+gain (dB)       25.91        24.64        27.77
+noise (nV)      7.03         7.00         4.84
+pm_dm (deg)     84.5         58.2         80.4
+pm_cm (deg)     63.5         60.1         64.0
+startup (mV)    3.87         3.77         2.22
+power (mW)      3.15         3.19         3.21
+if_rolloff (dB) 2.10         0.75         2.66
+pair (V)        0.122        0.238        0.336
+tail (V)        0.569        0.423        0.578
+trim_4sigma     0.443        0.046        0.468
+(mV)
+dac_dnl (LSB)   0.0055       0.0045       0.0059
+==============  ===========  ===========  =============
+
+Gain is the lowest of codes -63, 0 and +63, noise the highest, and
+trim_4sigma the largest offset after trim of the two injected cases. The
+slow crossing with low passives, the known risk to the end-code gain, keeps
+24.6 dB, because the bias current raises the switches' overdrive. Its
+no-LO margin, 58.2 degrees, is the smallest margin met anywhere, so the
+crossing stays in ``make crossings`` for every later change to the op-amp.
+
+7. Design failures
 ==================
 
-Each entry gives what failed, its cause and the fix.
+Each entry gives what failed, its cause and the fix. Section 7.1 holds the
+first circuit, section 7.2 the revision with the steered bias current, the
+new op-amp and the drawn core, and section 7.3 the testbenches.
+
+7.1 First circuit
+-----------------
 
 PMOS tail out of headroom
   With pfet_01v8 input devices the tail sat at 1.64 V or more, leaving under
@@ -133,8 +388,8 @@ Differential loop margin of 8 degrees with the real quad
   input. The real quad reaches the source only through the RF coupling
   capacitors, so the input is capacitive and the loop gain at DC is that of
   the op-amp. With CF of 1 pF the feedback zero sat above the crossover.
-  CF is now 5 pF and C_X 100 pF, which gives 38 degrees at tt (loop
-  testbench). The row is still short, see section 4.
+  CF went to 5 pF and C_X to 100 pF, which gave 38 degrees at tt (loop
+  testbench). The second revision's op-amp meets the row (section 3).
 
 Gain lost at large gate shifts
   At 5 mV a code the lowered half of the quad hardly conducts at code 63 and
@@ -166,7 +421,7 @@ Common-mode error over mismatch
   is 15.1 mV at code 0 and 35.8 mV at code -63. Halving the CMFB
   degeneration (a scratch run of that sample at code 0) only took it to
   13.2 mV, so the loop's gain is lost elsewhere, most likely in its small
-  mirrors. Not fixed in this revision.
+  mirrors. The second revision's error-amplifier CMFB fixed it (section 3).
 
 Op-amp offset above its budget
   The before-trim spread (8 mV sigma at tt over the characterisation's
@@ -174,7 +429,7 @@ Op-amp offset above its budget
   op-amp input points to about 0.3 mV of input offset sigma, twice the
   0.15 mV budget. The NMOS loads (W 64 L 2) and the lvt pair, whose matching
   coefficient was not checked against the 5.9 mV um of pfet_01v8, are the
-  likely sources. Not fixed in this revision.
+  likely sources. The second revision's op-amp has 0.153 mV (section 3).
 
 Loop margins from a lost operating point
   While sizing the op-amp, variants with a larger second stage showed good
@@ -186,207 +441,6 @@ Loop testbench vectors
   ngspice keeps each analysis in its own plot, so quantities from four AC
   runs could not be combined by name. The loop testbench keeps the plot name
   of each run and reads its vectors from there.
-
-4. Rows not met
-===============
-
-Each unmet row is listed in the pending file with its figure. The attempts
-so far are below.
-
-pm_dm (at least 55 degrees)
-  Attempt 1, CF 5 pF and C_X 100 pF (from CF 1 pF and C_X 10 pF, which gave
-  8 degrees): 37.6 degrees at tt and 33.4 degrees at ff_hot in the full run,
-  crossover near 21 MHz.
-
-  Attempt 2, op-amp sizing on the loop testbench at tt and ff_hot (scratch
-  runs of the testbench's own deck with edited netlists): M6 and M7 at L 0.5
-  gave 41.1 and 34.6 degrees, Miller capacitors of 1 pF gave 40.3 and 34.7,
-  the input pair at L 4 gave 29.6 and 21.5, and a 500 uA tail lost the
-  operating point.
-
-  Analysis: with the RF side AC-coupled the feedback factor has a pole at
-  1/(2 pi RF (C_X + CF)), about 0.5 MHz, and a zero at 1/(2 pi RF CF),
-  10.6 MHz, and the zero also sets the IF bandwidth, so it cannot move down.
-  The margin is then roughly atan(fc/10.6 MHz) less the op-amp's own lag at
-  the crossover fc, and fc is the op-amp's GBW times CF/(CF + C_in), about
-  0.043. Reaching 55 degrees needs fc near 30 MHz, so a GBW near 740 MHz with
-  the second pole above 100 MHz into about 7 pF. The present op-amp has
-  about 540 MHz and a second pole near 40 MHz, set by 2 to 2.5 pF on the
-  first-stage output (the input pair's drains and the gate of M6).
-
-  Attempt 3, a re-sized op-amp in scratch runs of the loop testbench's deck
-  at all four corners: tail 550 uA, loads W 100, M6 and M7 at W 128 L 0.5
-  (about 750 uA a side), M8 and M9 at W 220, Miller capacitors of 2 pF and
-  C_X of 40 pF. The differential margin rose to 47 to 59 degrees (47 at
-  ff_hot), but the CMFB margin fell to 39 degrees at ss_cold, the supply
-  current rose to 2.3 mA, and the output common mode moved by 30 mV for a
-  5% change in the CMFB mirror ratio. Not adopted: it trades one failed row
-  for another. Earlier steps of this attempt looked better (52 degrees at
-  every corner) only because the CMFB had lost its operating point, with the
-  outputs near 0.5 V, which the loop testbench did not check. The loop
-  testbench now prints its operating point's common-mode error, and the
-  project's row loop_op_cm holds it to 30 mV. The next step is a CMFB with
-  more gain and its own compensation, so that the second stage can take the
-  current that the differential loop needs.
-
-noise (at most 12 nV/rtHz)
-  Attempt 1, the first op-amp: 10.2 to 14.0 nV/rtHz over corners and codes,
-  13.96 at ff_hot. The op-amp alone gives 7.3 nV/rtHz at tt, 79% of it from
-  the NMOS loads, and the referral to the input multiplies it by about 1.6.
-
-  Attempt 2, scratch runs of the noise testbench's deck at tt and ff_hot,
-  code 0: loads at L 3 (W 96) gave 10.7 and 12.4 nV/rtHz but cost the CMFB
-  margin (54 degrees at tt, and 39 degrees at ss_cold in the op-amp's own
-  fixture). Loads of half the width with M6 at W 100 gave 11.8 nV/rtHz at tt
-  and lost the operating point at ff_hot.
-
-offset, dac_span
-  The DAC cannot reach the before-trim spread (section 2). In the full run
-  the trim moved the offset by about 2.5 to 5.6 mV at code +-63, more than
-  the characterisation's odd part alone, because the even fall of the op-amp
-  term helps on the side that the search picks. Between 3 and 4 of 8 samples
-  end inside +-3 mV at each corner.
-
-if_rolloff (project row, at most 3 dB)
-  Attempt 1, the first op-amp with CF 5 pF: 4.12 dB at ss_hot (section 5).
-
-5. IF bandwidth
-===============
-
-The gain rows read 5 MHz alone, so the mixer testbench also runs code 0 with
-the IF at 2 MHz (one period after 100 ns) and at 10 MHz (two periods), and
-prints the fall between them as ``if_rolloff_db``. The project's own row
-if_rolloff holds it to 3 dB, which keeps the IF band at 10 MHz. The table
-below gives the figures of ``signoff sim signoff/fantail.toml mixer`` at each
-corner, on the schematic.
-
-=======  ===========  ============  ==========
-Corner   2 MHz (dB)   10 MHz (dB)   Fall (dB)
-=======  ===========  ============  ==========
-tt       25.43        22.62         2.81
-ss_cold  25.50        21.88         3.62
-ss_hot   25.69        21.57         4.12
-ff_hot   23.99        22.16         1.83
-=======  ===========  ============  ==========
-
-The falls agree with those of the full ``signoff run`` to the last digit
-printed. The band is short at both slow corners. The cause is the same as
-the loop margin's: the RF-CF pole at 10.6 MHz and the op-amp's
-gain-bandwidth of about 540 MHz against a noise gain near 47 each take part
-of the 3 dB.
-
-6. Steered bias current and tracking trim reference
-===================================================
-
-A DC bias current I_B flows through the quad, and the gate shift steers it
-between x_p and x_n by the conductance ratio of the two halves, so the output
-moves by about RF x I_B x (delta g / g). RB of 10 kohm (res_high_po W 1.41
-L 42.2) from each RF node to vss sinks about 44 uA a node at tt, drawn
-through the switches from x and through RF from the outputs. The op-amp
-inputs then sit at 0.44 V at every corner, because I_B x RF is a resistor
-ratio times the x level. Sinks were kept rather than sources from vgate or
-PMOS sources into x, because the lowered channel raises the switches'
-overdrive and so the gain at the slow corners (26.0 dB at ss_cold at the end
-codes, against 21.2 dB in the first revision with no I_B). The cost is
-headroom for the op-amp's input pair at ff_hot (section 6.1).
-
-The gate step follows the switches' overdrive. R_REF (four segments of the
-R1 size) runs from rref_a, which the reference amplifier holds at vgate,
-down to a replica switch MREP (nfet_01v8 W 20 L 0.15, four fingers of 5 um,
-diode connected to vss). The reference current is therefore
-(vgate - Vgs of MREP) / (4 R1), and the gate shift per code is that voltage
-over 256, which is 2.48 mV at tt. The reference amplifier has an NMOS input
-pair (its inputs sit at 1.2 V) with pfet_01v8_lvt loads and mirror devices,
-so rref_a stays at vgate with vdd at 1.71 V. CC of 1.8 pF on its output is
-needed, since the loop rings without it.
-
-The replica's current density was chosen from the quad's own spread. The
-reach per mV of gate shift of the first circuit with 20 kohm sinks, corrected
-for the op-amp's finite gain in place, was 0.199 at tt, 0.243 at ss_cold,
-0.207 at ss_hot and 0.176 at ff_hot. Over the corners, vgate less the replica's
-Vgs at 0.2 to 1 uA/um follows the inverse of that figure to within 5 to 7%.
-
-6.1 Characterisation
---------------------
-
-The figures below come from ``python3 benches/characterise.py --jobs 2``
-(the ``characterise`` target), on the schematic, with the locked corners of
-the sign-off configuration. They took 13.0 CPU minutes and 6.6 minutes of
-wall time. Offsets are the mean differential IF over 20 LO periods after
-200 ns, with the LO running and no RF input, and the noise gain is the
-output change for a 0.2 mV source in series with one op-amp input at code 0.
-The operating-point figures are taken at code 0 with the LO off.
-
-The table below gives the matched circuit at each corner.
-
-=======  ========  =======  =======  ========  =====  =======  =======  =====  ======
-Corner   Shift 63  Reach +  Reach -  End step  Noise  Op-amp   Pair     x      IF CM
-         (mV)      (mV)     (mV)     (mV)      gain   DC gain  (V)      (V)    (mV)
-=======  ========  =======  =======  ========  =====  =======  =======  =====  ======
-tt       156.1     -41.80   41.80    0.789     36.4   340      0.114    0.440  -30.3
-ss_cold  135.6     -43.81   43.81    0.831     38.8   915      0.299    0.436  -38.2
-ss_hot   159.8     -43.19   43.18    0.827     37.7   270      0.090    0.446  -21.6
-ff_hot   172.4     -15.78   15.78    0.333     12.1   17       -0.052   0.437  -33.0
-=======  ========  =======  =======  ========  =====  =======  =======  =====  ======
-
-Pair is the input pair's source-drain voltage over saturation. The tail
-keeps 0.374 V or more at every corner. At tt, ss_cold and ss_hot the reach
-spreads by 1.048, against 1.97 for the first circuit with 20 kohm sinks and
-a resistor-ratio step. At ff_hot the present op-amp's input pair is in
-triode with the inputs at 0.44 V, its DC gain in place falls to 17, and the
-reach and the noise gain collapse with it. Over all four corners the spread
-is therefore 2.78. The op-amp must keep its pair 0.1 V over saturation with
-its inputs at 0.437 V at ff_hot for the trim to reach 40 mV there.
-
-The table below gives eight mismatch samples at tt (seeds 1 to 8), with the
-offsets in mV at codes -63, 0 and +63.
-
-====  =======  =======  =======  =====  ========  =====  ======
-Seed  -63      0        +63      Roots  Shift 63  DNL    IF CM
-                                        (mV)      (LSB)  (mV)
-====  =======  =======  =======  =====  ========  =====  ======
-1     35.948   1.497    -33.196  1      155.54    0.038  -70.8
-2     40.162   -6.426   -50.277  1      159.83    0.065  -19.6
-3     25.476   -21.997  -62.662  1      157.42    0.048  -20.3
-4     50.514   6.134    -40.138  1      158.19    0.072  -15.7
-5     23.918   -22.904  -62.214  1      154.11    0.063  -21.5
-6     41.819   2.191    -38.839  1      158.25    0.027  -41.9
-7     51.981   9.591    -35.954  1      154.25    0.210  -16.8
-8     50.124   8.649    -35.300  1      156.26    0.209  -26.3
-====  =======  =======  =======  =====  ========  =====  ======
-
-Every sample has a root in range. The before-trim offset has a mean of
--2.91 mV and a sigma of 13.06 mV (eight samples), against the 7 mV of the
-offset budget, because the noise gain rose from 25 to 36 with I_B flowing
-and the op-amp's input offset is about 0.35 mV sigma. The mismatch samples
-were run at tt only.
-
-6.2 Conversion gain at the end codes
-------------------------------------
-
-The table below gives the mixer testbench's gain (``signoff sim
-signoff/fantail.toml mixer --corner CORNER``) with the 10 kohm sinks. The
-runs at tt, ss_cold and ff_hot were stopped by the 30 mV common-mode check,
-so their gains were read from the same waveforms with the testbench's own
-measurement and are not sign-off figures.
-
-=======  ========  ========  ========  ======
-Corner   -63 (dB)  0 (dB)    +63 (dB)  IF CM
-                                       (mV)
-=======  ========  ========  ========  ======
-tt       25.34     25.93     25.31     -30.8
-ss_cold  26.06     26.85     26.01     -38.3
-ss_hot   24.95     25.50     24.86     -22.8
-ff_hot   16.29     15.86     16.26     -32.0
-=======  ========  ========  ========  ======
-
-At ff_hot the gain falls 5.4 dB from the 21.7 dB that the first circuit
-with 20 kohm sinks gave at its end codes, for the same cause as the reach.
-
-6.3 Design failures
--------------------
-
-Each entry gives what failed, its cause and the fix.
 
 Reference amplifier pinned low
   With W 2 L 8 pfet_01v8 loads and a 3.6 uA tail the loads could not carry
@@ -407,164 +461,8 @@ Tail device outside the model bins
   An nfet_01v8 W 0.42 L 20 tail stopped ngspice at ss_cold on a parameter
   check. The tail is W 1 L 20, the size of the unit sinks.
 
-6.4 Targets not met
--------------------
-
-Reach at ff_hot
-  15.78 mV each way against 40 mV, with the present op-amp, whose input pair
-  is in triode there. The quad's own spread (1.048 over the other three
-  corners) leaves about 40 mV at ff_hot once the op-amp keeps its gain.
-
-Conversion gain at ff_hot
-  16.3 dB at the end codes against 20 dB, for the same cause.
-
-IF common mode
-  -30.3 to -38.2 mV at three corners on the matched circuit and -70.8 mV in
-  one mismatch sample at tt, against 30 mV, from the present CMFB.
-
-Before-trim sigma
-  13.06 mV at tt against the 7 mV of the offset budget.
-
-7. Revision with the steered bias current and the drawn core
-=============================================================
-
-Op-amp and feedback network
-===========================
-
-The op-amp keeps the first revision's topology, a PMOS input pair into NMOS
-loads with a resistive first-stage common-mode sense, then NMOS
-common-source second stages with Miller compensation. It was resized for
-the inputs at 0.44 V that the bias sinks give, for the no-LO state that sets
-the differential margin, and for a CMFB with real loop gain. The table below
-gives the main devices and the reason for each size.
-
-=============  ==================================  ================================================
-Device         Size                                Reason
-=============  ==================================  ================================================
-MT             pfet_01v8 W 720 L 1                 900 uA tail with Vdsat under 0.2 V for ss_cold
-M1A to M2B     pfet_01v8_lvt W 2400 L 1.5, 2 a     7200 um2 a side for 0.18 mV of pair offset;
-               side, bulk at vdd                   L 1.5 keeps the pair fast; bulk at vdd raises
-                                                   Vt for headroom at ff_hot
-M3, M4         nfet_01v8 W 480 L 8                 long, strongly inverted loads, 0.04 mV
-M6, M7         nfet_01v8 W 70 L 0.5                about 490 uA and 5.5 mS for the second pole
-M8, M9         pfet_01v8 W 100 L 0.5               CMFB-driven current sources
-CC1, CC2       MIM 18 x 18 um, 0.65 pF             gain-bandwidth against the no-LO margin
-M10, M11       nfet_01v8 W 4 L 2                   10 uA always-on pull-downs for the all-high state
-MC1, MC2       pfet_01v8_lvt W 40 L 2, bulk at vdd CMFB error amplifier, saturated at ff_hot
-MC3, MC4       nfet_01v8 W 4 L 4                   mirror load, high-impedance output on pgate
-CM1, CM2       MIM 12 x 12 um, 0.3 pF              Miller compensation of the CMFB, pgate to out
-RS, CS         50 kohm, 1 pF                       output common-mode sense, sense pole cancelled
-CF             MIM 41.5 x 41.5 um, 3.5 pF          RF-CF pole at 15.3 MHz, 12.1 MHz with R and C high
-C_X, R_X       100 pF in series with 47 ohm        quiet inputs at the LO; R_X keeps the input
-                                                   resistive above about 3 MHz with no LO
-=============  ==================================  ================================================
-
-R_X is the change that moved the no-LO margin from about 35 to over 60
-degrees. It sits on the ground side of C_X, because between x and C_X the
-uncharged midpoint discharged x in the held-high start. The input-referred
-offset sigma is 0.153 mV at tt, ss_cold and ff_hot, from 16 fixed-seed
-draws (seeds 1 to 16) of the op-amp alone in unity feedback with its inputs
-at 0.52 V. The kit's matching constants (10.89 mV um for pfet_01v8_lvt and
-3.356 mV um for nfet_01v8) predict 0.185 mV, of which the loads give a
-fifth. The CMFB's DC loop gain, from a scratch copy of the loop testbench
-swept from 1 Hz, is 64.5 to 69.4 dB over the four corners.
-
-The op-amp was designed on the schematic with the first 20 kohm sinks and
-checked with 12 and 25 kohm in scratch runs. Its failures during design are
-listed under design failures below.
-
-Drawn core
-==========
-
-fm_rfcore places fm_quad, fm_lo_bias and fm_trim_dac and draws the nets
-between them, from four Magic Tcl scripts under layout/ that use the kit's
-device generators. The quad is a common-centroid array of finger pairs
-(pattern 1 3 2 4 4 2 3 1, repeated) with dummies at both ends and a guard
-ring, and its gate tracks are grouped by LO phase. The four LO capacitors
-are each four 16 by 16 um units, because the generator stops at 30 um, and
-a metal 2 shield under each capacitor column is tied to its LO input. The
-DAC's 17 mirror inputs and 63 unit sinks form one two-column array with a
-dummy at each end, the bits spread along it by error diffusion. The cell is
-133.7 by 303.8 um (40,628 um2) and its extracted wiring is 2306 fF.
-
-The LO coupling onto each RF node from its two gates balances within 2 aF
-in the extracted core (rf_p 2.071 against 2.073 fF), and the x nodes within
-8 aF.
-
-The figure below shows the drawn core (``make layout-plot``, from the built
-layout).
-
-.. image:: figures/fm_rfcore_layout.png
-
-Testbench methods
-=================
-
-The loop testbench breaks both loops at the op-amp outputs by Tian's double
-injection. The running loop (LO at 0.5 V peak through 50 ohm) is measured in
-transient: tones of 1 mV and 1 uA a side at 5, 10, 15, 20, 25, 30, 40, 50, 70
-and 100 MHz are injected together, each phasor is read over 100 to 300 ns,
-which holds a whole number of periods of every tone and 300 LO periods, and
-the return ratio is formed tone by tone. The no-LO state is an AC analysis.
-Each margin row takes the lower margin of the two conditions, and the
-testbench also prints the common mode of every transient.
-
-The transient method was checked against the AC analysis on the static
-no-LO state (``make loop-check``, which runs the same deck with the LO
-amplitude at zero, at tt on the schematic). The table below gives the largest
-difference over the ten tones and the two margins.
-
-===========  ==============  ===============  ==================  ===========
-Loop         Gain error      Phase error      Margin, transient   Margin, AC
-===========  ==============  ===============  ==================  ===========
-differential 0.002 dB        0.005 deg        42.69 deg           42.85 deg
-common mode  0.289 dB        3.12 deg         68.75 deg           65.98 deg
-===========  ==============  ===============  ==================  ===========
-
-Both agree within the 1 dB and 5 degrees required of the method, so the
-transient figures of the running loop are trusted. The circuit was the first
-op-amp with 20 kohm bias sinks.
-
-The noise testbench holds one phase of the quad on for ``.noise`` and refers
-the output noise through the conversion gain at 1 MHz, measured in the same
-testbench with the LO running, the gates released and the same code, over
-one IF period after 100 ns. With the first op-amp and 20 kohm sinks at tt the
-running gain was 26.35 to 27.25 dB over codes -63 to +63, against 27.5 to
-28.0 dB from the static gain times 2/pi, so the old referral understated the
-noise by about 1 dB.
-
-The trim testbench also measures the offset at codes 62 and -62, and step_mv
-is the larger of the fitted adjacent step and the two measured end steps.
-The four-sigma case (testbench trim_4sigma) injects 0.8 mV, four times the
-budget's op-amp offset sigma, in series with one op-amp input of the matched
-circuit, each way, and trims it as a part. The DAC testbench takes the DC
-shift at every code and prints its largest DNL, so a DAC fault is caught on
-one short run a corner.
-
-Testbench failures
-==================
-
-Each entry gives what failed, its cause and the fix.
-
-Noise transient many times too slow
-  With 1 F blocking capacitors between the source and the RF nodes, the
-  running-gain transient at code -63 rejected about 6% of its time points
-  and took three times as long as with 1 uF (60 ns scratch runs at tt,
-  16.5 s against 5.4 s). The capacitors are 1 uF, 0.16 ohm at 1 MHz.
-
-Tone list not written
-  wrdata refuses a vector with no scale while wr_singlescale is set, and
-  any ngspice error voids the run. The conditions that a deck passes to its
-  post-processing are written with an index vector as their scale.
-
-Deck margins not judged
-  With a post-processing script, a figure that the deck prints and the
-  script prints again under the same name is judged on the script's value
-  alone. The no-LO margins are therefore formed in the script from the AC
-  analysis, with the same crossing method as the tones, and the deck prints
-  its own measured margins as ac_pm_dm_deg and ac_pm_cm_deg.
-
-Design failures of this revision
-================================
+7.2 Steered bias current, op-amp and drawn core
+-----------------------------------------------
 
 Slow large input pair
   A pair of W 1800 L 4 a side at 450 uA gave 31 to 37 degrees with no LO.
@@ -602,6 +500,15 @@ IF band lost to damping
 IF fall at ss_hot
   3.30 dB with CF of 4 pF. CF is 3.5 pF, for 2.63 dB in the op-amp's own
   runs.
+
+Pair headroom at the fast crossing
+  At ff, 85 C and 1.71 V (``make crossings``) the input pair had 0.092 V
+  over saturation against the 0.1 V of row pair_headroom, with loads of
+  W 480. The lower supply lowers the pair's back-gate bias, and with it the
+  pair's Vt and its source. Loads of W 600 lower d1 by about 25 mV, for
+  0.122 V there and 0.151 V at ff_hot. In single runs at the worst corners
+  the cost was 3 degrees of pm_dm at ss_cold (71.0) and 0.1 nV/rtHz at
+  ff_hot (6.98), and if_rolloff at ss_hot went from 2.89 to 2.84 dB.
 
 Held-high start lost through R_X
   With R_X between x and C_X the uncharged midpoint discharged x, and the
@@ -648,11 +555,9 @@ Characterisation lost the kit's binning
 
 End step too close to its limit
   With the final op-amp the characterisation gave 0.975 mV of end step at
-  ss_cold against 1 mV, with 44.6 mV of reach at tt. The reach and the step
-  both scale with the gate step, and the pair of targets holds for a scale
-  of 0.90 to 1.03, so the mirror's input has 17 units in place of 16
-  (x 0.941). A replica of three fingers in place of four moved the shift
-  only 2% and was not kept.
+  ss_cold against 1 mV, with 44.6 mV of reach at tt. A replica of three
+  fingers in place of four moved the shift only 2% and was not kept. The
+  mirror's input was raised to 19 units (section 2.4).
 
 Quad fault no longer seen
   The planted quad fault changed only the fm_quad sheet, which the whole
@@ -660,7 +565,204 @@ Quad fault no longer seen
   circuit faults now change the sheet and the layout script alike, so the
   core still matches and only the simulated figure catches them.
 
-dac_step attempts
-=================
+7.3 Testbenches
+---------------
 
-Attempt 1, mirror of 16 units (2.48 mV a code at tt): 0.975 mV end step at ss_cold on the matched schematic (make characterise). Attempt 2, 17 units (2.27 mV a code): 0.886 mV matched, but 0.873 to 1.073 mV over the 32 mismatch runs of signoff run, 5 over 1 mV. Attempt 3, 20 units, is drawn and passes LVS in a branch but was not run in full, so it is not in this revision.
+Noise transient many times too slow
+  With 1 F blocking capacitors between the source and the RF nodes, the
+  running-gain transient at code -63 rejected about 6% of its time points
+  and took three times as long as with 1 uF (60 ns scratch runs at tt,
+  16.5 s against 5.4 s). The capacitors are 1 uF, 0.16 ohm at 1 MHz.
+
+Tone list not written
+  wrdata refuses a vector with no scale while wr_singlescale is set, and
+  any ngspice error voids the run. The conditions that a deck passes to its
+  post-processing are written with an index vector as their scale.
+
+Deck margins not judged
+  With a post-processing script, a figure that the deck prints and the
+  script prints again under the same name is judged on the script's value
+  alone. The no-LO margins are therefore formed in the script from the AC
+  analysis, with the same crossing method as the tones, and the deck prints
+  its own measured margins as ac_pm_dm_deg and ac_pm_cm_deg.
+
+8. Rows not met
+===============
+
+Every transistor row of the specification is met at every corner and over
+mismatch in this revision. The pending file holds the parts not yet built
+(the model, its row model_gain, the datasheet and the model's planted
+fault) and one planted case that misses.
+
+Planted fault quad_switch_to_wrong_half (listed miss)
+  The fault moves M2 to the x_n rail in the sheet and the layout alike.
+  With the bias current steered through the quad, the miswired circuit
+  still gives {QUAD_FAULT_DB} dB at tt at codes -63 and +63, over the 20 dB
+  of row gain_tt, so the fault is not caught. It stays in the configuration
+  as a listed miss. A design change that made it visible would weaken the
+  circuit, so none is made.
+
+dac_step (met)
+  The attempts are in section 2.4. The first run of 16 units missed on the
+  matched circuit's margin, the second of 17 units missed over mismatch at
+  1.073 mV, and the 19-unit mirror meets the row at every corner.
+
+9. Studies of the first circuit
+===============================
+
+The first circuit had no bias current through the quad, a fixed gate step of
+2 mV a code and the first op-amp. Its studies chose the gate wiring and
+showed why the bias current was needed. They are kept for that reason, and
+no figure in this section describes the present circuit.
+
+9.1 Gate wiring
+---------------
+
+The trim's authority was measured with ``make characterise`` at tt
+(1.80 V, 27 C) on the schematic, at codes -63, -32, 0, +32 and +63, first on
+the matched circuit with a 0.2 mV source in series with one op-amp input,
+then with a 3 mV source in series with the gate of M1, then over 8 mismatch
+samples (seeds 1 to 8). The DAC step was 2 mV of gate shift per code
+(126.0 mV at code 63). Offsets are the mean differential IF over 20 LO
+periods after 200 ns, in mV.
+
+The table below gives the offsets and the least-squares slope.
+
+=======  ============  =====  ========  ========  ========  ========  ========  ========  ======
+Wiring   Case          Seed   -63       -32       0         +32       +63       mV/code   Roots
+=======  ============  =====  ========  ========  ========  ========  ========  ========  ======
+half     0.2 mV amp    -      2.135     3.732     5.077     5.351     5.569     0.0269    0
+half     3 mV gate     -      -1.733    -0.825    -0.016    0.788     1.696     0.0268    1
+LO       0.2 mV amp    -      3.856     4.542     5.076     4.541     3.854     0.0000    0
+LO       3 mV gate     -      -0.019    -0.019    -0.016    -0.019    -0.019    0.0000    0
+half     mismatch      1      -0.643    0.474     1.427     2.075     2.801     0.0269    1
+half     mismatch      2      -0.174    1.094     2.230     2.847     3.437     0.0284    1
+half     mismatch      3      -9.870    -10.535   -10.902   -8.780    -6.243    0.0285    0
+half     mismatch      4      1.186     2.709     4.088     4.477     4.718     0.0280    0
+half     mismatch      5      -12.612   -13.847   -14.642   -12.105   -9.017    0.0283    0
+half     mismatch      6      2.474     4.084     5.449     5.682     5.830     0.0263    0
+half     mismatch      7      -7.708    -7.899    -7.926    -6.243    -4.239    0.0272    0
+half     mismatch      8      4.494     6.424     8.027     7.990     7.835     0.0261    0
+=======  ============  =====  ========  ========  ========  ========  ========  ========  ======
+
+The figure below plots the same runs (``make wirings-plot``, from the
+results of the first circuit's ``make characterise`` with ``--wirings``,
+schematic).
+
+.. image:: figures/trim_authority.png
+
+The results are these:
+
+* Neither wiring reaches the op-amp's offset. The before-trim spread over the
+  8 samples is 8.0 mV (sigma), while the half wiring moves the offset by
+  about 1.7 mV each way at full scale, and the LO wiring not at all in odd
+  part. Only 2 of 8 samples have a root in range with the half wiring, and 0
+  of 8 with the LO wiring.
+* The half wiring's slope, 0.027 mV per code (0.013 mV per mV of gate shift),
+  is the same in the matched circuit and in every sample. It comes from the
+  LO leakage at the RF nodes, rectified by a quad whose two halves are driven
+  unequally, and not from mismatch. A 3 mV gate offset alone gives 0.02 mV.
+* The op-amp's offset reaches the output with a gain of 25 (0.2 mV gives
+  5.08 mV), and a gate shift changes it only evenly: it falls 24% at 126 mV
+  of shift in either wiring, because the weakened switches raise the source
+  impedance that the op-amp sees.
+* The LO wiring keeps the quad symmetric, so its curve was even in each of
+  the 8 mismatch samples, with no root, and its span is zero.
+
+The half wiring is therefore kept, as the only wiring with any odd
+authority. The step was chosen from the gain cost of a large shift rather
+than from the slope: at 5 mV a code the mixer testbench at tt gave 25.7 dB at
+code 0, 24.7 dB at code 16, 22.6 dB at code 32 and 18.2 dB at code 48 (8.3 dB
+at code 63), so that DAC range cost the gain row. At 2 mV a code the gain at
+codes +-63 is 22.5 dB against 24.6 dB at code 0, and the output step is
+0.054 mV, far inside the 1 mV limit. The rows offset and dac_span were unmet
+with this result.
+
+9.2 Attempts on the first op-amp
+--------------------------------
+
+These rows were unmet with the first op-amp, and the second revision's
+op-amp meets them (section 3). The attempts are kept as the record.
+
+pm_dm (at least 55 degrees)
+  Attempt 1, CF 5 pF and C_X 100 pF (from CF 1 pF and C_X 10 pF, which gave
+  8 degrees): 37.6 degrees at tt and 33.4 degrees at ff_hot in the full run,
+  crossover near 21 MHz.
+
+  Attempt 2, op-amp sizing on the loop testbench at tt and ff_hot (scratch
+  runs of the testbench's own deck with edited netlists): M6 and M7 at L 0.5
+  gave 41.1 and 34.6 degrees, Miller capacitors of 1 pF gave 40.3 and 34.7,
+  the input pair at L 4 gave 29.6 and 21.5, and a 500 uA tail lost the
+  operating point.
+
+  Analysis: with the RF side AC-coupled the feedback factor has a pole at
+  1/(2 pi RF (C_X + CF)), about 0.5 MHz, and a zero at 1/(2 pi RF CF),
+  10.6 MHz, and the zero also sets the IF bandwidth, so it cannot move down.
+  The margin is then roughly atan(fc/10.6 MHz) less the op-amp's own lag at
+  the crossover fc, and fc is the op-amp's GBW times CF/(CF + C_in), about
+  0.043. Reaching 55 degrees needs fc near 30 MHz, so a GBW near 740 MHz with
+  the second pole above 100 MHz into about 7 pF. The first op-amp had
+  about 540 MHz and a second pole near 40 MHz, set by 2 to 2.5 pF on the
+  first-stage output (the input pair's drains and the gate of M6).
+
+  Attempt 3, a re-sized op-amp in scratch runs of the loop testbench's deck
+  at all four corners: tail 550 uA, loads W 100, M6 and M7 at W 128 L 0.5
+  (about 750 uA a side), M8 and M9 at W 220, Miller capacitors of 2 pF and
+  C_X of 40 pF. The differential margin rose to 47 to 59 degrees (47 at
+  ff_hot), but the CMFB margin fell to 39 degrees at ss_cold, the supply
+  current rose to 2.3 mA, and the output common mode moved by 30 mV for a
+  5% change in the CMFB mirror ratio. Not adopted: it trades one failed row
+  for another. Earlier steps of this attempt looked better (52 degrees at
+  every corner) only because the CMFB had lost its operating point, with the
+  outputs near 0.5 V, which the loop testbench did not check. The loop
+  testbench now prints its operating point's common-mode error, and the
+  project's row loop_op_cm holds it to 30 mV. The second revision took the
+  next step, a CMFB with more gain and its own compensation, so that the
+  second stage can take the current that the differential loop needs.
+
+noise (at most 12 nV/rtHz)
+  Attempt 1, the first op-amp: 10.2 to 14.0 nV/rtHz over corners and codes,
+  13.96 at ff_hot. The op-amp alone gives 7.3 nV/rtHz at tt, 79% of it from
+  the NMOS loads, and the referral to the input multiplies it by about 1.6.
+
+  Attempt 2, scratch runs of the noise testbench's deck at tt and ff_hot,
+  code 0: loads at L 3 (W 96) gave 10.7 and 12.4 nV/rtHz but cost the CMFB
+  margin (54 degrees at tt, and 39 degrees at ss_cold in the op-amp's own
+  fixture). Loads of half the width with M6 at W 100 gave 11.8 nV/rtHz at tt
+  and lost the operating point at ff_hot.
+
+offset, dac_span
+  The DAC could not reach the before-trim spread (section 9.1). In the full run
+  the trim moved the offset by about 2.5 to 5.6 mV at code +-63, more than
+  the characterisation's odd part alone, because the even fall of the op-amp
+  term helps on the side that the search picks. Between 3 and 4 of 8 samples
+  end inside +-3 mV at each corner.
+
+if_rolloff (project row, at most 3 dB)
+  Attempt 1, the first op-amp with CF 5 pF: 4.12 dB at ss_hot (section 9.3).
+
+9.3 IF bandwidth of the first op-amp
+------------------------------------
+
+The gain rows read 5 MHz alone, so the mixer testbench also runs code 0 with
+the IF at 2 MHz (one period after 100 ns) and at 10 MHz (two periods), and
+prints the fall between them as ``if_rolloff_db``. The project's own row
+if_rolloff holds it to 3 dB, which keeps the IF band at 10 MHz. The table
+below gives the figures of ``signoff sim signoff/fantail.toml mixer`` at each
+corner, on the schematic.
+
+=======  ===========  ============  ==========
+Corner   2 MHz (dB)   10 MHz (dB)   Fall (dB)
+=======  ===========  ============  ==========
+tt       25.43        22.62         2.81
+ss_cold  25.50        21.88         3.62
+ss_hot   25.69        21.57         4.12
+ff_hot   23.99        22.16         1.83
+=======  ===========  ============  ==========
+
+The falls agree with those of the full ``signoff run`` to the last digit
+printed. The band is short at both slow corners. The cause is the same as
+the loop margin's: the RF-CF pole at 10.6 MHz and the op-amp's
+gain-bandwidth of about 540 MHz against a noise gain near 47 each take part
+of the 3 dB.
+

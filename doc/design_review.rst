@@ -9,11 +9,13 @@ The plan was read against the specification by reviewers who had no part in
 it. Each fault below was worked through as a concrete case (headroom, range,
 stability and start-up at the worst corner, the CPU time of the longest run)
 and is kept here with its fix and the testbench or run that now covers it.
-Where nothing covers a row yet, the table says so. The second part of the
-table holds the cases of a later review of the same plan.
+Where nothing covers a row yet, the table says so. Rows C1 to C5 are the
+cases of a later review of the same plan. The second round (section 3) read
+the first whole circuit on transistors and the plan's second revision in the
+same way.
 
-2. Findings
-===========
+2. First round
+==============
 
 The table below lists each finding, its severity, the fix, and its coverage in
 this revision.
@@ -53,11 +55,9 @@ this revision.
      - serious
      - GBW near 300 MHz, second stage about 600 uA a side, CMFB at a fifth of
        the pair's transconductance with its sense pole cancelled.
-     - Loop testbench, both static states, every corner, with its operating
-       point's common mode held by row loop_op_cm. Its CMFB break needs the
-       sense inputs outside the op-amp, which fm_opamp now has. The
-       differential margin is still short (design notes, section 4). The
-       open-loop AC of fm_opamp was run only as a scratch deck.
+     - Loop testbench at every corner, with the LO running (transient) and
+       with no LO (AC), rows pm_dm, pm_cm and loop_op_cm. The open-loop AC of
+       fm_opamp with its real load was run only as a scratch deck.
    * - R4
      - I_LSB from the fixed ibias makes the gate step follow R1 over
        corners.
@@ -81,8 +81,9 @@ this revision.
        session and multiplies the largest adjacent step by the local slope.
        Unit sinks are W 1 L 20 for 0.7% current sigma.
      - Trim testbench; ``tests/test_trim.py`` pins the step search with a
-       large step at the start, the carry and the end. The planted MSB fault
-       is not yet in, because row dac_step is not met on its own merit.
+       large step at the start, the carry and the end. The planted fault
+       dac_msb_high (MSB units 5% wide in sheet and layout) is aimed at row
+       dac_dnl of the single-run DAC testbench.
    * - R7
      - Edge cases of the trim search and unsigned reaches.
      - moderate
@@ -101,15 +102,14 @@ this revision.
      - The model's a3 fitted at -25 and -15 dBm measures clipping.
      - moderate
      - a3 from -35 and -30 dBm, with a separate soft clip.
-     - None yet. The model is not built.
+     - None yet. The model is not built in this revision.
    * - C1
      - The op-amp's own roll-off narrows the IF bandwidth below 10 MHz, and
        no row reads it.
      - serious
      - The mixer testbench also measures the gain at 2 MHz and 10 MHz, and
-       the project's row if_rolloff holds the fall to 3 dB. The circuit does
-       not meet it at the slow corners yet.
-     - Mixer testbench, row if_rolloff (design notes, section 5).
+       the project's row if_rolloff holds the fall to 3 dB.
+     - Mixer testbench, row if_rolloff at every corner.
    * - C2
      - Gain and noise are never checked at the trim codes parts will use.
      - serious
@@ -123,17 +123,123 @@ this revision.
      - After the first fit the trim testbench refits on the side that holds
        the null (codes 0, +-32, +-63), chooses within that side, and takes the
        larger step of the two fits.
-     - Trim testbench. The case with an injected 4 sigma offset is not built.
+     - Trim testbench; testbench trim_4sigma (0.8 mV injected at one op-amp
+       input, each way) and row trim_4sigma at every corner.
    * - C4
      - A DAC with no reach prints 1000 in every sample, so the spread of the
        ratio is zero and the row passes.
      - serious
      - A span of zero fails the trim testbench.
-     - ``tests/test_trim.py`` (even curve, flat fit). The project check that
-       the mean ratio plus four sigma stays under one is not built.
+     - ``tests/test_trim.py`` (even curve, flat fit); row span_mean (mean
+       plus and minus three sigma of before/span within 0.75, every
+       corner).
    * - C5
      - The drawn core is never assembled, so the wires between its cells
        appear in no netlist.
      - serious
-     - None yet. Nothing is drawn in this revision.
-     - None yet.
+     - fm_rfcore is drawn as one Magic cell with the nets between its
+       leaves, and every testbench that simulates the core uses its
+       extracted netlist.
+     - Configuration fm_rfcore (DRC, LVS, row gate_swing on the extracted
+       core, planted layout fault r2_to_wrong_half); every row of the
+       mixer's configuration.
+
+3. Second round
+===============
+
+The table below lists the findings of the second round in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Static one-phase states behind the RF coupling capacitors misread the
+       running loop by tens of degrees either way, and the no-LO state had
+       about 35 degrees.
+     - serious
+     - The running loop is measured in transient by ten-tone Tian injection
+       with the LO on, the no-LO state by AC, and each margin row takes the
+       lower of the two. The op-amp was redesigned for the no-LO state.
+     - Loop testbench at every corner. The transient method was checked once
+       against the AC analysis on the static state (``make loop-check``):
+       0.002 dB and 0.005 degrees differential, 0.29 dB and 3.1 degrees
+       common mode (design notes, section on testbench methods).
+   * - R11
+     - The half wiring's odd authority was 1.7 mV each way against 8 mV of
+       before-trim sigma.
+     - serious
+     - RB of 10 kohm from each RF node to vss draws a bias current through
+       the quad that the gate shift steers.
+     - ``make characterise`` (reach each way, end steps, noise gain at four
+       corners, roots in range over 8 samples at tt); rows offset, dac_span
+       and span_mean at every corner.
+   * - R12
+     - The CMFB's DC loop gain of about 10 dB let the IF common mode move up
+       to 36 mV over mismatch.
+     - serious
+     - An error-amplifier CMFB with its own compensation.
+     - Loop testbench (dc_loop_cm_db, pm_cm, loop_op_cm); every transient
+       testbench fails a run whose common mode ends more than 30 mV off.
+   * - R13
+     - The noise was referred through the static gain times 2/pi, which
+       overstated the conversion gain.
+     - serious
+     - The noise testbench measures the conversion gain at 1 MHz with the LO
+       running, at the same corner and code, and refers through it.
+     - Noise testbench at every corner and code; ``tests/test_posts.py`` and
+       ``tests/test_power_noise.py`` with known gains.
+   * - R14
+     - Slow transistors with low passives take about 2 dB from the end-code
+       gain.
+     - serious
+     - Gain margin at the end codes from the bias current.
+     - ``make crossings`` (ss_hot_rlow among three crossing corners),
+       outside CI: 24.6 dB at the end codes there, every row met (design
+       notes, section 6).
+   * - R15
+     - The held-high start never reached the all-high state.
+     - moderate
+     - vdd is at its full value from time zero, and the run prints the
+       outputs at 1 ns; below vdd less 0.1 V the start-up figure is set to
+       a failing value.
+     - Startup testbench at every corner (held_1ns_v, cm_error_mv).
+   * - R16
+     - The steered share follows the switches' overdrive, so a fixed gate
+       step spreads the reach by 2.0 over the corners.
+     - serious
+     - The LSB current is (vgate less the Vgs of a replica switch) over
+       R_REF, which follows the quad's sensitivity.
+     - ``make characterise`` at four corners; trim testbench (shift_63_mv,
+       step_mv) and testbench trim_4sigma at every corner.
+   * - R17
+     - Sinking I_B through RF lowers the input pair near triode at ff_hot.
+     - serious
+     - Sinks kept for their gain, the op-amp's input pair and tail sized for
+       the lowered inputs.
+     - Rows pair_headroom and tail_headroom (loop testbench, every corner),
+       and at the crossings by ``make crossings``, where the fast low-supply
+       case first missed and led to wider op-amp loads.
+   * - R18
+     - The offset budget fails on its own figures at a noise gain of 36.
+     - serious
+     - Op-amp input offset sized against the measured noise gain.
+     - ``make characterise`` (noise gain at four corners); row
+       offset_before_sigma.
+   * - R19
+     - A fitted average slope reads an odd curve's end step 10% low.
+     - moderate
+     - The trim testbench measures the change between codes 62 and 63 and
+       between -62 and -63 and reports the larger of those and the fitted
+       step.
+     - Trim testbench; ``tests/test_trim.py`` (bent curve, both orders).
+   * - R20
+     - The plan's CPU budget was short.
+     - moderate
+     - Budget corrected.
+     - Whole-run wall time recorded in the README.

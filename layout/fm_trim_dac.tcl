@@ -6,7 +6,7 @@
 set unit_w        1
 set unit_l        20
 set unit_pitch    2.4
-set reference_units 17      ;# MR1 to MR17, the mirror's input
+set reference_units 19      ;# MR1 to MR19, the mirror's input
 set bit_units     {bit5 32 bit4 16 bit3 8 bit2 4 bit1 2 bit0 1}
 
 # ----------------------------------------------------------------- reference and switches

@@ -145,17 +145,17 @@ N 880 100 880 240 {}
 N 1000 100 1000 240 {}
 N 880 240 1000 240 {}
 C {lab_pin.sym} 1000 240 0 1 {name=l21 lab=inn}
-C {sky130_fd_pr/nfet_01v8.sym} 540 330 0 0 {name=M3 W=480 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 540 330 0 0 {name=M3 W=600 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {} 585 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 330 0 0 {name=M4 W=480 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 330 0 0 {name=M4 W=600 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {} 1005 305 0 0 0.2 0.2 {}
-T {M3, M4: W 480 L 8, long strongly inverted loads, under a third of the offset} 410 470 0 0 0.2 0.2 {}
+T {M3, M4: W 600 L 8, long strongly inverted loads; d1 low enough for pair headroom at ff, 1.71 V} 410 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=RL1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 T {} 745 235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 260 0 0 {name=RL2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}

@@ -50,7 +50,7 @@ def main():
     axis.axhspan(-3, 3, color="tab:green", alpha=0.15, label="limit, +-3 mV")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylabel("output offset (mV)")
-    axis.set_title("Offset over 8 mismatch samples a corner (schematic)", fontsize=9)
+    axis.set_title("Offset over 8 mismatch samples a corner (extracted core)", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper right")
     figure.tight_layout()

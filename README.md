@@ -123,6 +123,6 @@ that `make plots` draws.
 | spice/ | hand-written upper levels: fm_core, fantail_mixer |
 | benches/ | ngspice testbenches and their Python post-processing |
 | fantail/ | measurement library (tone phasor, power, noise referral, trim fit) |
-| tests/ | unit tests, planted faults (tests/faults) |
+| tests/ | unit tests, planted faults (tests/cases/faults) |
 | signoff/ | sign-off configuration, locked limits and corners, pending list |
 | doc/ | design notes and design review |
