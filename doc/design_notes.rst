@@ -135,7 +135,7 @@ the offset budget, and the IF common mode stays within 6.2 mV of vcm.
 
 The reach falls short of the 40 mV each way that the trim was first sized
 for. That figure allowed a before-trim sigma of 10 mV. The measured sigma is
-{SIGMA_RANGE} over the sign-off draws and 4.7 mV here, so 35.9 mV is 5.1
+4.2 to 5.5 mV over the sign-off draws and 4.7 mV here, so 35.9 mV is 5.1
 sigma at the budget's 7 mV and 7.7 sigma at the measured spread, and row dac_span
 (4 sigma) is met with a ratio of 0.15 or less. Both 40 mV of reach and a
 1 mV end step over mismatch cannot be had from one binary DAC on this curve
@@ -147,8 +147,9 @@ at 1.073 mV.
 
 The reach and the end step both scale with the gate step, and the end step
 grows faster than the reach, because the offset bends upward at large
-shifts. The mirror's input sets that scale. The runs below are all on the
-extracted core: the trim testbench at each corner over 8 mismatch samples
+shifts. The mirror's input sets that scale. The runs below are on the
+extracted core, except the first, which is the matched schematic of
+``make characterise``: the trim testbench at each corner over 8 mismatch samples
 (``signoff sim signoff/fantail.toml trim --corner CORNER --samples 8``, or
 the whole ``signoff run``). The samples are drawn afresh whenever the
 netlist's devices change, so each attempt has its own draws.
@@ -171,28 +172,28 @@ dac_step with 22% to spare but left the project's row span_mean within
 -0.718 and -0.669). Nineteen units balance the two, and that is the
 design. The 20-unit run at ff_hot was not made.
 
-The table below gives the 19-unit runs at each corner.
-
-The table gives, at each corner, the gate shift at code +63 over the
-samples, the before-trim sigma, the offset after trim, the worst step, the
-sigma of before/span and the codes chosen. The before-trim sigma of these
-draws (4.05 to 5.46 mV) is lower than that of the 17-unit draws (5.6 to
-6.8 mV); at the 7 mV of the offset budget the reach at ss_hot would still
-give a ratio of about 0.19.
+The attempts above were run with the op-amp's first-stage loads at W 480.
+The table below gives the 19-unit mirror with the loads at W 600 (section
+7.2), from the trim testbench of the whole ``signoff run`` that ``.ci/run``
+made on a clean clone of this revision, on the extracted core. It gives, at
+each corner, the gate shift at code +63 over the samples, the before-trim
+sigma, the offset after trim, the worst step, the sigma of before/span and
+the codes chosen.
 
 =======  ==============  ========  ================  ========  ==========  ===========
 Corner   Shift at +63    Before    After trim        dac_step  dac_span    Codes
          (mV)            sigma     (mV)              (mV)                  chosen
                          (mV)
 =======  ==============  ========  ================  ========  ==========  ===========
-tt       127.1 to 131.4  5.12      -0.276 to 0.149   0.776     0.144       -13 to +19
-ss_cold  109.9 to 114.9  5.24      -0.199 to 0.323   0.874     0.136       -13 to +19
-ss_hot   130.1 to 134.5  5.46      -0.327 to 0.342   0.810     0.148       -14 to +20
-ff_hot   142.4 to 146.4  4.05      -0.315 to 0.265   0.763     0.112       -10 to +15
+tt       127.1 to 131.5  5.09      -0.368 to 0.296   0.775     0.143       -13 to +19
+ss_cold  109.9 to 114.9  5.18      -0.272 to 0.344   0.874     0.134       -13 to +19
+ss_hot   130.1 to 134.5  5.48      -0.288 to 0.303   0.811     0.149       -14 to +20
+ff_hot   142.4 to 146.4  4.23      -0.372 to 0.276   0.769     0.116       -10 to +16
 =======  ==============  ========  ================  ========  ==========  ===========
 
-Row span_mean (mean plus and minus three sigma of before/span) reads 0.364
-to 0.481 over the four corners.
+Row span_mean (mean plus and minus three sigma of before/span) reads at
+most 0.482, at ss_hot. At the 7 mV of the offset budget the reach at
+ss_hot would still give a ratio of about 0.19.
 
 3. Op-amp and feedback network
 ==============================
@@ -230,12 +231,15 @@ C_X, R_X       100 pF in series with 47 ohm        quiet inputs at the LO; R_X k
 R_X is the change that moved the no-LO margin from about 35 to over 60
 degrees. It sits on the ground side of C_X, because between x and C_X the
 uncharged midpoint discharged x in the held-high start. The input-referred
-offset sigma is 0.153 mV at tt, ss_cold and ff_hot, from 16 fixed-seed
-draws (seeds 1 to 16) of the op-amp alone in unity feedback with its inputs
-at 0.52 V. The kit's matching constants (10.89 mV um for pfet_01v8_lvt and
+offset sigma was 0.153 mV at tt, ss_cold and ff_hot with loads of W 480,
+from 16 fixed-seed draws (seeds 1 to 16) of the op-amp alone in unity
+feedback with its inputs at 0.52 V. The loads' share does not change with
+their width to first order, because their gm grows as their mismatch
+falls; that run was not repeated at W 600. The kit's matching constants (10.89 mV um for pfet_01v8_lvt and
 3.356 mV um for nfet_01v8) predict 0.185 mV, of which the loads give a
 fifth. The CMFB's DC loop gain, from a scratch copy of the loop testbench
-swept from 1 Hz, is 64.5 to 69.4 dB over the four corners.
+swept from 1 Hz, was 64.5 to 69.4 dB over the four corners, and the loop
+testbench prints 62.7 to 66.7 dB at the crossings (``dc_loop_cm_db``).
 
 The op-amp was designed on the schematic with the first 20 kohm sinks and
 checked with 12 and 25 kohm in scratch runs. Its failures during design are
@@ -336,7 +340,8 @@ pm_dm (deg)     84.5         58.2         80.4
 pm_cm (deg)     63.5         60.1         64.0
 startup (mV)    3.87         3.77         2.22
 power (mW)      3.15         3.19         3.21
-if_rolloff (dB) 2.10         0.75         2.66
+if_rolloff      2.10         0.75         2.66
+(dB)
 pair (V)        0.122        0.238        0.336
 tail (V)        0.569        0.423        0.578
 trim_4sigma     0.443        0.046        0.468
@@ -442,6 +447,9 @@ Loop testbench vectors
   runs could not be combined by name. The loop testbench keeps the plot name
   of each run and reads its vectors from there.
 
+7.2 Steered bias current, op-amp and drawn core
+-----------------------------------------------
+
 Reference amplifier pinned low
   With W 2 L 8 pfet_01v8 loads and a 3.6 uA tail the loads could not carry
   half the tail below 1.4 V of source-gate voltage, both input devices fell
@@ -460,9 +468,6 @@ Reference loop oscillation
 Tail device outside the model bins
   An nfet_01v8 W 0.42 L 20 tail stopped ngspice at ss_cold on a parameter
   check. The tail is W 1 L 20, the size of the unit sinks.
-
-7.2 Steered bias current, op-amp and drawn core
------------------------------------------------
 
 Slow large input pair
   A pair of W 1800 L 4 a side at 450 uA gave 31 to 37 degrees with no LO.
@@ -597,7 +602,7 @@ fault) and one planted case that misses.
 Planted fault quad_switch_to_wrong_half (listed miss)
   The fault moves M2 to the x_n rail in the sheet and the layout alike.
   With the bias current steered through the quad, the miswired circuit
-  still gives {QUAD_FAULT_DB} dB at tt at codes -63 and +63, over the 20 dB
+  still gives 20.77 dB at tt at codes -63 and +63, over the 20 dB
   of row gain_tt, so the fault is not caught. It stays in the configuration
   as a listed miss. A design change that made it visible would weaken the
   circuit, so none is made.

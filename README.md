@@ -20,58 +20,68 @@ gates, so no DC servo sits in the IF path.
 
 ## 1. Status
 
-This revision carries a DC bias current through the quad (RB of 10 kohm
-from each RF node to vss) that the gate shift steers, a DAC whose LSB
-current follows a replica switch's overdrive, a reworked op-amp with an
-error-amplifier CMFB, and the drawn core fm_rfcore (quad, gate bias network
-and DAC in Magic Tcl), which every testbench simulates from its extracted
-layout. The Verilog-A model and the datasheet are not written yet. Every
-unmet row, missed planted case and unbuilt part is listed, with its figure
-and reason, in `signoff/pending`, which CI prints.
+A DC bias current flows through the quad (RB of 10 kohm from each RF node
+to vss), and the gate shift steers it, so the trim moves the output offset
+by about 36 mV each way at every corner. The DAC's LSB current follows the
+overdrive of a replica switch, so the reach tracks the quad over the
+corners. The op-amp has an error-amplifier CMFB. The quad, the gate bias
+network and the DAC are drawn as one Magic cell, fm_rfcore, which every
+testbench simulates from its extracted layout. Every transistor row of the
+specification is met at every corner and over mismatch. The Verilog-A model
+and the datasheet are not written yet. Every unmet row, missed planted case
+and unbuilt part is listed, with its figure and reason, in
+`signoff/pending`, which CI prints.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/fantail.toml` of this
-revision. The drawn core (fm_rfcore) is extracted and the op-amp and
-feedback network are schematics with estimated wire loads, so the source of
-every figure is "extracted core". No figure comes from the model. The table
-gives the limit, the typical figure (tt), and the worst figure with its
-corner.
+The figures below come from the `signoff run signoff/fantail.toml` that
+`.ci/run` made on a clean clone of this revision (40.7 minutes of wall time
+for the whole of CI on 6 cores). The drawn core (fm_rfcore) is extracted
+and the op-amp and feedback network are schematics with estimated wire
+loads, so the source of every figure is "extracted core" although signoff
+prints "schematic" for a mixed netlist. No figure comes from the model. The
+table gives the limit, the typical figure (tt), and the worst figure with
+its corner.
 
 | Row | Limit | Typical (tt) | Worst | Corner |
 |---|---|---|---|---|
-| gain_tt | at least 20 dB | 26.23 dB | 26.23 dB | tt, codes +-63 |
-| gain | at least 20 dB | 26.23 dB | 24.69 dB | ff_hot |
-| offset (after trim, 8 samples) | within +-3 mV | | -0.47 mV | ss_hot sample 2 |
-| offset_before_sigma (reported) | none | 6.30 mV | 6.83 mV | |
-| dac_step | at most 1 mV | | 1.073 mV, not met | ss_cold sample 7 |
-| dac_span (sigma of before/span) | at most 0.25 | | 0.161 | ss_hot |
-| noise (.noise estimate) | at most 12 nV/rtHz | | 6.87 nV/rtHz | ff_hot |
-| pm_dm (running loop and no LO) | at least 55 deg | | 74.1 deg | ss_cold |
-| pm_cm | at least 45 deg | | 63.1 deg | ff_hot |
-| startup | at most 30 mV | | 4.97 mV | ss_cold |
-| power | at most 5 mW | 3.73 mW | 3.73 mW | tt |
+| gain_tt | at least 20 dB | 26.37 dB | 26.37 dB | tt, code +63 |
+| gain | at least 20 dB | 26.37 dB | 24.94 dB | ff_hot |
+| offset (after trim, 8 samples) | within +-3 mV | -0.37 to 0.30 mV | -0.372 mV | ff_hot sample 5 |
+| offset_before_sigma (reported) | none | 5.09 mV | 5.48 mV | ss_hot |
+| dac_step | at most 1 mV | 0.775 mV | 0.874 mV | ss_cold sample 7 |
+| dac_span (sigma of before/span) | at most 0.25 | 0.143 | 0.149 | ss_hot |
+| noise (.noise estimate) | at most 12 nV/rtHz | 6.02 nV/rtHz | 6.98 nV/rtHz | ff_hot |
+| pm_dm (running loop and no LO) | at least 55 deg | 70.7 deg | 70.7 deg | tt |
+| pm_cm | at least 45 deg | 62.5 deg | 61.5 deg | ff_hot |
+| startup | at most 30 mV | 2.88 mV | 4.56 mV | ss_cold |
+| power | at most 5 mW | 3.25 mW | 3.25 mW | tt |
 | model_gain, iip3 | 1 dB, +5 dBm | no model yet | | |
-| if_rolloff (project row) | at most 3 dB | | 2.89 dB | ss_hot |
-| loop_op_cm (project row) | at most 30 mV | | 5.05 mV | ss_cold |
-| pair_headroom (project row) | at least 0.1 V | | 0.120 V | ff_hot |
-| tail_headroom (project row) | at least 0.1 V | | 0.277 V | ss_cold |
-| trim_4sigma (project row) | within +-3 mV | | -0.49 mV | ss_cold |
-| dac_dnl (project row, matched) | at most 0.3 LSB | | 0.006 LSB | ff_hot |
-| span_mean (project row) | mean +- 3 sigma within +-0.75 | | 0.49 | ss_hot |
+| if_rolloff (project row) | at most 3 dB | 1.67 dB | 2.84 dB | ss_hot |
+| loop_op_cm (project row) | at most 30 mV | 2.89 mV | 4.63 mV | ss_cold |
+| pair_headroom (project row) | at least 0.1 V | 0.280 V | 0.151 V | ff_hot |
+| tail_headroom (project row) | at least 0.1 V | 0.506 V | 0.277 V | ss_cold |
+| trim_4sigma (project row) | within +-3 mV | -0.097 mV | 0.183 mV | ss_cold |
+| dac_dnl (project row, matched) | at most 0.3 LSB | 0.0049 LSB | 0.0057 LSB | ff_hot |
+| span_mean (project row) | mean +- 3 sigma within +-0.75 | 0.466 | 0.482 | ss_hot |
 | gate_swing (fm_rfcore configuration) | at least 0.45 V | 0.457 V | 0.452 V | ff_hot |
 
 The planted fault dac_msb_high (MSB units 5% wide in sheet and layout) was
-caught by dac_dnl. The planted fault quad_switch_to_wrong_half was not
-caught: the miswired quad still gives 20.60 dB at tt, and it stands in the
-pending list as a listed miss. The whole run took 31.7 minutes of wall time
-on 8 cores (205 CPU minutes). A run with `-j 2` was not timed in this
-revision.
+caught by dac_dnl, and the layout fault r2_to_wrong_half of fm_rfcore by its
+LVS. The planted fault quad_switch_to_wrong_half was not caught: the
+miswired quad still gives 20.77 dB at tt, and it stands in the pending list
+as a listed miss.
 
-The trim's reach and end step, measured on the matched schematic at the
-four corners by `make characterise`, are in the design notes. The offset
-before and after trim over the samples is plotted by `make plots` from a
-sign-off run.
+The figure below shows the offset before and after trim over the eight
+mismatch samples of each corner, from the same run (`make plots`).
+
+![Offset before and after trim](doc/figures/offset_trim.png)
+
+The trim's reach (35.9 mV each way at tt, the weakest corner), its end
+steps and the noise gain at the four corners, the check of the transient
+loop method against AC, and the crossing corners are recorded in
+doc/design_notes.rst with their commands.
+
 
 ## 3. Ports
 
@@ -104,25 +114,33 @@ testbench at the typical corner, printing gain and power) and the whole test:
     python3 -m pip install -r requirements.txt && make mixer
     make check
 
-`make check` builds the netlists from the schematics, runs the Python tests,
-and runs `signoff run` on every configuration in `signoff/`. CI
-(`.ci/run`) installs what it needs and runs `make check`.
-A whole `signoff run signoff/fantail.toml -j 2` took 35 minutes of wall time
-(2,091 s) on this machine, and about 7 minutes with all 8 cores; the trim
-testbench's 32 runs take most of it.
-`make characterise` measures the trim's reach, end steps and noise gain at
-the four corners and eight mismatch samples at tt (13 CPU minutes, outside
-CI). `CHARACTERISE_FLAGS='--jobs 3 --wirings'` adds the gate wiring study
-that `make plots` draws.
+`make check` builds the netlists from the schematics and the drawn core
+from its Tcl scripts (Magic), runs the Python tests, and runs `signoff run`
+on every configuration in `signoff/`. CI (`.ci/run`) installs what it needs
+and runs `make check`.
+The whole of `.ci/run` on a clean clone took 40.7 minutes of wall time on
+6 cores, 211 CPU minutes in all. A whole `signoff run signoff/fantail.toml
+-j 2` on 2 cores has not been timed on this revision yet.
+
+These targets run outside CI, and their results are in the design notes:
+
+| Target | What it runs |
+|---|---|
+| `make characterise` | trim reach, end steps and noise gain at the four corners, eight mismatch samples at tt (18 CPU minutes) |
+| `make loop-check` | the loop testbench with the LO off, to check the transient loop method against AC |
+| `make crossings` | the shortest testbenches at the crossing corners (benches/crossings.toml) |
+| `make plots` | the offset plot, from the last `signoff run` |
+| `make layout-plot` | the picture of the drawn core |
 
 ## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: fm_quad, fm_lo_bias, fm_trim_dac, fm_opamp, fm_feedback |
-| spice/ | hand-written upper levels: fm_core, fantail_mixer |
+| spice/ | hand-written upper levels: fm_rfcore, fm_core, fantail_mixer |
+| layout/ | Magic Tcl scripts of the drawn core, one a leaf and one for fm_rfcore |
 | benches/ | ngspice testbenches and their Python post-processing |
 | fantail/ | measurement library (tone phasor, power, noise referral, trim fit) |
-| tests/ | unit tests, planted faults (tests/cases/faults) |
+| tests/ | unit tests; planted faults in tests/cases/faults |
 | signoff/ | sign-off configuration, locked limits and corners, pending list |
 | doc/ | design notes and design review |
