@@ -591,6 +591,18 @@ Deck margins not judged
   analysis, with the same crossing method as the tones, and the deck prints
   its own measured margins as ac_pm_dm_deg and ac_pm_cm_deg.
 
+Whole run over its CPU budget (not mended)
+  A whole ``signoff run signoff/fantail.toml -j 2`` on 2 cores took 119.6
+  minutes and 236 CPU minutes, against the plan's budget of 130 CPU minutes
+  (design review, row R20; figures in the README, section 4). The trim
+  testbench takes about 130 of them. Each of its 32 samples runs seven or
+  eight transients of 213 ns with 10 ps steps, 246 s a sample at tt on one
+  core. The cause is the fixed settling time of 200 ns and the step, neither
+  yet set from the loop's measured time constant and the LO period. Both
+  figures change the measured offsets, so a change has to be checked against
+  the present bench over the samples before a run relies on it. This is not
+  done.
+
 8. Rows not met
 ===============
 

@@ -96,8 +96,13 @@ this revision.
      - CI time of about 100 CPU minutes.
      - moderate
      - Faults only on single-run rows.
-     - A whole ``signoff run -j 2`` took 2,091 s (35 minutes), recorded in the
-       README.
+     - Timed, and not met. On the first circuit a whole ``signoff run -j 2``
+       took 2,091 s (35 minutes). On this revision it took 119.6 minutes of
+       wall time and 236 CPU minutes on 2 cores, about two hours for CI on a
+       2-core machine. The README records the run and each testbench's time
+       at tt. The trim testbench takes about 130 of those CPU minutes
+       (246 s a sample, 32 samples). Its settling time is still the fixed
+       200 ns, not one set from the measured time constant. Open.
    * - R9
      - The model's a3 fitted at -25 and -15 dBm measures clipping.
      - moderate
@@ -241,5 +246,6 @@ The table below lists the findings of the second round in the same form.
    * - R20
      - The plan's CPU budget was short.
      - moderate
-     - Budget corrected.
-     - Whole-run wall time recorded in the README.
+     - Budget corrected to 130 CPU minutes.
+     - Whole-run time recorded in the README: 236 CPU minutes, so the
+       corrected budget is exceeded (see R8). Open.

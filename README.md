@@ -118,9 +118,20 @@ testbench at the typical corner, printing gain and power) and the whole test:
 from its Tcl scripts (Magic), runs the Python tests, and runs `signoff run`
 on every configuration in `signoff/`. CI (`.ci/run`) installs what it needs
 and runs `make check`.
+
 The whole of `.ci/run` on a clean clone took 40.7 minutes of wall time on
-6 cores, 211 CPU minutes in all. A whole `signoff run signoff/fantail.toml
--j 2` on 2 cores has not been timed on this revision yet.
+6 cores (211 CPU minutes) on its first run, and 46.4 minutes (241 CPU
+minutes) on a second clean clone of this revision, which shared the machine
+with the run below. A whole `signoff run signoff/fantail.toml -j 2` on 2
+cores (`taskset -c 0,1`, netlists and layout built first) took 119.6
+minutes of wall time and 236 CPU minutes; for its first 50 minutes the
+second CI run was using the other cores. **On a 2-core machine CI would
+therefore take about two hours, at the 120-minute limit of CI.** The
+benches at tt, one core each (`signoff sim signoff/fantail.toml BENCH
+--corner tt -j 1`), took: trim 246 s a sample (32 samples in a run, about
+130 CPU minutes in all), noise 437 s, trim_4sigma 390 s, mixer 260 s, loop
+173 s, dac 27 s and startup 10 s, so the trim testbench's transients are
+where a shorter run has to come from.
 
 These targets run outside CI, and their results are in the design notes:
 
