@@ -149,8 +149,8 @@ The reach and the end step both scale with the gate step, and the end step
 grows faster than the reach, because the offset bends upward at large
 shifts. The mirror's input sets that scale. The runs below are on the
 extracted core, except the first, which is the matched schematic of
-``make characterise``: the trim testbench at each corner over 8 mismatch samples
-(``signoff sim signoff/fantail.toml trim --corner CORNER --samples 8``, or
+``make characterise``: the trim testbench at each corner over 8 mismatch
+samples (``signoff sim signoff/fantail.toml trim --corner CORNER --samples 8``, or
 the whole ``signoff run``). The samples are drawn afresh whenever the
 netlist's devices change, so each attempt has its own draws.
 
@@ -235,9 +235,9 @@ offset sigma was 0.153 mV at tt, ss_cold and ff_hot with loads of W 480,
 from 16 fixed-seed draws (seeds 1 to 16) of the op-amp alone in unity
 feedback with its inputs at 0.52 V. The loads' share does not change with
 their width to first order, because their gm grows as their mismatch
-falls; that run was not repeated at W 600. The kit's matching constants (10.89 mV um for pfet_01v8_lvt and
-3.356 mV um for nfet_01v8) predict 0.185 mV, of which the loads give a
-fifth. The CMFB's DC loop gain, from a scratch copy of the loop testbench
+falls; that run was not repeated at W 600. The kit's matching constants
+(10.89 mV um for pfet_01v8_lvt and 3.356 mV um for nfet_01v8) predict
+0.185 mV, of which the loads give a fifth. The CMFB's DC loop gain, from a scratch copy of the loop testbench
 swept from 1 Hz, was 64.5 to 69.4 dB over the four corners, and the loop
 testbench prints 62.7 to 66.7 dB at the crossings (``dc_loop_cm_db``).
 
