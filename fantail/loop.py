@@ -53,6 +53,15 @@ def tian(tv, ti):
 
 
 # ----------------------------------------------------------------- margin
+def phase_deg(ratio):
+    """Phase in degrees, unwrapped from the first point, which lies in -270 to +90."""
+    ratio = np.asarray(ratio, dtype=complex)
+    if ratio.ndim != 1 or ratio.size < 1 or not np.all(np.isfinite(ratio)):
+        raise MeasurementError("return ratio is empty, not one row, or not finite")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    return phase - 360 * math.ceil((phase[0] - 90) / 360)
+
+
 def unity_margin(freqs, ratio):
     """Unity crossing and phase margin of a return ratio sampled at rising frequencies.
 
@@ -74,8 +83,7 @@ def unity_margin(freqs, ratio):
         raise MeasurementError("return ratio is zero at a tone")
 
     gain_db = 20 * np.log10(magnitude)
-    phase = np.degrees(np.unwrap(np.angle(ratio)))
-    phase -= 360 * math.ceil((phase[0] - 90) / 360)
+    phase = phase_deg(ratio)
     if gain_db[0] < 0:
         raise MeasurementError(f"loop gain is {gain_db[0]:.2f} dB at the lowest tone "
                                f"({freqs[0]:.4g} Hz): the crossing lies below the tones")
