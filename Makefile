@@ -78,10 +78,14 @@ crossings: netlists layout
 	signoff sim benches/crossings.toml mixer loop noise startup dac trim_4sigma --corner $(CROSSINGS) \
 	  --out build/crossings
 
-# committed figures: offset over the samples from a sign-off run, and the
+# committed figures from a sign-off run (RUN=folder picks another), and the
 # gate wiring study from characterisation results made with --wirings
+RUN   ?= build/signoff/fantail
+PLOTS  = offset_trim offset_code noise_frequency loop_gain
 plots:
-	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_offset_trim.py
+	for plot in $(PLOTS); do \
+	  MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_$$plot.py $(RUN) || exit 1; \
+	done
 
 wirings-plot:
 	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_trim_authority.py
