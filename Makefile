@@ -10,7 +10,8 @@ NETLISTS = $(LEAVES:%=build/netlist/%.spice)
 DRAWN    = fm_quad fm_lo_bias fm_trim_dac fm_rfcore
 CONFIGS  = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout test mixer signoff check characterise loop-check crossings plots wirings-plot layout-plot clean
+.PHONY: all netlists layout test mixer signoff check characterise loop-check crossings plots wirings-plot layout-plot
+.PHONY: schematic-plots schematic-op trim-dac-sheet clean
 
 all: netlists layout
 
@@ -85,6 +86,44 @@ plots:
 
 wirings-plot:
 	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_trim_authority.py
+
+# ----------------------------------------------------------------- schematic sheets
+# The trim DAC sheet is written by its generator; rerun it after editing the
+# script, then check that the netlist is unchanged.
+trim-dac-sheet:
+	$(PYTHON) xschem/generate_fm_trim_dac.py
+
+# Operating point at tt that the sheets are annotated with
+schematic-op: netlists
+	$(PYTHON) xschem/op_tt.py
+
+# Committed pictures of the sheets. xschem prints SVG without an X server,
+# and rsvg-convert (librsvg2-bin) and ImageMagick turn it into a small PNG.
+# Each area is x1 y1 x2 y2 in sheet units, because xschem's own fit leaves
+# text out.
+SHEETS                 = fm_quad fm_lo_bias fm_trim_dac fm_opamp fm_feedback
+PLOT_AREA_fm_quad      = -460 -420 820 540
+PLOT_AREA_fm_lo_bias   = -560 -540 1380 380
+PLOT_AREA_fm_trim_dac  = -1000 -1340 2540 2160
+PLOT_AREA_fm_opamp     = -700 -500 2560 1200
+PLOT_AREA_fm_feedback  = -340 -190 1040 490
+PLOT_WIDTH_fm_trim_dac = 2000
+PLOT_WIDTH_fm_opamp    = 2200
+
+schematic-plots: $(SHEETS:%=doc/figures/%.png)
+
+doc/figures/%.png: xschem/%.sch | build/plots build/xhome/.xschem
+	set -- $(PLOT_AREA_$*); \
+	width=$(or $(PLOT_WIDTH_$*),1600); height=$$((width * ($$4 - $$2) / ($$3 - $$1))); \
+	HOME=$(CURDIR)/build/xhome xschem -n -x -q --rcfile $(XSCHEMRC) \
+	  --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --command "xschem line_width 1.5; xschem print svg $(CURDIR)/build/plots/$*.svg $$width $$height $$*; exit" \
+	  $< < /dev/null
+	rsvg-convert -b white build/plots/$*.svg -o build/plots/$*.png
+	convert build/plots/$*.png -colors 16 PNG8:$@
+
+build/plots:
+	mkdir -p $@
 
 # committed picture of the drawn core
 layout-plot: layout

@@ -35,11 +35,26 @@ fm_trim_dac    replica switch MREP (nfet_01v8 W 20 L 0.15 nf 4) under R_REF,
                NMOS-input reference amplifier, mirror of 19 unit inputs to 63
                unit sinks (W 1 L 20), bit and sign switches, sign inverter
 fm_opamp       pfet_01v8_lvt input pair 7200 um2 a side, 900 uA tail, NMOS loads
-               W 480 L 8, NMOS common-source second stage, 0.65 pF Miller
+               W 600 L 8, NMOS common-source second stage, 0.65 pF Miller
                capacitors, error-amplifier CMFB, 10 uA output pull-downs
 fm_feedback    RF 3 kohm, CF 3.5 pF, C_X 100 pF in series with R_X 47 ohm, each side
 fm_rfcore      fm_quad, fm_lo_bias and fm_trim_dac drawn as one cell (section 4)
 =============  =====================================================================
+
+Every leaf sheet is drawn with wires and has each stage in a titled box. The
+quad, gate network, trim DAC and feedback sheets carry their operating point
+at tt with the LO off (code 0, and code +63 where marked), written on the
+nets. It comes from ``make schematic-op``, an operating point of the whole
+mixer on the schematic netlists. The trim DAC sheet is written by its
+generator (``make trim-dac-sheet``). The four redrawn sheets netlist to the
+same device lines and port order as the sheets they replaced. The pictures
+below come from ``make schematic-plots``, from the schematic.
+
+.. image:: figures/fm_quad.png
+.. image:: figures/fm_lo_bias.png
+.. image:: figures/fm_trim_dac.png
+.. image:: figures/fm_opamp.png
+.. image:: figures/fm_feedback.png
 
 2. Offset trim
 ==============
