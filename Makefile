@@ -10,10 +10,10 @@ NETLISTS = $(LEAVES:%=build/netlist/%.spice)
 DRAWN    = fm_quad fm_lo_bias fm_trim_dac fm_rfcore
 CONFIGS  = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout test mixer signoff check characterise loop-check crossings plots wirings-plot layout-plot
+.PHONY: all netlists layout model test mixer signoff check characterise loop-check crossings plots wirings-plot layout-plot
 .PHONY: schematic-plots schematic-op trim-dac-sheet clean
 
-all: netlists layout
+all: netlists layout model
 
 # ----------------------------------------------------------------- netlists
 # xschem needs a writable HOME with a .xschem folder, and parallel runs
@@ -27,6 +27,16 @@ build/netlist/%.spice: xschem/%.sch | build/netlist build/xhome/.xschem
 	grep -q '^.ends' $@
 
 build/netlist build/xhome/.xschem:
+	mkdir -p $@
+
+# ----------------------------------------------------------------- model
+# OpenVAF compiles the Verilog-A model; the .osdi is never committed.
+model: build/model/fantail_mixer.osdi
+
+build/model/fantail_mixer.osdi: model/fantail_mixer.va | build/model
+	openvaf $< -o $@
+
+build/model:
 	mkdir -p $@
 
 # ----------------------------------------------------------------- layout
@@ -53,13 +63,13 @@ test:
 mixer: netlists layout
 	signoff sim signoff/fantail.toml mixer --corner tt
 
-signoff: netlists layout
+signoff: netlists layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: netlists layout test signoff
+check: netlists layout model test signoff
 
 # ----------------------------------------------------------------- characterisation
 # Trim reach, end steps and spread at the four corners, with mismatch

@@ -1,0 +1,189 @@
+# ---------------------------------------------------------------------------
+# test_model.py  Fits of the model parameters
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from fantail import MeasurementError
+from fantail.model import (available_dbm, clip_level, commutation_factor, cubic_peak,
+                           gain_parabola, harmonic_slope, iip3_dbm, input_resistance,
+                           noise_fit, pole_from_gains, pole_response, source_amplitude,
+                           third_order, worst_gain_error_db)
+
+
+# ----------------------------------------------------------------- source levels
+def test_source_amplitude_known():
+    # -40 dBm available from 100 ohm: 8.944 mV peak open circuit
+    assert source_amplitude(-40) == pytest.approx(8.944e-3, rel=1e-3)
+    assert source_amplitude(-30) / source_amplitude(-40) == pytest.approx(math.sqrt(10))
+
+
+def test_available_dbm_inverts():
+    assert available_dbm(source_amplitude(-17.5)) == pytest.approx(-17.5)
+    with pytest.raises(MeasurementError):
+        available_dbm(0.0)
+
+
+# ----------------------------------------------------------------- linear path
+def test_commutation_factor_square_wave_limit():
+    assert commutation_factor(1e4, 1.0) == pytest.approx(2 / math.pi, rel=1e-3)
+
+
+def test_commutation_factor_linear_limit():
+    # tanh(k v) ~ k v for small k v: half of k * peak
+    assert commutation_factor(0.01, 1.0) == pytest.approx(0.005, rel=1e-3)
+
+
+def test_commutation_factor_rejects_garbage():
+    with pytest.raises(MeasurementError):
+        commutation_factor(-1, 1.0)
+    with pytest.raises(MeasurementError):
+        commutation_factor(20, float("nan"))
+
+
+def test_input_resistance_known():
+    # a 50 ohm port on a 100 ohm source keeps a third of the amplitude
+    assert input_resistance(1.0, 3.0) == pytest.approx(50.0)
+    assert input_resistance(0.5, 1.0) == pytest.approx(100.0)
+
+
+def test_input_resistance_rejects_gain():
+    with pytest.raises(MeasurementError):
+        input_resistance(1.2, 1.0)
+    with pytest.raises(MeasurementError):
+        input_resistance(0.0, 1.0)
+
+
+def test_pole_from_gains_known():
+    f_pole = 13e6
+    low, high = pole_response(5e6, f_pole), pole_response(10e6, f_pole)
+    assert pole_from_gains(20 * low, 5e6, 20 * high, 10e6) == pytest.approx(f_pole, rel=1e-9)
+
+
+def test_pole_from_gains_order_and_range():
+    low, high = pole_response(5e6, 13e6), pole_response(10e6, 13e6)
+    with pytest.raises(MeasurementError):
+        pole_from_gains(high, 5e6, low, 10e6)        # gain rising with frequency
+    with pytest.raises(MeasurementError):
+        pole_from_gains(low, 10e6, high, 5e6)        # frequencies swapped
+    with pytest.raises(MeasurementError):
+        pole_from_gains(1.0, 5e6, 0.4, 10e6)         # steeper than one pole
+
+
+def test_gain_parabola_known():
+    d = np.array([-0.12, 0.0, 0.12])
+    gains = 20 * (1 + 0.5 * d - 3.0 * d**2)
+    g1, g2 = gain_parabola(d, gains)
+    assert g1 == pytest.approx(0.5)
+    assert g2 == pytest.approx(-3.0)
+
+
+def test_gain_parabola_rejects():
+    with pytest.raises(MeasurementError):
+        gain_parabola([0, 0, 0.1], [1, 1, 1])
+    with pytest.raises(MeasurementError):
+        gain_parabola([-0.1, 0, 0.1], [1, -1, 1])
+    with pytest.raises(MeasurementError):
+        gain_parabola([-0.1, 0.1], [1, 1])
+
+
+# ----------------------------------------------------------------- nonlinearity
+def _cubic_phasors(gain, a3, levels, phase=0.3):
+    """Fundamental and third harmonic of g u + a3 u^3 for u = U cos(wt + phase)."""
+    firsts = [(gain * u + 0.75 * a3 * u**3) * np.exp(1j * phase) for u in levels]
+    thirds = [0.25 * a3 * u**3 * np.exp(3j * phase) for u in levels]
+    return firsts, thirds
+
+
+@pytest.mark.parametrize("a3", [-800.0, 800.0])
+def test_third_order_sign_and_size(a3):
+    levels = [0.005, 0.009]
+    firsts, thirds = _cubic_phasors(40.0, a3, levels)
+    assert third_order(levels, firsts, thirds) == pytest.approx(a3, rel=1e-9)
+
+
+def test_third_order_rejects():
+    with pytest.raises(MeasurementError):
+        third_order([0.01], [1.0], [0.1, 0.2])
+    with pytest.raises(MeasurementError):
+        third_order([0.01], [0.0], [0.1])
+    with pytest.raises(MeasurementError):
+        third_order([-0.01], [1.0], [0.1])
+
+
+def test_harmonic_slope_cubic_and_order():
+    assert harmonic_slope([-35, -30], [1e-4, 1e-4 * 10 ** 0.75]) == pytest.approx(3.0)
+    assert harmonic_slope([-30, -35], [1e-4 * 10 ** 0.75, 1e-4]) == pytest.approx(3.0)
+    with pytest.raises(MeasurementError):
+        harmonic_slope([-30, -30], [1e-4, 2e-4])
+
+
+def test_cubic_peak_holds_at_turnover():
+    gain, a3 = 40.0, -1000.0
+    u_knee = math.sqrt(gain / 3000)
+    assert cubic_peak(gain, a3, 0.01) == pytest.approx(0.4 - 1e-3)
+    assert cubic_peak(gain, a3, 10.0) == pytest.approx(2 * gain * u_knee / 3)
+    assert cubic_peak(gain, 1000.0, 0.01) == pytest.approx(0.4 + 1e-3)
+
+
+def test_clip_level_known():
+    v_clip, linear = 1.3, 4.0
+    output = linear / (1 + (linear / v_clip) ** 4) ** 0.25
+    assert clip_level(linear, output) == pytest.approx(v_clip)
+
+
+def test_clip_level_rejects_unclipped():
+    with pytest.raises(MeasurementError):
+        clip_level(1.0, 1.1)
+    with pytest.raises(MeasurementError):
+        clip_level(1.0, float("nan"))
+
+
+# ----------------------------------------------------------------- noise
+def test_noise_fit_known():
+    f = np.logspace(5, 6.3, 14)
+    vn, corner = 5e-9, 200e3
+    white, fitted = noise_fit(f, vn * np.sqrt(1 + corner / f))
+    assert white == pytest.approx(vn, rel=1e-6)
+    assert fitted == pytest.approx(corner, rel=1e-6)
+
+
+def test_noise_fit_rejects():
+    with pytest.raises(MeasurementError):
+        noise_fit([1e6], [5e-9])
+    with pytest.raises(MeasurementError):
+        noise_fit([1e5, 1e6], [5e-9, -1e-9])
+    with pytest.raises(MeasurementError):
+        noise_fit([1e5, 1e6], [5e-9])
+
+
+# ----------------------------------------------------------------- figures
+def test_iip3_known_and_lower_side():
+    # output tones 30 dB over the products: intercept 15 dB over the tones
+    assert iip3_dbm(-40, [1.0, 1.0], [10 ** -1.5, 10 ** -1.5]) == pytest.approx(-25.0)
+    uneven = iip3_dbm(-40, [1.0, 1.0], [10 ** -1.5, 10 ** -1.0])
+    assert uneven == pytest.approx(-30.0)
+    assert iip3_dbm(-40, [1.0, 1.0], [10 ** -1.0, 10 ** -1.5]) == pytest.approx(uneven)
+
+
+def test_iip3_rejects():
+    with pytest.raises(MeasurementError):
+        iip3_dbm(-40, [1.0, 1.0], [0.0, 0.1])
+    with pytest.raises(MeasurementError):
+        iip3_dbm(-40, [1.0], [0.1])
+
+
+def test_worst_gain_error_both_orders_and_sign():
+    assert worst_gain_error_db([26.0, 25.0, 26.5], [26.2, 25.0, 26.0]) == pytest.approx(0.5)
+    assert worst_gain_error_db([26.2, 25.0, 26.0], [26.0, 25.0, 26.5]) == pytest.approx(0.5)
+    assert worst_gain_error_db([24.0], [26.0]) == pytest.approx(2.0)
+
+
+def test_worst_gain_error_rejects():
+    with pytest.raises(MeasurementError):
+        worst_gain_error_db([26.0], [26.0, 25.0])
+    with pytest.raises(MeasurementError):
+        worst_gain_error_db([float("nan")], [26.0])
