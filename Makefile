@@ -11,7 +11,7 @@ DRAWN    = fm_quad fm_lo_bias fm_trim_dac fm_rfcore
 CONFIGS  = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout model test mixer signoff check characterise loop-check crossings plots wirings-plot layout-plot
-.PHONY: schematic-plots schematic-op trim-dac-sheet clean
+.PHONY: schematic-plots schematic-op trim-dac-sheet model-sweeps model-trim clean
 
 all: netlists layout model
 
@@ -89,10 +89,24 @@ crossings: netlists layout
 	signoff sim benches/crossings.toml mixer loop noise startup dac trim_4sigma --corner $(CROSSINGS) \
 	  --out build/crossings
 
-# committed figures from a sign-off run (RUN=folder picks another), and the
-# gate wiring study from characterisation results made with --wirings
-RUN   ?= build/signoff/fantail
-PLOTS  = offset_trim offset_code noise_frequency loop_gain
+# ----------------------------------------------------------------- model records
+# Sweeps and trim search on the model fitted in a sign-off run (RUN), outside
+# CI; tables go to build/records. TRIM_RUN picks another run's trim samples,
+# and RECORD_CORNERS a shorter list of corners.
+RUN            ?= build/signoff/fantail
+RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+TRIM_RUN       ?= $(RUN)
+
+model-sweeps: model
+	$(PYTHON) benches/model_sweeps.py $(RUN) --corners $(RECORD_CORNERS)
+
+model-trim: model
+	$(PYTHON) benches/model_trim.py $(RUN) --trim-run $(TRIM_RUN) --corners $(RECORD_CORNERS)
+
+# committed figures from a sign-off run (RUN=folder picks another), the IF
+# figure with make model-sweeps' tables, and the gate wiring study from
+# characterisation results made with --wirings
+PLOTS  = offset_trim offset_code noise_frequency loop_gain gain_if
 plots:
 	for plot in $(PLOTS); do \
 	  MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_$$plot.py $(RUN) || exit 1; \

@@ -139,6 +139,8 @@ These targets run outside CI, and their results are in the design notes:
 | `make characterise` | trim reach, end steps and noise gain at the four corners, eight mismatch samples at tt (18 CPU minutes) |
 | `make loop-check` | the loop testbench with the LO off, to check the transient loop method against AC |
 | `make crossings` | the shortest testbenches at the crossing corners (benches/crossings.toml) |
+| `make model-sweeps` | RF power, two-tone and IF sweeps of the model fitted in a sign-off run, at the four corners (about 1 CPU minute a corner) |
+| `make model-trim` | the trim search on the fitted model: 100 drawn parts a corner, and the transistor samples' offsets (seconds) |
 | `make plots` | the offset plot, from the last `signoff run` |
 | `make layout-plot` | the picture of the drawn core |
 
