@@ -21,7 +21,7 @@ from fantail.model import (available_dbm, clip_level, commutation_factor,  # noq
                            source_amplitude, third_order, worst_gain_error_db)
 from fantail.ngspice import Session                                    # noqa: E402
 from fantail.power import mean_power                                   # noqa: E402
-from fantail.wave import (check_common_mode, common_mode_error_mv,     # noqa: E402
+from fantail.wave import (check_common_mode, mean_common_mode_error_mv,  # noqa: E402
                           read_wrdata, tone_phasor)
 
 # ----------------------------------------------------------------- conditions
@@ -123,6 +123,7 @@ class Runs:
         self.folder = Path(folder)
         self.session = Session(deck, self.folder / f"{name}.log")
         self.name = name
+        self.cm_errors = []
 
     def transient(self, label, code, levels, t_stop=T_STOP, fif=(F_IF, F_HIGH)):
         amplitudes = [source_amplitude(level) if level is not None else 0.0 for level in levels]
@@ -136,8 +137,10 @@ class Runs:
                          f"tran {T_STEP} {t_stop} 0 {T_STEP}",
                          f"wrdata {path} " + " ".join(SAVED), "destroy all")
         wave = read_wrdata(path, ("time",) + SAVED)
-        check_common_mode(common_mode_error_mv(wave["v(if_p)"], wave["v(if_n)"],
-                                               float(wave["v(vcm)"][-1])))
+        t_end = min(t_stop, float(wave["time"][-1]))
+        error = mean_common_mode_error_mv(wave["time"], wave["v(if_p)"], wave["v(if_n)"],
+                                          float(wave["v(vcm)"][-1]), t_end - 1 / F_IF, t_end)
+        self.cm_errors.append(check_common_mode(error))
         return wave
 
     def shift_mv(self, code):
@@ -288,6 +291,7 @@ def main():
     if runs.close():
         print("model: ngspice ended with an error on the transistor runs", file=sys.stderr)
         return 1
+    print(f"if_cm_error_mv = {max(runs.cm_errors, key=abs):.2f}")
 
     # the gain from the source's open-circuit voltage to the IF at f
     share = parameters["r_in"] / (parameters["r_in"] + 100)

@@ -127,14 +127,23 @@ def cubic_peak(gain, a3, u_peak):
     return gain * u_peak + a3 * u_peak**3
 
 
-def clip_level(linear_peak, output_peak):
-    """v_clip of y / (1 + (y / v_clip)^4)^(1/4) that turns linear_peak into output_peak."""
+CLIP_ORDER = 12
+
+
+def clip(y, v_clip, order=CLIP_ORDER):
+    """The model's soft clip, y / (1 + (y / v_clip)^n)^(1/n)."""
+    y = np.asarray(y, dtype=float)
+    return y / (1 + (y / v_clip) ** order) ** (1 / order)
+
+
+def clip_level(linear_peak, output_peak, order=CLIP_ORDER):
+    """v_clip of the soft clip that turns linear_peak into output_peak."""
     linear = _positive("linear peak", linear_peak)
     output = _positive("output peak", output_peak)
     if output >= linear:
         raise MeasurementError(f"output peak {output:.4g} V is not below the linear "
                                f"{linear:.4g} V: the run does not clip")
-    return linear / ((linear / output) ** 4 - 1) ** 0.25
+    return linear / ((linear / output) ** order - 1) ** (1 / order)
 
 
 # ----------------------------------------------------------------- noise

@@ -97,6 +97,20 @@ def common_mode_error_mv(v_p, v_n, vcm):
     return 1e3 * ((end_p + end_n) / 2 - vcm)
 
 
+def mean_common_mode_error_mv(t, v_p, v_n, vcm, t0, t1):
+    """IF common mode averaged over [t0, t1] less the reference, in mV.
+
+    A clipping run carries common-mode ripple at twice the IF, so its last
+    sample says little about whether the loop settled; a whole IF period's
+    mean does.
+    """
+    if not math.isfinite(vcm):
+        raise MeasurementError("common mode from a non-finite reference")
+    mean = window_mean(t, (np.asarray(v_p, dtype=float) + np.asarray(v_n, dtype=float)) / 2,
+                       t0, t1)
+    return 1e3 * (mean - vcm)
+
+
 def check_common_mode(error_mv, limit_mv=30.0):
     if not math.isfinite(error_mv) or abs(error_mv) > limit_mv:
         raise MeasurementError(f"IF common mode is {error_mv:.1f} mV from its reference, "

@@ -78,9 +78,11 @@ module fantail_mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vcm, vgate, ibias,
         end
         y = y + c0 + c1 * d + c2 * d * d;
 
-        // soft clip, fourth-order knee with no cubic term of its own
-        y_knee = pow(y / v_clip, 4);
-        y_out = y / pow(1 + y_knee, 0.25);
+        // Soft clip with a twelfth-order knee: a softer knee adds its own
+        // third harmonic below clipping, on top of a3's.
+        y_knee = (y / v_clip) * (y / v_clip);
+        y_knee = y_knee * y_knee * y_knee;
+        y_out = y / pow(1 + y_knee * y_knee, 1.0 / 12);
 
         // ------------------------------------------------------------- ports
         V(if_p, vcm) <+ y_out / 2;

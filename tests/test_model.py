@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from fantail import MeasurementError
-from fantail.model import (available_dbm, clip_level, commutation_factor, cubic_peak,
+from fantail.model import (available_dbm, clip, clip_level, commutation_factor, cubic_peak,
                            gain_parabola, harmonic_slope, iip3_dbm, input_resistance,
                            noise_fit, pole_from_gains, pole_response, source_amplitude,
                            third_order, worst_gain_error_db)
@@ -130,9 +130,16 @@ def test_cubic_peak_holds_at_turnover():
 
 
 def test_clip_level_known():
-    v_clip, linear = 1.3, 4.0
-    output = linear / (1 + (linear / v_clip) ** 4) ** 0.25
-    assert clip_level(linear, output) == pytest.approx(v_clip)
+    v_clip, linear = 1.3, 2.0
+    assert clip_level(linear, float(clip(linear, v_clip))) == pytest.approx(v_clip)
+    assert clip_level(linear, 1.2, order=4) == pytest.approx(
+        linear / ((linear / 1.2) ** 4 - 1) ** 0.25)
+
+
+def test_clip_is_odd_and_limits():
+    assert float(clip(-0.5, 1.3)) == pytest.approx(-float(clip(0.5, 1.3)))
+    assert float(clip(0.1, 1.3)) == pytest.approx(0.1, rel=1e-9)
+    assert float(clip(50.0, 1.3)) == pytest.approx(1.3, rel=1e-6)
 
 
 def test_clip_level_rejects_unclipped():

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from fantail import MeasurementError
-from fantail.wave import (check_common_mode, common_mode_error_mv, read_wrdata,
+from fantail.wave import (check_common_mode, common_mode_error_mv, mean_common_mode_error_mv,
+                          read_wrdata,
                           tone_amplitude, tone_phasor, window_mean)
 
 F_IF = 5e6
@@ -117,3 +118,22 @@ def test_common_mode_error_sign_and_limit():
         check_common_mode(-31.0)
     with pytest.raises(MeasurementError):
         check_common_mode(float("nan"))
+
+
+# ----------------------------------------------------------------- mean common mode
+def test_mean_common_mode_ignores_ripple():
+    t = np.linspace(0, 200e-9, 4001)
+    ripple = 0.067 * np.cos(2 * np.pi * 10e6 * t)
+    v_p = 0.6 + 0.004 + ripple + 0.5 * np.sin(2 * np.pi * 5e6 * t)
+    v_n = 0.6 + 0.004 + ripple - 0.5 * np.sin(2 * np.pi * 5e6 * t)
+    assert mean_common_mode_error_mv(t, v_p, v_n, 0.6, 0, 200e-9) == pytest.approx(4.0, abs=1e-3)
+
+
+def test_mean_common_mode_sign_and_garbage():
+    t = np.linspace(0, 1e-7, 101)
+    low = np.full_like(t, 0.58)
+    assert mean_common_mode_error_mv(t, low, low, 0.6, 0, 1e-7) == pytest.approx(-20.0)
+    with pytest.raises(MeasurementError):
+        mean_common_mode_error_mv(t, low, low, float("nan"), 0, 1e-7)
+    with pytest.raises(MeasurementError):
+        mean_common_mode_error_mv(t, low, low, 0.6, 0, 2e-7)
