@@ -7,7 +7,6 @@ failure met while building it, with its cause and fix. Each figure names the
 run that made it and its source: the schematic (netlists of the xschem
 leaves with estimated wire loads), the extracted core (fm_rfcore from its
 layout, with the op-amp and feedback network as schematics), or the model.
-No figure here comes from the model, which is not built yet.
 
 1. Circuit as built
 ===================
@@ -284,7 +283,117 @@ layout).
 
 .. image:: figures/fm_rfcore_layout.png
 
-5. Testbench methods
+5. Behavioural model
+====================
+
+5.1 Equations
+-------------
+
+The Verilog-A model (``model/fantail_mixer.va``, compiled by OpenVAF with
+``make model``) has the ports of fantail_mixer. The RF pins see a resistor
+r_in. The RF voltage is multiplied by tanh(k_lo v_LO), with k_lo 20 /V, and
+the product m passes through one IF pole, u + du/dt / (2 pi f_pole) = m.
+The differential IF output is
+
+    y = a1 (1 + g1 d + g2 d^2) u + a3 u^3 + c0 + c1 d + c2 d^2
+
+soft-clipped as y / (1 + (y / v_clip)^12)^(1/12), about vcm. The gate shift
+d is d_zero + d_code x code, where the code is read from the trim pins
+against half the supply. A compressive cubic is held at its turning point,
+so the output never turns back under heavy drive. The input noise
+(vn_white at the RF pins and a 1/f corner f_corner) enters at the pole's
+node through its commutated equivalent, conv x vn_white, where conv is the
+commutation factor of the nominal 1 V peak differential LO. The supply draws
+i_dd and the ibias pin sees 70 kohm. The model is continuous-time only.
+
+5.2 Fitting testbench
+---------------------
+
+The model testbench (``benches/model.py``) is one command testbench that
+fits every parameter from transistor runs at the corner being judged, on the
+same netlists as the other testbenches (extracted core, schematic op-amp and
+feedback network), then runs the model in the mixer testbench's conditions.
+It prints gain_error_db (row model_gain) and iip3_dbm (stretch row iip3),
+and writes the fitted card to model_parameters.json in its run folder. The
+table below gives the transistor runs and what each one fits. Every
+transient runs 300 ns in steps of 10 ps and is read over 100 to 300 ns.
+
+=============================  ==============================================
+Transistor run                 Fits
+=============================  ==============================================
+DC operating point at codes    d_zero and d_code (shift between hp and hn)
+-63, 0 and +63
+-40 dBm at 5 and 10 MHz IF     a1 and f_pole from the two gains (one pole),
+together, codes -63, 0, +63    g1 and g2 from the 5 MHz gain at the three
+                               codes, c0 to c2 from the mean output, r_in
+                               from the RF pin amplitude, i_dd
+-35 and -30 dBm at 5 MHz IF    a3 from the 15 MHz harmonic, with its sign
+                               from the harmonic's phase
+-20 dBm at 5 MHz IF            v_clip from the output peak
+``.noise`` of the noise deck   vn_white and f_corner, least squares over
+(one phase on, code 0)         100 kHz to 2 MHz
+=============================  ==============================================
+
+The noise is referred through the fitted gain at each frequency, not
+through a running-gain transient as in the noise testbench, to avoid a
+further 1 us transient a corner. At 1 MHz the two referrals differ by about
+5%: the model's input noise at tt is 5.82 nV/rtHz against 6.02 nV/rtHz
+from the noise testbench.
+
+The model runs repeat the -40 dBm runs at the three codes, so the gain error
+is the largest difference of the three. IIP3 comes from a two-tone run of
+the model at 5 and 6 MHz IF, -40 dBm a tone, read over 1 us after 100 ns,
+as the lower of the intercepts at 4 and 7 MHz. The testbench also prints the
+intercept that a1 and a3 predict (iip3_estimate_dbm) and the slope of the
+third harmonic between -35 and -30 dBm (hd3_slope, 3 for a pure cubic).
+
+5.3 Fitted model at the four corners
+------------------------------------
+
+The table below comes from ``signoff sim signoff/fantail.toml model --corner
+tt,ss_cold,ss_hot,ff_hot`` at the revision that added the model (model
+fitted from the extracted core with the schematic op-amp).
+
+=======  ======  =======  =======  ======  =====  =====  =======  =====  ======  =====
+Corner   a1      f_pole   a3       v_clip  r_in   c1     d_code   vn     Gain    IIP3
+                 (MHz)    (1/V2)   (V)     (ohm)         (mV)     (nV)   error   (dBm)
+                                                                         (dB)
+=======  ======  =======  =======  ======  =====  =====  =======  =====  ======  =====
+tt       86.13   13.92    -8484    1.242   80.0   -0.283 2.032    5.73   0.0098  -6.09
+ss_cold  83.42   11.17    -7434    1.244   97.9   -0.355 1.761    4.79   0.0086  -6.18
+ss_hot   85.68   9.65     -13252   1.253   95.8   -0.287 2.081    6.51   0.0109  -8.15
+ff_hot   69.81   18.65    -7165    1.145   81.7   -0.259 2.274    6.66   0.0120  -6.67
+=======  ======  =======  =======  ======  =====  =====  =======  =====  ======  =====
+
+Row model_gain is met with 0.012 dB at worst (ff_hot). The stretch row iip3
+is not met: the model's intercept is -6.1 to -8.2 dBm against at least
++5 dBm. The measured third harmonic at -30 dBm is 57 dB under the
+fundamental at tt, so a pure cubic gives an intercept near -6 dBm, and the
+model's two-tone figure agrees with that estimate within 0.2 dB. c2 is under
+0.001 /V at every corner, because the matched circuit's offset is nearly odd
+in the shift. The third harmonic rises 2.1 dB a dB at ss_cold and 4.0 to
+4.3 dB a dB at ss_hot and ff_hot between -35 and -30 dBm, so a3 is an
+average over that range there.
+
+5.4 Departures from the plan
+----------------------------
+
+The plan puts the cubic on the commutated product m before the pole. On m
+the cubic also mixes the RF third harmonic with the LO's third harmonic, so
+its 15 MHz harmonic and its two-tone product no longer keep the ratio of 1
+to 3 that a harmonic fit relies on (for a square-wave LO the ratio becomes
+1 to 9). The cubic therefore acts on u, after the pole, as the op-amp's own
+distortion would.
+
+The soft clip has a twelfth-order knee. With a fourth-order knee its own
+fifth-order term fell on the harmonic and the product below clipping
+(section 8.4).
+
+The clipping run is read for its common mode as the mean over its last IF
+period, and so are the other runs of the testbench, because a clipping
+output carries common-mode ripple at twice the IF (section 8.4).
+
+6. Testbench methods
 ====================
 
 The loop testbench breaks both loops at the op-amp outputs by Tian's double
@@ -328,7 +437,7 @@ circuit, each way, and trims it as a part. The DAC testbench takes the DC
 shift at every code and prints its largest DNL, so a DAC fault is caught on
 one short run a corner.
 
-6. Crossings
+7. Crossings
 ============
 
 The specification's ranges allow corners beyond the four locked ones. Three
@@ -342,7 +451,7 @@ noise, startup, DAC and four-sigma trim testbenches there with
 time (58 CPU minutes).
 
 The first run, with the op-amp's loads at W 480, missed one row: the input
-pair had 0.092 V over saturation at ff_hot_low against 0.1 V (section 7.2).
+pair had 0.092 V over saturation at ff_hot_low against 0.1 V (section 8.2).
 Every other row was met. The loads are now W 600, and the table below gives
 the second run, in which every row is met.
 
@@ -371,14 +480,15 @@ slow crossing with low passives, the known risk to the end-code gain, keeps
 no-LO margin, 58.2 degrees, is the smallest margin met anywhere, so the
 crossing stays in ``make crossings`` for every later change to the op-amp.
 
-7. Design failures
+8. Design failures
 ==================
 
-Each entry gives what failed, its cause and the fix. Section 7.1 holds the
-first circuit, section 7.2 the revision with the steered bias current, the
-new op-amp and the drawn core, and section 7.3 the testbenches.
+Each entry gives what failed, its cause and the fix. Section 8.1 holds the
+first circuit, section 8.2 the revision with the steered bias current, the
+new op-amp and the drawn core, section 8.3 the testbenches and section 8.4
+the model.
 
-7.1 First circuit
+8.1 First circuit
 -----------------
 
 PMOS tail out of headroom
@@ -462,7 +572,7 @@ Loop testbench vectors
   runs could not be combined by name. The loop testbench keeps the plot name
   of each run and reads its vectors from there.
 
-7.2 Steered bias current, op-amp and drawn core
+8.2 Steered bias current, op-amp and drawn core
 -----------------------------------------------
 
 Reference amplifier pinned low
@@ -585,7 +695,7 @@ Quad fault no longer seen
   circuit faults now change the sheet and the layout script alike, so the
   core still matches and only the simulated figure catches them.
 
-7.3 Testbenches
+8.3 Testbenches
 ---------------
 
 Noise transient many times too slow
@@ -618,13 +728,57 @@ Whole run over its CPU budget (not mended)
   the present bench over the samples before a run relies on it. This is not
   done.
 
-8. Rows not met
+8.4 Model
+---------
+
+Clipping run stopped on its common mode
+  The first clip level, -10 dBm, drove the output 13 dB into compression,
+  and the IF common mode ended 33 mV from vcm at tt, so the testbench failed
+  the run. At -20 dBm the output peak is 0.61 of its linear value and the
+  common mode ended 10 mV away. With the planted fault feedback_cap_doubled
+  the same run ended 51 mV away while its mean over the window was 2.9 mV
+  off, because a clipping output carries common-mode ripple of about 67 mV
+  at twice the IF. Every run of the model testbench is now judged on the
+  common mode averaged over its last IF period, still against 30 mV.
+
+Fourth-order clip knee
+  The first soft clip, y / (1 + (y / v_clip)^4)^(1/4), has no cubic term,
+  but its fifth-order term falls on the third harmonic and the two-tone
+  product below clipping. At tt the two-tone IIP3 read -9.35 dBm against
+  -6.11 dBm predicted from a1 and a3, and the long two-tone sweep found no
+  range of 3 dB a dB slope. The knee is now of twelfth order, which gives
+  -6.09 dBm against -6.11 dBm.
+
+Noise run of the model voided
+  The model's ``.noise`` run stopped with no output, because the RF source
+  had no AC value. The first RF source of the testbench now has one.
+
+First candidates for the model's planted fault
+  A feedback capacitor entered as W 415 (a slipped decimal point, ten times
+  the capacitance) and a feedback resistor entered as L 7.2 were each
+  caught by gain_tt at tt (12.9 dB and 18.8 dB), but neither left a
+  response that one IF pole describes: the gain from 5 to 10 MHz fell by a
+  ratio of 2.18 with the capacitor, more than one pole can give, and rose
+  with the resistor. The model testbench refused both fits, so neither fault
+  moved a figure of the model. The fault kept is both capacitors entered
+  with MF=2. It moves the model's pole from 13.9 MHz to 6.85 MHz at tt
+  (``signoff sim`` of the mixer and model testbenches on a patched copy)
+  and is caught by if_rolloff, 4.48 dB at tt against 3 dB.
+
+9. Rows not met
 ===============
 
-Every transistor row of the specification is met at every corner and over
-mismatch in this revision. The pending file holds the parts not yet built
-(the model, its row model_gain, the datasheet and the model's planted
-fault) and one planted case that misses.
+Every row of the specification is met at every corner and over mismatch in
+this revision, and so is the model's agreement (row model_gain). The
+stretch row iip3 is not met, and the pending file holds one planted case
+that misses.
+
+iip3 (stretch row, not met)
+  The model's intercept is -6.1 dBm at tt and -8.2 dBm at ss_hot, against
+  at least +5 dBm (section 5.3). It follows from the transistors' third
+  harmonic, 57 dB under the fundamental at -30 dBm at tt, which the op-amp's
+  output stage sets. The row gates nothing, and no attempt to raise the
+  intercept has been made.
 
 Planted fault quad_switch_to_wrong_half (listed miss)
   The fault moves M2 to the x_n rail in the sheet and the layout alike.
@@ -639,7 +793,7 @@ dac_step (met)
   matched circuit's margin, the second of 17 units missed over mismatch at
   1.073 mV, and the 19-unit mirror meets the row at every corner.
 
-9. Studies of the first circuit
+10. Studies of the first circuit
 ===============================
 
 The first circuit had no bias current through the quad, a fixed gate step of
@@ -647,8 +801,8 @@ The first circuit had no bias current through the quad, a fixed gate step of
 showed why the bias current was needed. They are kept for that reason, and
 no figure in this section describes the present circuit.
 
-9.1 Gate wiring
----------------
+10.1 Gate wiring
+----------------
 
 The trim's authority was measured with ``make characterise`` at tt
 (1.80 V, 27 C) on the schematic, at codes -63, -32, 0, +32 and +63, first on
@@ -710,8 +864,8 @@ codes +-63 is 22.5 dB against 24.6 dB at code 0, and the output step is
 0.054 mV, far inside the 1 mV limit. The rows offset and dac_span were unmet
 with this result.
 
-9.2 Attempts on the first op-amp
---------------------------------
+10.2 Attempts on the first op-amp
+---------------------------------
 
 These rows were unmet with the first op-amp, and the second revision's
 op-amp meets them (section 3). The attempts are kept as the record.
@@ -764,17 +918,17 @@ noise (at most 12 nV/rtHz)
   and lost the operating point at ff_hot.
 
 offset, dac_span
-  The DAC could not reach the before-trim spread (section 9.1). In the full run
+  The DAC could not reach the before-trim spread (section 10.1). In the full run
   the trim moved the offset by about 2.5 to 5.6 mV at code +-63, more than
   the characterisation's odd part alone, because the even fall of the op-amp
   term helps on the side that the search picks. Between 3 and 4 of 8 samples
   end inside +-3 mV at each corner.
 
 if_rolloff (project row, at most 3 dB)
-  Attempt 1, the first op-amp with CF 5 pF: 4.12 dB at ss_hot (section 9.3).
+  Attempt 1, the first op-amp with CF 5 pF: 4.12 dB at ss_hot (section 10.3).
 
-9.3 IF bandwidth of the first op-amp
-------------------------------------
+10.3 IF bandwidth of the first op-amp
+-------------------------------------
 
 The gain rows read 5 MHz alone, so the mixer testbench also runs code 0 with
 the IF at 2 MHz (one period after 100 ns) and at 10 MHz (two periods), and

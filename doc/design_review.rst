@@ -39,7 +39,7 @@ this revision.
        pair is sized for 0.15 mV sigma.
      - ``make characterise`` (both wirings, 0.2 mV at one op-amp input, 3 mV
        at one gate, 8 mismatch samples). Result in the design notes, section
-       2: neither wiring reaches the op-amp offset.
+       10.1: neither wiring reaches the op-amp offset.
    * - R2
      - A static noise deck on fantail_mixer sees the RF coupling capacitors
        open at 1 MHz and reads 40 to 90 nV/rtHz.
@@ -107,7 +107,13 @@ this revision.
      - The model's a3 fitted at -25 and -15 dBm measures clipping.
      - moderate
      - a3 from -35 and -30 dBm, with a separate soft clip.
-     - None yet. The model is not built in this revision.
+     - The model testbench fits a3 from the 15 MHz harmonic at -35 and
+       -30 dBm and v_clip from a separate run at -20 dBm, where the output
+       peak is 0.61 of its linear value at tt. It prints the harmonic's
+       slope between the two levels (3.2 dB a dB at tt) and the intercept
+       that a1 and a3 predict beside the two-tone figure. The model's soft
+       clip has a twelfth-order knee, so its own terms stay off the harmonic
+       below clipping. ``tests/test_model.py`` checks the fits.
    * - C1
      - The op-amp's own roll-off narrows the IF bandwidth below 10 MHz, and
        no row reads it.
@@ -206,7 +212,7 @@ The table below lists the findings of the second round in the same form.
      - Gain margin at the end codes from the bias current.
      - ``make crossings`` (ss_hot_rlow among three crossing corners),
        outside CI: 24.6 dB at the end codes there, every row met (design
-       notes, section 6).
+       notes, section 7).
    * - R15
      - The held-high start never reached the all-high state.
      - moderate

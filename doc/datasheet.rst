@@ -1,0 +1,252 @@
+==========================
+Fantail-Mixer: datasheet
+==========================
+
+1. Description
+==============
+
+Fantail-Mixer is a 1.5 GHz direct-conversion downconversion mixer for
+SKY130 at 1.8 V. It converts an RF input from a 100 ohm differential source
+to a zero-IF voltage with 27 dB of conversion gain and a 10 MHz IF band,
+for one channel of an I/Q receiver.
+
+The RF input is AC-coupled by 10 pF MIM capacitors into a passive quad of
+four nfet_01v8 switches in triode. The quad commutates the RF current into
+the virtual ground of a fully differential two-stage Miller op-amp with a
+PMOS input pair, whose RF-CF feedback (3 kohm, 3.5 pF) sets the gain and
+the IF pole. A resistive-sense common-mode loop holds the outputs, and
+through RF the switch channels, at vcm. The LO is AC-coupled onto the
+switch gates by 2 pF MIM capacitors, and res_high_po resistors bias the
+gates at vgate.
+
+The output offset is trimmed without a DC servo in the IF path. A 6-bit
+plus sign current DAC sinks current from one of the two gate bias nodes,
+which shifts the DC level of the LO on one half of the quad. A 45 uA bias
+current flows through each RF node of the quad, and the shift steers it
+between the halves, so the output offset moves by about 0.57 mV a code,
+36 mV each way over the code range. The DAC's LSB current follows the
+overdrive of a replica switch, so the reach holds over process, supply
+and temperature. Each part's code is found by a three-point fit of the
+offset against the shift (section 5).
+
+The figure below shows the signal path. The quad, the LO coupling and bias
+network and the DAC form the drawn core (fm_rfcore); the op-amp and the
+feedback network are schematic cells.
+
+::
+
+              10 pF                 fm_quad                      fm_opamp
+   rf_p ------||-----+----------- M1..M4 ------- x_p -----+---[>  ]---+----- if_p
+   rf_n ------||-----+              ||||         x_n -----+---[   ]---+----- if_n
+                                  g1..g4                  |  RF || CF  |
+                                    ||                    +------------+
+   lo_p, lo_n -- C_LO (fm_lo_bias) -++-- R2 -- hp, hn -- R1 -- vgate
+                                               |
+                    trim5..trim0, trim_sign -> fm_trim_dac (sinks from hp or hn)
+
+The IP contains no logic. The trim code is applied at the pins.
+
+2. Ports
+========
+
+The top cell is ``fantail_mixer`` (spice/fantail_mixer.spice), with the
+ports below in this order.
+
+==============  =========  ====================================  ==========================================
+Port            Direction  Level                                 Function
+==============  =========  ====================================  ==========================================
+rf_p, rf_n      in         AC, 100 ohm differential source       RF input
+lo_p, lo_n      in         0.5 V peak per side through 50 ohm    LO input, 1.5 GHz
+if_p, if_n      out        0.6 V common mode                     IF output, for 2 pF per side
+vcm             in         0.6 V                                 IF common-mode reference
+vgate           in         1.2 V                                 gate bias reference, sources the DAC current
+ibias           in         10 uA into the pin                    op-amp bias
+trim5 to trim0  in         CMOS, 0 or vdd                        DAC magnitude, trim5 is the MSB
+trim_sign       in         CMOS, 0 or vdd                        0 lowers the half feeding x_p, 1 the other
+vdd, vss        supply     1.71 to 1.89 V                        supply and ground
+==============  =========  ====================================  ==========================================
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions below. The four sign-off corners
+are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and
+capacitors high), ss_hot (ss, 1.71 V, 85 C, high) and ff_hot (ff, 1.89 V,
+85 C, low).
+
+=========================  =====================================
+Condition                  Value
+=========================  =====================================
+Supply vdd                 1.71 to 1.89 V
+Temperature                -40 to 85 C
+LO                         1.5 GHz, 0.5 V peak per side, 50 ohm
+RF source                  100 ohm differential
+IF load                    2 pF per side
+vcm, vgate, ibias          0.6 V, 1.2 V, 10 uA
+=========================  =====================================
+
+4. Electrical characteristics
+=============================
+
+The figures come from the runs below. Source E is the whole mixer with the
+drawn core extracted from its layout and the op-amp and feedback network
+as schematics with estimated wire loads, S is the schematic, and M is the
+Verilog-A model fitted at the same corner (section 7).
+
+====  ===============================================================================
+Run   Command
+====  ===============================================================================
+A     ``signoff run signoff/fantail.toml`` made by ``.ci/run`` on a clean clone of
+      revision @REV@
+B     ``make model-sweeps RUN=...`` and ``make model-trim RUN=...`` on the run
+      folder of run A
+C     ``make characterise`` (design notes, section 2.3), schematic
+D     ``make crossings`` (design notes, section 7), outside the locked corners
+====  ===============================================================================
+
+The table below gives the minimum, typical (tt) and maximum over the four
+corners, and over the eight mismatch samples a corner where the row is
+statistical. Gain is quoted from the source's open-circuit voltage with
+-40 dBm available, 5 MHz above the LO.
+
+===================================  ==================  =======  =======  =======  =========  ======  ===
+Parameter                            Condition           Min      Typ      Max      Unit       Source  Run
+===================================  ==================  =======  =======  =======  =========  ======  ===
+Conversion gain                      code 0              25.71    27.21    27.59    dB         E       A
+Conversion gain                      codes -63 to +63    24.94    26.37    27.59    dB         E       A
+IF roll-off, 2 to 10 MHz             code 0              1.01     1.67     2.84     dB         E       A
+IF 3 dB corner                       code 0              9.6      13.9     18.5     MHz        M       B
+Input noise at 1 MHz                 .noise estimate     4.65     6.02     6.98     nV/rtHz    E       A
+Input 1 dB compression               code 0              -23.3    -22.8    -22.0    dBm        M       B
+IIP3                                 5 and 6 MHz tones   -8.2     -6.1     -6.7     dBm        M       A
+Output offset before trim            sigma of 8          4.23     5.09     5.48     mV         E       A
+Output offset after trim             8 samples           -0.372            0.344    mV         E       A
+DAC step at the output               8 samples           0.719             0.874    mV         E       A
+Gate shift per code                  matched             1.761    2.029    2.274    mV         E       A
+Trim reach at the output             matched, each way   35.89    35.89    37.57    mV         S       C
+Offset over reach                    sigma of 8          0.116             0.149               E       A
+DAC DNL                              matched             0.0048            0.0057   LSB        E       A
+Phase margin, differential loop      LO on and off       70.7              90.2     deg        E       A
+Phase margin, common-mode loop       LO on and off       61.5              63.9     deg        E       A
+IF common mode after start-up        from 0.6 V          1.33              4.56     mV         E       A
+Power                                tt                           3.25              mW         E       A
+Model gain error                     codes -63, 0, +63   0.0086   0.0098   0.0120   dB         M       A
+===================================  ==================  =======  =======  =======  =========  ======  ===
+
+The noise figure is a ``.noise`` estimate with one phase of the quad held
+on, referred to the input through the conversion gain measured with the LO
+running, because ngspice has no periodic noise analysis. IIP3 and the
+compression point are from the model, whose third-order term is fitted from
+the transistors' third harmonic at -35 and -30 dBm. The IIP3 misses the
+specification's stretch figure of +5 dBm.
+
+5. Offset trim
+==============
+
+The offset is trimmed once per part, at its operating corner, with no RF
+input and the LO running. The output offset is measured at codes -63, 0 and
++63, and the DC shift between the gate bias nodes hp and hn at every code.
+A parabola is fitted to the offset against the measured shift. The
+candidates are the roots in range, the vertex if it is in range, and both
+end codes, and the candidate with the smallest fitted offset is chosen. A
+refit on the side that holds the null, with codes nearer to it, follows,
+and one confirming run at the chosen code gives the offset after trim. The
+trim testbench (``benches/trim.py``) runs exactly this search.
+
+The figure below shows the offset against code at the four corners, each
+sample's measured points and fits, and the DC gate shift against code
+(run A, source E).
+
+.. image:: figures/offset_code.png
+
+The figure below shows the offset before and after trim over the eight
+mismatch samples of each corner (run A, source E).
+
+.. image:: figures/offset_trim.png
+
+On the model, 100 parts a corner drawn with the before-trim spread of run A
+all end within +-0.31 mV after the same search (run B). The model chooses
+codes up to 3 smaller in size than the transistors for the same samples,
+because its offset is a parabola and the transistors' bends at the ends.
+
+6. Typical characteristics
+==========================
+
+The figure below shows the model's gain against IF frequency at the four
+corners, with the transistor gains at 2, 5 and 10 MHz as markers (run B
+from the model fitted in run A, and run A for the markers).
+
+.. image:: figures/gain_if.png
+
+The figure below shows the input-referred noise density against frequency,
+a ``.noise`` estimate with the switches held static (run A, source E).
+
+.. image:: figures/noise_frequency.png
+
+The figure below shows the differential loop gain and phase, with the LO
+running (transient injection) and with no LO (AC analysis) (run A,
+source E).
+
+.. image:: figures/loop_gain.png
+
+7. Behavioural model
+====================
+
+The Verilog-A model ``model/fantail_mixer.va`` has the ports of
+fantail_mixer and compiles with OpenVAF (``make model``). Its differential
+IF output is a1 (1 + g1 d + g2 d^2) u + a3 u^3 + c0 + c1 d + c2 d^2,
+soft-clipped at v_clip, where u is the RF voltage times tanh(k_lo v_LO)
+through one IF pole f_pole and d is the gate shift that the trim pins set.
+It carries the input noise (white and 1/f) as noise sources, an input
+resistance r_in and the supply current. The model testbench fits every
+parameter from transistor runs at the corner in question and writes the
+card to ``model_parameters.json`` in its run folder. The table below gives
+the main parameters (run A).
+
+=======  ======  =======  =======  ======  =====  ======  =======  ========
+Corner   a1      f_pole   a3       v_clip  r_in   c1      d_code   vn_white
+                 (MHz)    (1/V2)   (V)     (ohm)          (mV)     (nV/rtHz)
+=======  ======  =======  =======  ======  =====  ======  =======  ========
+tt       86.13   13.92    -8484    1.242   80.0   -0.283  2.032    2.55
+ss_cold  83.42   11.17    -7434    1.244   97.9   -0.355  1.761    2.37
+ss_hot   85.68   9.65     -13252   1.253   95.8   -0.287  2.081    3.18
+ff_hot   69.81   18.65    -7165    1.145   81.7   -0.259  2.274    3.00
+=======  ======  =======  =======  ======  =====  ======  =======  ========
+
+vn_white is referred to the RF pins. It is instantiated as an OSDI device,
+for example ``N1 rf_p rf_n lo_p lo_n if_p if_n vcm vgate ibias trim5 trim4
+trim3 trim2 trim1 trim0 trim_sign vdd 0 fm`` with ``.model fm
+fantail_mixer a1=86.13 ...``, after ``osdi build/model/fantail_mixer.osdi``.
+
+8. Layout
+=========
+
+The drawn core fm_rfcore is 133.7 by 306.4 um. It places the quad as a
+common-centroid array of finger pairs with dummies and a guard ring, the
+four LO capacitors and gate resistors as matched arrays, and the DAC's unit
+sinks as one array with dummies. It has no DRC error and matches its
+schematic in LVS (``signoff run signoff/fm_rfcore.toml``), and its smallest
+gate swing is 0.452 V at ff_hot. The op-amp and feedback network are not
+drawn.
+
+.. image:: figures/fm_rfcore_layout.png
+
+9. Verification
+===============
+
+The sign-off configuration judges every row of the specification at the
+four corners, with eight mismatch samples a corner for the trim rows. The
+planted faults below are patches to a copy of the project that a designer
+could make.
+
+=========================  ============================================  ==============
+Fault                      Change                                        Result
+=========================  ============================================  ==============
+dac_msb_high               MSB unit sinks 5% wide, sheet and layout      caught, dac_dnl
+quad_switch_to_wrong_half  switch M2 on the x_n rail, sheet and layout   not caught
+feedback_cap_doubled       both CF entered with MF=2                     caught, if_rolloff
+r2_to_wrong_half           a gate resistor on the wrong half node        caught, LVS
+=========================  ============================================  ==============
+
+The miswired quad still gives 20.77 dB at tt, over the 20 dB limit of the
+gain row, because the steered bias current keeps one half working.

@@ -80,7 +80,7 @@ mismatch samples of each corner, from the same run (`make plots`).
 The trim's reach (35.9 mV each way at tt, the weakest corner), its end
 steps and the noise gain at the four corners, the check of the transient
 loop method against AC, and the crossing corners are recorded with their
-commands in the design notes (sections 2.3, 5 and 6).
+commands in the design notes (sections 2.3, 6 and 7).
 
 ## 3. Ports
 
