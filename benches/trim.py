@@ -23,7 +23,8 @@ from fantail.wave import (check_common_mode, common_mode_error_mv,     # noqa: E
 F_LO      = 1.5e9
 T_SETTLE  = 200e-9
 PERIODS   = 20
-T_STEP    = 10e-12
+T_STEP    = 15e-12
+T_RECORD  = T_SETTLE - 1e-9
 PINS      = ("vt5", "vt4", "vt3", "vt2", "vt1", "vt0")
 HALF_P    = "v(xdut.xcore.xopen.xrfcore.hp)"
 HALF_N    = "v(xdut.xcore.xopen.xrfcore.hn)"
@@ -105,8 +106,11 @@ class TrimBench:
             return self.offsets[code]
         t_stop = T_SETTLE + PERIODS / F_LO
         name = f"{self.name}_{code}"
+
+        # Only the window is written. ngspice keeps no point at tstart
+        # itself, so the record starts 1 ns ahead of the window.
         self.session.run(*code_commands(code, self.vdd), "save v(if_p) v(if_n) v(vcm)",
-                         f"tran {T_STEP} {t_stop + 1e-9} 0 {T_STEP}",
+                         f"tran {T_STEP} {t_stop + 1e-9} {T_RECORD} {T_STEP}",
                          f"wrdata {self.folder / name} v(if_p) v(if_n) v(vcm)", "destroy all")
         wave = read_wrdata(self.folder / name, ("time", "v(if_p)", "v(if_n)", "v(vcm)"))
         self.cm_errors[code] = common_mode_error_mv(wave["v(if_p)"], wave["v(if_n)"],
