@@ -87,7 +87,8 @@ The figures below come from ``make characterise
 CHARACTERISE_FLAGS='--jobs 6'`` (``benches/characterise.py``) on the
 schematic, with the locked corners, in 18.0 CPU minutes and 3.4 minutes of
 wall time. Offsets are the mean differential IF over 20 LO periods after
-200 ns, with the LO running and no RF input. The noise gain is the output
+200 ns, with the LO running, no RF input and the 10 ps step of that
+revision. The noise gain is the output
 change for a 0.2 mV source in series with one op-amp input at code 0, with
 the LO running. The operating-point figures are taken at code 0 with the LO
 off.
@@ -305,8 +306,12 @@ running gain was 26.35 to 27.25 dB over codes -63 to +63, against 27.5 to
 28.0 dB from the static gain times 2/pi, so the old referral understated the
 noise by about 1 dB.
 
-The trim testbench also measures the offset at codes 62 and -62, and step_mv
-is the larger of the fitted adjacent step and the two measured end steps.
+Each trim transient starts from the operating point at its code, settles
+for 200 ns and averages 20 LO periods, with a largest step of 15 ps. Only
+the window is written (from 199 ns). The offsets are still settling at
+200 ns (section 7.3). The trim testbench also measures the offset at codes
+62 and -62, and step_mv is the larger of the fitted adjacent step and the
+two measured end steps.
 The four-sigma case (testbench trim_4sigma) injects 0.8 mV, four times the
 budget's op-amp offset sigma, in series with one op-amp input of the matched
 circuit, each way, and trims it as a part. The DAC testbench takes the DC
@@ -597,11 +602,105 @@ Whole run over its CPU budget (not mended)
   (design review, row R20; figures in the README, section 4). The trim
   testbench takes about 130 of them. Each of its 32 samples runs seven or
   eight transients of 213 ns with 10 ps steps, 246 s a sample at tt on one
-  core. The cause is the fixed settling time of 200 ns and the step, neither
-  yet set from the loop's measured time constant and the LO period. Both
-  figures change the measured offsets, so a change has to be checked against
-  the present bench over the samples before a run relies on it. This is not
-  done.
+  core. The step has since been raised to 15 ps, which cuts a sample by
+  30%. The settling time could not be cut, as the next entry shows.
+
+Trim offsets still settling at 200 ns (not mended)
+  The mean differential IF keeps drifting long after the start of each trim
+  transient. The drift was measured on transients of 1 us at the 10 ps step,
+  run on the netlists and mismatch draws of the clean sign-off run of
+  revision a099f6a (schematic op-amp with extracted core), the reference run
+  below. The window mean over 20 LO periods was taken every 10 ns and fitted
+  with one exponential beyond 300 ns, with a residual of 2.4 uV rms or less.
+
+  The table below gives the window mean at 200 ns (the reference run),
+  the last window at 990 ns and the fitted final value.
+
+  =================  ====  ====  =========  =========  =======  ==========
+  Case               Code  Tau   At 200 ns  At 990 ns  Final    To 0.01 mV
+                           (ns)  (mV)       (mV)       (mV)     (us)
+  =================  ====  ====  =========  =========  =======  ==========
+  tt, sample 1       0     268   -1.646     -1.655     -1.656   0.2
+  tt, sample 1       +63   244   -38.159    -37.883    -37.873  1.0
+  ss_cold, sample 1  0     330   -1.580     -1.617     -1.620   0.7
+  ss_cold, sample 1  +63   341   -41.081    -39.865    -39.735  1.9
+  ss_cold, +0.8 mV   +44   356   0.183      1.388      1.529    1.9
+  =================  ====  ====  =========  =========  =======  ==========
+
+  The fast part of the start-up is over by about 100 ns. The slow part is
+  largest at the end codes and smallest at code 0, so it tilts the fitted
+  parabola. At ss_cold with 0.8 mV injected, the code that the testbench
+  chose (+44) leaves about 1.5 mV once settled, not the 0.18 mV that it
+  prints. Every offset of the trim testbench, and of ``make
+  characterise``, which uses the same window, carries an error of this
+  kind. Settling to 0.01 mV needs 1 to 2 us, five to ten times the present
+  transient.
+
+  A shorter run was sought that finds the same codes and offsets as the
+  reference run (codes equal, offsets within 0.1 mV, step and
+  before-over-span within 3%). Each idea was tried on single codes of
+  tt sample 1, ss_cold sample 1 and the ss_cold case with 0.8 mV
+  injected, against the reference waveforms. The window of the reference
+  waveforms moved to an earlier start gives the effect of a shorter
+  settling time without a new run.
+
+  ==================================  ==========================  ===========
+  Change                              Offset change               Time a code
+  ==================================  ==========================  ===========
+  none (10 ps, 200 ns, whole record)  0                           28 to 35 s
+  record only from 199 ns (tstart)    below 0.00001 mV            29 to 31 s
+  window from 150 ns                  up to 0.31 mV               0.77 of it
+  window from 100 ns                  up to 0.69 mV               0.53 of it
+  largest step 15 ps                  up to 0.040 mV (end codes)  20 s (tt)
+  largest step 20 ps                  0.122 mV at +63 (tt)        16 s
+  KLU in place of Sparse 1.3          below 0.00001 mV            33 to 35 s
+  reltol 3e-3                         0.016 mV at +63 (tt)        29 s
+  ==================================  ==========================  ===========
+
+  Three scratch runs shared the cores, so times within a few seconds are
+  alike. The run at +63 spends 20.3 s of its 28.9 s in loading the device
+  models, over 21442 time points and 2.9 iterations each, with no time
+  point rejected, so only fewer time points save much. A shorter settling
+  time fails the comparison by the drift above. The shift table of 127
+  operating points takes 23 to 33 s a sample. Neither skipping the first
+  Newton iteration (noopiter) nor one DC sweep of a code that behavioural
+  sources decode into the pins shortened it (the sweep gave the same table
+  to 1e-8 mV, in 38.8 s against 33.1 s).
+
+  The testbench now runs with the 15 ps step and writes only the window.
+  It was compared with the reference run by ``signoff sim
+  signoff/fantail.toml trim trim_4sigma --corner tt,ss_cold,ff_hot
+  --samples 8 -j 3``, with the same mismatch draws (shift_63_mv equal in
+  every sample). Every case meets the comparison. The table below gives
+  the largest change of each figure from the reference run, in mV for the
+  offsets before and after trim and in percent for step_mv and
+  before_over_span.
+
+  ===========  =======  =====  ==========  ==========  =======  =========
+  Testbench    Corner   Codes  Before      After       step_mv  before/
+                        equal  (mV)        (mV)        (%)      span (%)
+  ===========  =======  =====  ==========  ==========  =======  =========
+  trim         tt       8/8    0.007       0.006       0.44     0.14
+  trim         ss_cold  8/8    0.005       0.013       0.56     0.12
+  trim         ff_hot   8/8    0.003       0.003       0.28     0.04
+  trim_4sigma  tt       2/2    0.008       0.039       -        -
+  trim_4sigma  ss_cold  2/2    0.006       0.063       -        -
+  trim_4sigma  ff_hot   2/2    0.009       0.013       -        -
+  ===========  =======  =====  ==========  ==========  =======  =========
+
+  Run at the same time on tt sample 1, one core each, the search and the
+  end codes took 184 s with the 15 ps step and 262 s with the 10 ps step.
+  Through ``signoff sim --corner tt --samples 2 -j 1`` a sample took 185
+  and 192 s, against 283 and 291 s for the 10 ps testbench under a heavier
+  load on the other cores. The cut is 30%, short of the 40% that was
+  sought, and the step's own error grows about twice (from the
+  differences between 10, 15 and 20 ps). Starting the transient with the x
+  nodes held at their settled common mode by ``.ic`` (tt sample 1, code
+  +63) brought the window mean at 100 ns to within 0.01 mV of the window
+  at 990 ns, against 0.45 mV from the operating point, but it then drifted
+  0.035 mV past that value by 200 ns. The slow part is therefore mostly
+  the common mode of the x nodes, and a smaller part remains. This start
+  was not carried further.
 
 8. Rows not met
 ===============

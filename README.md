@@ -120,7 +120,7 @@ and runs `make check`.
 
 The whole of `.ci/run` on a clean clone took 40.7 minutes of wall time on
 6 cores (211 CPU minutes) on its first run, and 46.4 minutes (241 CPU
-minutes) on a second clean clone of this revision, which shared the machine
+minutes) on a second clean clone of revision a099f6a, which shared the machine
 with the run below. A whole `signoff run signoff/fantail.toml -j 2` on 2
 cores (`taskset -c 0,1`, netlists and layout built first) took 119.6
 minutes of wall time and 236 CPU minutes; for its first 50 minutes the
@@ -129,8 +129,17 @@ therefore take about two hours, at the 120-minute limit of CI.** The
 benches at tt, one core each (`signoff sim signoff/fantail.toml BENCH
 --corner tt -j 1`), took: trim 246 s a sample (32 samples in a run, about
 130 CPU minutes in all), noise 437 s, trim_4sigma 390 s, mixer 260 s, loop
-173 s, dac 27 s and startup 10 s, so the trim testbench's transients are
-where a shorter run has to come from.
+173 s, dac 27 s and startup 10 s.
+
+The trim testbench now runs its transients with a 15 ps step in place of
+10 ps and writes only the averaging window (design notes, section 7.3). Run
+at the same time on tt sample 1, one core each, the new testbench took
+184 s and the old one 262 s, a cut of 30%. Scaled by that cut (and by 0.8
+for trim_4sigma, from its corner runs), the whole `signoff run` is
+estimated at about 190 CPU minutes, or about 100 minutes on 2 cores; it has
+not been run whole since. The settling time of 200 ns could not be cut,
+because the offset is still settling there with a time constant of 240 to
+360 ns.
 
 These targets run outside CI, and their results are in the design notes:
 
