@@ -40,11 +40,12 @@ fm_feedback    RF 3 kohm, CF 3.5 pF, C_X 100 pF in series with R_X 47 ohm, each 
 fm_rfcore      fm_quad, fm_lo_bias and fm_trim_dac drawn as one cell (section 4)
 =============  =====================================================================
 
-Every leaf sheet is drawn with wires and has each stage in a titled box. The
-quad, gate network, trim DAC and feedback sheets carry their operating point
-at tt with the LO off (code 0, and code +63 where marked), written on the
-nets. It comes from ``make schematic-op``, an operating point of the whole
-mixer on the schematic netlists. The trim DAC sheet is written by its
+Every leaf sheet is drawn with wires and has each stage in a titled box, and
+carries its operating point at tt with the LO off (code 0, and code +63 where
+marked), written on the nets. The op-amp sheet also gives the source-drain
+voltage over saturation of its input pair and tail. The figures come from
+``make schematic-op``, an operating point of the whole mixer on the schematic
+netlists. The trim DAC sheet is written by its
 generator (``make trim-dac-sheet``). The four redrawn sheets netlist to the
 same device lines and port order as the sheets they replaced. The pictures
 below come from ``make schematic-plots``, from the schematic.

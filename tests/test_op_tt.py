@@ -51,3 +51,20 @@ def test_parse_fails_on_garbled_value():
 def test_parse_fails_on_repeated_name():
     with pytest.raises(SystemExit, match="twice"):
         op_tt.parse_values("hp 1.2\nhp 1.1\n", ["hp"])
+
+
+def test_parse_fails_on_value_that_is_not_finite():
+    with pytest.raises(SystemExit, match="sum"):
+        op_tt.parse_values("hp 1.2\nsum nan\n", ["hp", "sum"])
+
+
+# ----------------------------------------------------------------- headroom
+def test_headroom_of_a_pmos_is_vsd_over_vdsat():
+    values = {"pair.vds": -0.60, "pair.vdsat": -0.25, "tail.vds": -0.70, "tail.vdsat": 0.20}
+    rooms = op_tt.headroom(values, ["pair", "tail"])
+    assert rooms == {"pair": pytest.approx(0.35), "tail": pytest.approx(0.50)}
+
+
+def test_headroom_fails_without_vdsat():
+    with pytest.raises(SystemExit, match="pair.vdsat"):
+        op_tt.headroom({"pair.vds": -0.60}, ["pair"])

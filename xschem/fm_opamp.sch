@@ -18,6 +18,8 @@ C {iopin.sym} -560 0 0 0 {name=p10 lab=vss}
 T {The sense inputs are pins so that the loop testbench} -620 60 0 0 0.2 0.2 {}
 T {can break the CMFB loop at the outputs. fm_core ties} -620 80 0 0 0.2 0.2 {}
 T {them to the outputs.} -620 100 0 0 0.2 0.2 {}
+T {Operating point at tt with the LO off and code 0,} -620 140 0 0 0.2 0.2 {layer=8}
+T {from the schematic netlists (xschem/op_tt.py)} -620 160 0 0 0.2 0.2 {layer=8}
 L 4 -300 -60 340 -60 {dash=5}
 L 4 340 -60 340 420 {dash=5}
 L 4 340 420 -300 420 {dash=5}
@@ -94,6 +96,13 @@ N 260 30 260 10 {}
 C {lab_pin.sym} 260 10 0 1 {name=l13 lab=vdd}
 N 260 60 280 60 {}
 C {lab_pin.sym} 280 60 0 1 {name=l14 lab=vdd}
+T {0.756 V} -290 250 0 0 0.2 0.2 {layer=8}
+T {0.604 V} 215 170 0 0 0.2 0.2 {layer=8}
+T {1.11 V} 135 130 0 0 0.2 0.2 {layer=8}
+T {1.32 V} 275 130 0 0 0.2 0.2 {layer=8}
+T {MT 914 uA} 70 185 0 0 0.2 0.2 {layer=8}
+T {Vsd - Vdsat 0.507 V} 70 205 0 0 0.2 0.2 {layer=8}
+T {MTC 25.8 uA} 275 150 0 0 0.2 0.2 {layer=8}
 L 4 400 -60 1180 -60 {dash=5}
 L 4 1180 -60 1180 460 {dash=5}
 L 4 1180 460 400 460 {dash=5}
@@ -103,22 +112,18 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 100 0 0 {name=M1A W=2400 L=1.5 nf=96 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 545 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M1B W=2400 L=1.5 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 665 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 100 0 0 {name=M2A W=2400 L=1.5 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 945 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 100 0 0 {name=M2B W=2400 L=1.5 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 1065 75 0 0 0.2 0.2 {}
 T {M1A, M1B, M2A, M2B: lvt W 2400 L 1.5 each, 7200 um2 a side for} 410 -20 0 0 0.2 0.2 {}
 T {0.18 mV of pair offset; bulk at vdd lifts Vt for headroom at ff_hot} 410 0 0 0 0.2 0.2 {}
 N 520 100 540 100 {}
@@ -149,17 +154,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 540 330 0 0 {name=M3 W=600 L=8 nf=16 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 585 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 330 0 0 {name=M4 W=600 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 1005 305 0 0 0.2 0.2 {}
 T {M3, M4: W 600 L 8, long strongly inverted loads; d1 low enough for pair headroom at ff, 1.71 V} 410 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=RL1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-T {} 745 235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 260 0 0 {name=RL2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-T {} 845 235 0 0 0.2 0.2 {}
 T {RL1, RL2: 50 k, first-stage} 680 300 0 0 0.2 0.2 {}
 T {common-mode sense} 680 320 0 0 0.2 0.2 {}
 N 520 130 520 180 {}
@@ -200,6 +201,17 @@ N 980 360 980 380 {}
 C {lab_pin.sym} 980 380 0 1 {name=l29 lab=vss}
 N 980 330 1000 330 {}
 C {lab_pin.sym} 1000 330 0 1 {name=l30 lab=vss}
+T {1.11 V} 460 30 0 0 0.2 0.2 {layer=8}
+T {0.462 V} 420 250 0 0 0.2 0.2 {layer=8}
+T {0.462 V} 1010 250 0 0 0.2 0.2 {layer=8}
+T {0.748 V} 460 190 0 0 0.2 0.2 {layer=8}
+T {0.748 V} 1050 190 0 0 0.2 0.2 {layer=8}
+T {0.748 V} 445 430 0 0 0.2 0.2 {layer=8}
+T {229 uA} 525 140 0 0 0.2 0.2 {layer=8}
+T {229 uA} 645 140 0 0 0.2 0.2 {layer=8}
+T {229 uA} 925 140 0 0 0.2 0.2 {layer=8}
+T {229 uA} 1045 140 0 0 0.2 0.2 {layer=8}
+T {Vsd - Vdsat 0.277 V each} 680 40 0 0 0.2 0.2 {layer=8}
 L 4 1280 -60 2060 -60 {dash=5}
 L 4 2060 -60 2060 460 {dash=5}
 L 4 2060 460 1280 460 {dash=5}
@@ -252,7 +264,6 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W 70 L 0.5} 1845 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 260 0 0 {name=CC2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
-T {} 1945 235 0 0 0.2 0.2 {}
 N 1820 70 1820 50 {}
 C {lab_pin.sym} 1820 50 0 1 {name=l38 lab=vdd}
 N 1820 100 1840 100 {}
@@ -274,6 +285,16 @@ N 1820 360 1820 380 {}
 C {lab_pin.sym} 1820 380 0 1 {name=l43 lab=vss}
 N 1820 330 1840 330 {}
 C {lab_pin.sym} 1840 330 0 1 {name=l44 lab=vss}
+T {0.591 V} 1310 110 0 0 0.2 0.2 {layer=8}
+T {0.597 V} 1610 210 0 0 0.2 0.2 {layer=8}
+T {0.748 V} 1300 430 0 0 0.2 0.2 {layer=8}
+T {410 uA} 1430 150 0 0 0.2 0.2 {layer=8}
+T {355 uA} 1373 255 0 0 0.2 0.2 {layer=8}
+T {0.591 V} 1710 110 0 0 0.2 0.2 {layer=8}
+T {0.597 V} 2010 210 0 0 0.2 0.2 {layer=8}
+T {0.748 V} 1700 430 0 0 0.2 0.2 {layer=8}
+T {410 uA} 1830 150 0 0 0.2 0.2 {layer=8}
+T {355 uA} 1773 255 0 0 0.2 0.2 {layer=8}
 L 4 2100 -60 2520 -60 {dash=5}
 L 4 2520 -60 2520 460 {dash=5}
 L 4 2520 460 2100 460 {dash=5}
@@ -286,7 +307,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2200 330 0 0 {name=M10 W=4 L=2 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 2245 305 0 0 0.2 0.2 {}
 N 2220 300 2220 260 {}
 C {lab_pin.sym} 2220 260 0 1 {name=l45 lab=outp}
 N 2180 330 2160 330 {}
@@ -299,7 +319,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=M11 W=4 L=2 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 2445 305 0 0 0.2 0.2 {}
 N 2420 300 2420 260 {}
 C {lab_pin.sym} 2420 260 0 1 {name=l49 lab=outn}
 N 2380 330 2360 330 {}
@@ -308,6 +327,12 @@ N 2420 360 2420 380 {}
 C {lab_pin.sym} 2420 380 0 1 {name=l51 lab=vss}
 N 2420 330 2440 330 {}
 C {lab_pin.sym} 2440 330 0 1 {name=l52 lab=vss}
+T {0.597 V} 2230 230 0 0 0.2 0.2 {layer=8}
+T {0.597 V} 2430 230 0 0 0.2 0.2 {layer=8}
+T {0.756 V} 2110 340 0 0 0.2 0.2 {layer=8}
+T {0.756 V} 2310 340 0 0 0.2 0.2 {layer=8}
+T {9.90 uA} 2230 395 0 0 0.2 0.2 {layer=8}
+T {9.90 uA} 2430 395 0 0 0.2 0.2 {layer=8}
 L 4 400 560 1620 560 {dash=5}
 L 4 1620 560 1620 1160 {dash=5}
 L 4 1620 1160 400 1160 {dash=5}
@@ -315,13 +340,9 @@ L 4 400 1160 400 560 {dash=5}
 T {CMFB} 410 570 0 0 0.4 0.4 {}
 T {RS1, RS2: 50 k sense, light output load; CS1, CS2: 1 pF, cancel the sense pole} 410 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 750 0 0 {name=RS1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-T {} 525 725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=CS1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {} 625 725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 750 0 0 {name=RS2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-T {} 725 725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 750 0 0 {name=CS2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {} 825 725 0 0 0.2 0.2 {}
 N 500 720 500 680 {}
 N 500 780 500 820 {}
 N 600 720 600 680 {}
@@ -342,12 +363,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 900 0 0 {name=MC1 W=40 L=2 nf=4 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 1025 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MC2 W=40 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 1245 875 0 0 0.2 0.2 {}
 T {MC1, MC2: lvt W 40 L 2, bulk at vdd keeps MC2} 880 640 0 0 0.2 0.2 {}
 T {saturated at ff_hot} 880 660 0 0 0.2 0.2 {}
 N 960 900 960 820 {}
@@ -370,12 +389,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 980 1060 0 0 {name=MC3 W=4 L=4 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 1025 1035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1060 0 0 {name=MC4 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {} 1245 1035 0 0 0.2 0.2 {}
 T {MC3, MC4: W 4 L 4 mirror load, output drives pgate directly} 880 1130 0 0 0.2 0.2 {}
 N 1000 930 1000 980 {}
 N 1000 1030 1000 980 {}
@@ -389,9 +406,7 @@ C {lab_pin.sym} 940 980 0 0 {name=l62 lab=cfb}
 N 1220 930 1220 1000 {}
 N 1220 1000 1220 1030 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1060 0 0 {name=CM1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {} 1385 1035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1060 0 0 {name=CM2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {} 1505 1035 0 0 0.2 0.2 {}
 T {CM1, CM2: 0.3 pF, Miller} 1300 930 0 0 0.2 0.2 {}
 T {compensation of the CMFB} 1300 950 0 0 0.2 0.2 {}
 N 1360 1030 1360 1000 {}
@@ -411,3 +426,14 @@ N 1220 1090 1220 1110 {}
 C {lab_pin.sym} 1220 1110 0 1 {name=l68 lab=vss}
 N 1220 1060 1240 1060 {}
 C {lab_pin.sym} 1240 1060 0 1 {name=l69 lab=vss}
+T {0.597 V} 440 690 0 0 0.2 0.2 {layer=8}
+T {0.597 V} 810 690 0 0 0.2 0.2 {layer=8}
+T {0.597 V} 970 830 0 0 0.2 0.2 {layer=8}
+T {1.32 V} 1050 835 0 0 0.2 0.2 {layer=8}
+T {0.600 V} 1105 910 0 0 0.2 0.2 {layer=8}
+T {0.871 V} 885 990 0 0 0.2 0.2 {layer=8}
+T {0.591 V} 1490 1010 0 0 0.2 0.2 {layer=8}
+T {13.0 uA} 1005 940 0 0 0.2 0.2 {layer=8}
+T {12.8 uA} 1225 940 0 0 0.2 0.2 {layer=8}
+T {0.597 V} 1310 1120 0 0 0.2 0.2 {layer=8}
+T {0.597 V} 1490 1120 0 0 0.2 0.2 {layer=8}

@@ -3,6 +3,7 @@
 # op_tt.py  Operating point at tt for the schematic annotations
 # ---------------------------------------------------------------------------
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from characterise import CORNERS, LEAVES, header                                  # noqa: E402
+from characterise import CORNERS, LEAVES, OPAMP, PAIR, TAIL, header              # noqa: E402
 
 OUT    = ROOT / "build/op"
 CORE   = "xdut.xcore.xopen"
@@ -29,6 +30,9 @@ NODES = {
     **{name: f"{RFCORE}.xtrim_dac.{name}"
        for name in ("tail", "amp_d", "amp_out", "nbias", "sum", "sign_n",
                     "bit5", "bit4", "bit3", "bit2", "bit1", "bit0")},
+    **{f"opamp.{name}": f"{OPAMP}.{name}"
+       for name in ("pbias", "tail", "tailc", "d1", "d2", "lgate", "pgate", "sense", "cfb")},
+    "opamp.ibias": "ibias", "vcm": "vcm",
 }
 
 NFET, PFET, PLVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
@@ -40,7 +44,15 @@ MOSFETS = {
     **{f"dac.{name}": (f"{RFCORE}.xtrim_dac.x{name}", PLVT)
        for name in ("mla", "mlb", "mp1a", "mp2")},
     "dac.mip": (f"{RFCORE}.xtrim_dac.xmip", PFET),
+    **{f"opamp.{name}": (f"{OPAMP}.x{name}", PFET) for name in ("mt", "mtc", "m8", "m9")},
+    **{f"opamp.{name}": (f"{OPAMP}.x{name}", PLVT)
+       for name in ("m1a", "m1b", "m2a", "m2b", "mc1", "mc2")},
+    **{f"opamp.{name}": (f"{OPAMP}.x{name}", NFET) for name in ("m6", "m7", "m10", "m11")},
 }
+
+# Source-drain voltage over saturation, as the characterisation reports it
+ROOMS = {f"opamp.{device[1:]}.room": (f"{OPAMP}.{device}", PLVT) for device in PAIR}
+ROOMS[f"opamp.{TAIL[1:]}.room"] = (f"{OPAMP}.{TAIL}", PFET)
 
 RESISTORS = {
     "quad.rbp": f"{RFCORE}.xquad.xrbp", "quad.rbn": f"{RFCORE}.xquad.xrbn",
@@ -91,6 +103,9 @@ def probes():
     vectors.update({name: f"@m.{path}.msky130_fd_pr__{model}[id]"
                     for name, (path, model) in MOSFETS.items()})
     vectors.update({name: f"@r.{path}.rbody[i]" for name, path in RESISTORS.items()})
+    for name, (path, model) in ROOMS.items():
+        for quantity in ("vds", "vdsat"):
+            vectors[f"{name}.{quantity}"] = f"@m.{path}.msky130_fd_pr__{model}[{quantity}]"
     return vectors
 
 
@@ -108,7 +123,8 @@ def run(code, corner):
                             text=True, check=False)
     if result.returncode:
         raise SystemExit(f"op_tt: ngspice failed at code {code:+d}")
-    return parse_values(result.stdout, vectors)
+    values = parse_values(result.stdout, vectors)
+    return {**values, **headroom(values, ROOMS)}
 
 
 def parse_values(text, names):
@@ -120,18 +136,33 @@ def parse_values(text, names):
             if words[0] in values:
                 raise SystemExit(f"op_tt: {words[0]} printed twice")
             values[words[0]] = float(words[1])
+            if not math.isfinite(values[words[0]]):
+                raise SystemExit(f"op_tt: {words[0]} is {words[1]}")
     missing = sorted(set(names) - set(values))
     if missing:
         raise SystemExit(f"op_tt: no value for {', '.join(missing[:5])}")
     return values
 
 
+def headroom(values, names):
+    """Source-drain voltage over saturation, in V, from the echoed vds and vdsat of each name."""
+    rooms = {}
+    for name in names:
+        try:
+            rooms[name] = abs(values[f"{name}.vds"]) - abs(values[f"{name}.vdsat"])
+        except KeyError as missing:
+            raise SystemExit(f"op_tt: no value for {missing.args[0]}") from None
+    return rooms
+
+
 def main():
     corner = CORNERS["tt"]
     results = {code: run(code, corner) for code in CODES}
     lines = [f"{'probe':<16}" + "".join(f"{f'code {code:+d}':>14}" for code in CODES)]
-    for name in probes():
-        scale, unit = (1, "V") if name in NODES else (1e6, "uA")
+    rows = [(name, 1, "V") for name in NODES]
+    rows += [(name, 1e6, "uA") for name in [*MOSFETS, *RESISTORS]]
+    rows += [(name, 1, "V") for name in ROOMS]
+    for name, scale, unit in rows:
         cells = "".join(f"{results[code][name] * scale:>14.4g}" for code in CODES)
         lines.append(f"{name:<16}{cells}  {unit}")
     text = "\n".join(lines) + "\n"
