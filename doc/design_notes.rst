@@ -230,7 +230,7 @@ M1A to M2B     pfet_01v8_lvt W 2400 L 1.5, 2 a     7200 um2 a side for 0.18 mV o
                                                    Vt for headroom at ff_hot
 M3, M4         nfet_01v8 W 600 L 8                 long, strongly inverted loads, 0.04 mV; width
                                                    sets d1 for the pair's headroom at ff, 1.71 V
-M6, M7         nfet_01v8 W 70 L 0.5                about 490 uA and 5.5 mS for the second pole
+M6, M7         nfet_01v8 W 70 L 0.5                355 uA at tt with no LO, gm sets the second pole
 M8, M9         pfet_01v8 W 100 L 0.5               CMFB-driven current sources
 CC1, CC2       MIM 18 x 18 um, 0.65 pF             gain-bandwidth against the no-LO margin
 M10, M11       nfet_01v8 W 4 L 2                   10 uA always-on pull-downs for the all-high state
@@ -335,6 +335,12 @@ together, codes -63, 0, +63    g1 and g2 from the 5 MHz gain at the three
 ``.noise`` of the noise deck   vn_white and f_corner, least squares over
 (one phase on, code 0)         100 kHz to 2 MHz
 =============================  ==============================================
+
+The offsets that fit c0 to c2 are window means over 100 to 300 ns, so
+they carry the same slow settling as the trim testbench's (section 8.3):
+about 1% of the 36 mV reached at the end codes at tt. The model's offset at
+codes -63 and +63 at tt (36.28 and -36.23 mV) agrees with the reach of
+``make characterise`` (35.89 mV, read after 200 ns) within 1.1%.
 
 The noise is referred through the fitted gain at each frequency, not
 through a running-gain transient as in the noise testbench, to avoid a
@@ -826,7 +832,10 @@ Trim offsets still settling at 200 ns (not mended)
   at 990 ns, against 0.45 mV from the operating point, but it then drifted
   0.035 mV past that value by 200 ns. The slow part is therefore mostly
   the common mode of the x nodes, and a smaller part remains. This start
-  was not carried further.
+  was not carried further. The x nodes carry C_X (100 pF a side to vss
+  through R_X), and the differential loop does not hold their common mode,
+  which RF (3 kohm) charges with a time constant of about 300 ns, as
+  measured. The error stands in the pending list.
 
 8.4 Model
 ---------

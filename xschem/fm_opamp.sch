@@ -227,8 +227,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 330 0 0 {name=M6 W=70 L=0.5 nf=7 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 70 L 0.5, about 490 uA,} 1445 305 0 0 0.2 0.2 {}
-T {gm 5.5 mS for the second pole} 1445 355 0 0 0.2 0.2 {}
+T {W 70 L 0.5, 355 uA at tt with no LO,} 1445 305 0 0 0.2 0.2 {}
+T {its gm sets the second pole} 1445 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 260 0 0 {name=CC1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 T {0.65 pF} 1545 235 0 0 0.2 0.2 {}
 T {Miller, sets GBW} 1545 255 0 0 0.2 0.2 {}
