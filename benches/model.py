@@ -269,6 +269,13 @@ def model_noise_nv(runs, path):
     return 1e9 * density / path(F_NOISE)
 
 
+def failed(runs, stage, error):
+    print(f"model: {stage}: {error}", file=sys.stderr)
+    if runs is not None:
+        runs.close()
+    return 1
+
+
 def environment():
     return (os.environ.get("SIGNOFF_DIR", "."), os.environ["SIGNOFF_HEADER"],
             os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"],
@@ -285,12 +292,9 @@ def main():
     try:
         parameters, figures = fit_transistors(runs)
     except MeasurementError as error:
-        print(f"model: transistor runs: {error}", file=sys.stderr)
-        runs.close()
-        return 1
+        return failed(runs, "transistor runs", error)
     if runs.close():
-        print("model: ngspice ended with an error on the transistor runs", file=sys.stderr)
-        return 1
+        return failed(None, "transistor runs", "ngspice ended with an error")
     print(f"if_cm_error_mv = {max(runs.cm_errors, key=abs):.2f}")
 
     # the gain from the source's open-circuit voltage to the IF at f
@@ -351,12 +355,9 @@ def main():
         iip3 = iip3_dbm(TONE_DBM, fundamentals, products)
         noise_nv = model_noise_nv(runs, gain_at)
     except MeasurementError as error:
-        print(f"model: model runs: {error}", file=sys.stderr)
-        runs.close()
-        return 1
+        return failed(runs, "model runs", error)
     if runs.close():
-        print("model: ngspice ended with an error on the model runs", file=sys.stderr)
-        return 1
+        return failed(None, "model runs", "ngspice ended with an error")
 
     if parameters["a3"] != 0:
         u_ip3 = math.sqrt(4 / 3 * parameters["a1"] / abs(parameters["a3"]))

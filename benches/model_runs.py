@@ -2,6 +2,7 @@
 # model_runs.py  Fitted model decks for the long records
 # ---------------------------------------------------------------------------
 
+import argparse
 import os
 import sys
 import tomllib
@@ -89,3 +90,13 @@ def trim_deck(folder, parameters, corner):
     deck.write_text(text.replace("\n.end\n", f"\n.param c0_part = {parameters['c0']:.9g}\n.end\n"))
     return deck
 
+
+def record_parser(description):
+    """Arguments shared by the long records: the run, its corners and the cores."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("run", nargs="?", default=DEFAULT_RUN, type=Path,
+                        help="sign-off run folder holding spec/model/<corner>/"
+                             "model_parameters.json")
+    parser.add_argument("--corners", type=corner_list, default=list(CORNERS))
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    return parser

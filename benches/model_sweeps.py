@@ -3,14 +3,11 @@
 # model_sweeps.py  Power, two-tone and IF sweeps of the fitted model
 # ---------------------------------------------------------------------------
 
-import argparse
 import math
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
-from model_runs import (CORNERS, DEFAULT_RUN, RECORDS, conditions, corner_list,
-                        load_cards, shown, use_model)
+from model_runs import RECORDS, conditions, load_cards, record_parser, shown, use_model
 
 import model as model_bench
 from fantail import MeasurementError
@@ -148,12 +145,7 @@ def write_summary(found, source):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Sweeps of the fitted model at each corner")
-    parser.add_argument("run", nargs="?", default=DEFAULT_RUN, type=Path,
-                        help="sign-off run folder holding spec/model/<corner>/"
-                             "model_parameters.json")
-    parser.add_argument("--corners", type=corner_list, default=list(CORNERS))
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser = record_parser("Sweeps of the fitted model at each corner")
     args = parser.parse_args()
 
     cards = load_cards(args.run, args.corners)

@@ -3,7 +3,6 @@
 # model_trim.py  Trim search on the fitted model, drawn parts and samples
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
@@ -11,8 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model_runs import (CORNERS, DEFAULT_RUN, RECORDS, corner_list, load_cards, shown,
-                        trim_deck, use_model)
+from model_runs import RECORDS, load_cards, record_parser, shown, trim_deck, use_model
 
 from fantail import MeasurementError
 from fantail.ngspice import Session
@@ -117,15 +115,10 @@ def write_records(results, samples, source):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Trim search on the fitted model")
-    parser.add_argument("run", nargs="?", default=DEFAULT_RUN, type=Path,
-                        help="sign-off run folder holding spec/model/<corner>/"
-                             "model_parameters.json")
+    parser = record_parser("Trim search on the fitted model")
     parser.add_argument("--trim-run", type=Path,
                         help="sign-off run folder holding spec/trim/<corner>_sample_<n>/ "
                              "(the first run by default)")
-    parser.add_argument("--corners", type=corner_list, default=list(CORNERS))
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args()
     trim_run = args.trim_run or args.run
 

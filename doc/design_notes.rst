@@ -339,7 +339,7 @@ together, codes -63, 0, +63    g1 and g2 from the 5 MHz gain at the three
 The offsets that fit c0 to c2 are window means over 100 to 300 ns, so
 they carry the same slow settling as the trim testbench's (section 8.3):
 about 1% of the 36 mV reached at the end codes at tt. The model's offset at
-codes -63 and +63 at tt (36.28 and -36.23 mV) agrees with the reach of
+codes -63 and +63 at tt (36.23 and -36.28 mV) agrees with the reach of
 ``make characterise`` (35.89 mV, read after 200 ns) within 1.1%.
 
 The noise is referred through the fitted gain at each frequency, not
@@ -440,7 +440,7 @@ noise by about 1 dB.
 Each trim transient starts from the operating point at its code, settles
 for 200 ns and averages 20 LO periods, with a largest step of 15 ps. Only
 the window is written (from 199 ns). The offsets are still settling at
-200 ns (section 7.3). The trim testbench also measures the offset at codes
+200 ns (section 8.3). The trim testbench also measures the offset at codes
 62 and -62, and step_mv is the larger of the fitted adjacent step and the
 two measured end steps.
 The four-sigma case (testbench trim_4sigma) injects 0.8 mV, four times the

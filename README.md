@@ -132,7 +132,7 @@ benches at tt, one core each (`signoff sim signoff/fantail.toml BENCH
 173 s, dac 27 s and startup 10 s.
 
 The trim testbench now runs its transients with a 15 ps step in place of
-10 ps and writes only the averaging window (design notes, section 7.3). Run
+10 ps and writes only the averaging window (design notes, section 8.3). Run
 at the same time on tt sample 1, one core each, the new testbench took
 184 s and the old one 262 s, a cut of 30%. Scaled by that cut (and by 0.8
 for trim_4sigma, from its corner runs), the whole `signoff run` is
