@@ -97,7 +97,7 @@ Verilog-A model fitted at the same corner (section 7).
 Run   Command
 ====  ===============================================================================
 A     ``signoff run signoff/fantail.toml`` made by ``.ci/run`` on a clean clone of
-      revision @REV@
+      revision 8a75980, with an empty HOME
 B     ``make model-sweeps RUN=...`` and ``make model-trim RUN=...`` on the run
       folder of run A
 C     ``make characterise`` (design notes, section 2.3), schematic
@@ -113,25 +113,34 @@ statistical. Gain is quoted from the source's open-circuit voltage with
 Parameter                            Condition           Min      Typ      Max      Unit       Source  Run
 ===================================  ==================  =======  =======  =======  =========  ======  ===
 Conversion gain                      code 0              25.71    27.21    27.59    dB         E       A
-Conversion gain                      codes -63 to +63    24.94    26.37    27.59    dB         E       A
+Conversion gain                      codes -63, 0, +63   24.94    26.37    27.59    dB         E       A
 IF roll-off, 2 to 10 MHz             code 0              1.01     1.67     2.84     dB         E       A
 IF 3 dB corner                       code 0              9.6      13.9     18.5     MHz        M       B
 Input noise at 1 MHz                 .noise estimate     4.65     6.02     6.98     nV/rtHz    E       A
 Input 1 dB compression               code 0              -23.3    -22.8    -22.0    dBm        M       B
-IIP3                                 5 and 6 MHz tones   -8.2     -6.1     -6.7     dBm        M       A
+IIP3                                 5 and 6 MHz tones   -8.15    -6.09    -6.09    dBm        M       A
 Output offset before trim            sigma of 8          4.23     5.09     5.48     mV         E       A
-Output offset after trim             8 samples           -0.372            0.344    mV         E       A
-DAC step at the output               8 samples           0.719             0.874    mV         E       A
-Gate shift per code                  matched             1.761    2.029    2.274    mV         E       A
-Trim reach at the output             matched, each way   35.89    35.89    37.57    mV         S       C
-Offset over reach                    sigma of 8          0.116             0.149               E       A
-DAC DNL                              matched             0.0048            0.0057   LSB        E       A
-Phase margin, differential loop      LO on and off       70.7              90.2     deg        E       A
-Phase margin, common-mode loop       LO on and off       61.5              63.9     deg        E       A
-IF common mode after start-up        from 0.6 V          1.33              4.56     mV         E       A
+Output offset after trim             8 samples           -0.375            0.357    mV         E       A
+DAC step at the output               8 samples           0.720             0.869    mV         E       A
+Gate shift per code                  matched             1.761    2.032    2.274    mV         E       A
+Trim reach at the output             matched, each way   36.24    36.24    39.33    mV         E       A
+Offset over reach                    sigma of 8          0.116    0.143    0.149               E       A
+DAC DNL                              matched             0.0048   0.0049   0.0057   LSB        E       A
+Phase margin, differential loop      LO on and off       70.7     70.7     90.2     deg        E       A
+Phase margin, common-mode loop       LO on and off       61.5     62.5     63.9     deg        E       A
+IF common mode after start-up        from 0.6 V          1.33     2.88     4.56     mV         E       A
 Power                                tt                           3.25              mW         E       A
 Model gain error                     codes -63, 0, +63   0.0086   0.0098   0.0120   dB         M       A
 ===================================  ==================  =======  =======  =======  =========  ======  ===
+
+Typical is the tt corner, and for conversion gain over codes and the two
+phase margins the lowest figure at tt. The reach is read by the model
+testbench at codes -63 and +63 (transistor runs, 100 to 300 ns). The
+output offsets are read 200 ns after the start of each trim transient,
+while the IF still settles with a time constant of about 300 ns. The
+reading is off by up to 1.3 mV at the end codes, and in the design notes'
+four-sigma case at ss_cold the chosen code settles at 1.5 mV, inside the
++-3 mV limit (design notes, section 8.3).
 
 The noise figure is a ``.noise`` estimate with one phase of the quad held
 on, referred to the input through the conversion gain measured with the LO
@@ -165,9 +174,10 @@ mismatch samples of each corner (run A, source E).
 .. image:: figures/offset_trim.png
 
 On the model, 100 parts a corner drawn with the before-trim spread of run A
-all end within +-0.31 mV after the same search (run B). The model chooses
-codes up to 3 smaller in size than the transistors for the same samples,
-because its offset is a parabola and the transistors' bends at the ends.
+all end within +-0.31 mV after the same search (run B). For the same
+samples the model chooses codes up to 3 smaller in size than the
+transistors, because its offset is a parabola and the transistors' offset
+bends at the ends.
 
 6. Typical characteristics
 ==========================

@@ -152,11 +152,11 @@ the offset budget, and the IF common mode stays within 6.2 mV of vcm.
 The reach falls short of the 40 mV each way that the trim was first sized
 for. That figure allowed a before-trim sigma of 10 mV. The measured sigma is
 4.2 to 5.5 mV over the sign-off draws and 4.7 mV here, so 35.9 mV is 5.1
-sigma at the budget's 7 mV and 7.7 sigma at the measured spread, and row dac_span
-(4 sigma) is met with a ratio of 0.15 or less. Both 40 mV of reach and a
-1 mV end step over mismatch cannot be had from one binary DAC on this curve
-(section 2.4): the 17-unit mirror gave 41.3 mV of reach and missed dac_step
-at 1.073 mV.
+sigma at the budget's 7 mV and 7.7 sigma at the measured spread, and row
+dac_span (4 sigma) is met with a ratio of 0.15 or less. Both 40 mV of reach
+and a 1 mV end step over mismatch cannot be had from one binary DAC on this
+curve (section 2.4): the 17-unit mirror gave 41.3 mV of reach and missed
+dac_step at 1.073 mV.
 
 2.4 Mirror ratio
 ----------------
@@ -164,9 +164,9 @@ at 1.073 mV.
 The reach and the end step both scale with the gate step, and the end step
 grows faster than the reach, because the offset bends upward at large
 shifts. The mirror's input sets that scale. The runs below are on the
-extracted core, except the first, which is the matched schematic of
-``make characterise``: the trim testbench at each corner over 8 mismatch
-samples (``signoff sim signoff/fantail.toml trim --corner CORNER --samples 8``, or
+extracted core, except the first, which is the matched schematic of ``make
+characterise``: the trim testbench at each corner over 8 mismatch samples
+(``signoff sim signoff/fantail.toml trim --corner CORNER --samples 8``, or
 the whole ``signoff run``). The samples are drawn afresh whenever the
 netlist's devices change, so each attempt has its own draws.
 
@@ -250,12 +250,13 @@ uncharged midpoint discharged x in the held-high start. The input-referred
 offset sigma was 0.153 mV at tt, ss_cold and ff_hot with loads of W 480,
 from 16 fixed-seed draws (seeds 1 to 16) of the op-amp alone in unity
 feedback with its inputs at 0.52 V. The loads' share does not change with
-their width to first order, because their gm grows as their mismatch
-falls; that run was not repeated at W 600. The kit's matching constants
-(10.89 mV um for pfet_01v8_lvt and 3.356 mV um for nfet_01v8) predict
-0.185 mV, of which the loads give a fifth. The CMFB's DC loop gain, from a scratch copy of the loop testbench
-swept from 1 Hz, was 64.5 to 69.4 dB over the four corners, and the loop
-testbench prints 62.7 to 66.7 dB at the crossings (``dc_loop_cm_db``).
+their width to first order, because their gm grows as their mismatch falls;
+that run was not repeated at W 600. The kit's matching constants (10.89 mV
+um for pfet_01v8_lvt and 3.356 mV um for nfet_01v8) predict 0.185 mV, of
+which the loads give a fifth. The CMFB's DC loop gain, from a scratch copy
+of the loop testbench swept from 1 Hz, was 64.5 to 69.4 dB over the four
+corners, and the loop testbench prints 62.7 to 66.7 dB at the crossings
+(``dc_loop_cm_db``).
 
 The op-amp was designed on the schematic with the first 20 kohm sinks and
 checked with 12 and 25 kohm in scratch runs. Its failures during design are
@@ -358,20 +359,22 @@ third harmonic between -35 and -30 dBm (hd3_slope, 3 for a pure cubic).
 5.3 Fitted model at the four corners
 ------------------------------------
 
-The table below comes from ``signoff sim signoff/fantail.toml model --corner
-tt,ss_cold,ss_hot,ff_hot`` at the revision that added the model (model
-fitted from the extracted core with the schematic op-amp).
+The table below comes from the model testbench in the sign-off run that
+``.ci/run`` made on a clean clone of revision 8a75980 (model fitted from the
+extracted core with the schematic op-amp). The same testbench run alone at
+the four corners with ``signoff sim`` printed the same figures. vn is the
+fitted white input noise referred to the source's open-circuit voltage.
 
-=======  ======  =======  =======  ======  =====  =====  =======  =====  ======  =====
-Corner   a1      f_pole   a3       v_clip  r_in   c1     d_code   vn     Gain    IIP3
-                 (MHz)    (1/V2)   (V)     (ohm)         (mV)     (nV)   error   (dBm)
-                                                                         (dB)
-=======  ======  =======  =======  ======  =====  =====  =======  =====  ======  =====
-tt       86.13   13.92    -8484    1.242   80.0   -0.283 2.032    5.73   0.0098  -6.09
-ss_cold  83.42   11.17    -7434    1.244   97.9   -0.355 1.761    4.79   0.0086  -6.18
-ss_hot   85.68   9.65     -13252   1.253   95.8   -0.287 2.081    6.51   0.0109  -8.15
-ff_hot   69.81   18.65    -7165    1.145   81.7   -0.259 2.274    6.66   0.0120  -6.67
-=======  ======  =======  =======  ======  =====  =====  =======  =====  ======  =====
+=======  ======  =======  =======  ======  =====  ======  =======  ======  ======  =====
+Corner   a1      f_pole   a3       v_clip  r_in   c1      d_code   vn      Gain    IIP3
+                 (MHz)    (1/V2)   (V)     (ohm)          (mV)     (nV/    error   (dBm)
+                                                                   rtHz)   (dB)
+=======  ======  =======  =======  ======  =====  ======  =======  ======  ======  =====
+tt       86.13   13.92    -8484    1.242   80.0   -0.283  2.032    5.73    0.0098  -6.09
+ss_cold  83.42   11.17    -7434    1.244   97.9   -0.355  1.761    4.79    0.0086  -6.18
+ss_hot   85.68   9.65     -13252   1.253   95.8   -0.287  2.081    6.51    0.0109  -8.15
+ff_hot   69.81   18.65    -7165    1.145   81.7   -0.259  2.274    6.66    0.0120  -6.67
+=======  ======  =======  =======  ======  =====  ======  =======  ======  ======  =====
 
 Row model_gain is met with 0.012 dB at worst (ff_hot). The stretch row iip3
 is not met: the model's intercept is -6.1 to -8.2 dBm against at least
@@ -400,6 +403,75 @@ fifth-order term fell on the harmonic and the product below clipping
 The clipping run is read for its common mode as the mean over its last IF
 period, and so are the other runs of the testbench, because a clipping
 output carries common-mode ripple at twice the IF (section 8.4).
+
+5.5 Long records on the model
+-----------------------------
+
+Two make targets outside CI run the model with the card that the model
+testbench fitted at each corner of a sign-off run
+(spec/model/CORNER/model_parameters.json) and write small tables to
+build/records. ``make model-sweeps RUN=folder`` sweeps RF power, two tones
+and the IF frequency. ``make model-trim RUN=folder TRIM_RUN=folder`` runs
+the trim search on the model. Both stop with a message and a non-zero exit
+when a card or trim log is missing or garbled.
+
+Every sweep is at code 0 with the mixer testbench's sources, and each figure
+is read as a phasor over whole periods after 100 ns. The power sweep runs
+one tone at 5 MHz IF from -50 to 0 dBm in 2.5 dB steps, and the compression
+point is interpolated where the gain has fallen 1 dB below its value at -50
+dBm. The two-tone sweep runs equal tones at 5 and 6 MHz IF from -50 to -15
+dBm a tone, reads the tones and the products at 4 and 7 MHz over 1 us, and
+fits lines of slope 1 and 3 over the lowest run of at least three levels
+where the product rises at 3 +- 0.3 dB/dB. The IIP3 is the lower of the two
+sides. The IF sweep runs 16 frequencies from 0.5 to 40 MHz at -40 dBm. The
+table below gives the figures from ``make model-sweeps`` on the folder of
+the sign-off run of revision 8a75980 (above), which took 2.0 minutes of wall
+time for the four corners on two cores.
+
+=======  ========  ===========  =========  ===========  ===========
+Corner   Gain      Compression  IIP3       Gain at      IF 3 dB
+         (dB)      (dBm)        (dBm)      0.5 MHz      corner
+                                           (dB)         (MHz)
+=======  ========  ===========  =========  ===========  ===========
+tt       27.20     -22.76       -6.06      27.72        13.85
+ss_cold  27.59     -23.26       -6.17      28.37        11.10
+ss_hot   27.49     -23.17       -8.20      28.50        9.62
+ff_hot   25.70     -22.04       -6.70      26.00        18.47
+=======  ========  ===========  =========  ===========  ===========
+
+The sweep's IIP3 agrees with the model testbench's one-level figure within
+0.05 dB at every corner, because the knee of the clip keeps its own terms
+off the product below about -30 dBm a tone.
+
+The trim search on the model takes d_zero + d_code x code as its shift
+table. Each offset that the search asks for is the differential output of a
+DC operating point of the model at that code, with c0 set so that the offset
+at code 0 equals the part's before-trim offset. The search is the trim
+testbench's own: a fit through codes -63, 0 and +63, a refit on the null's
+side, and the chosen code's offset as the after-trim offset. One hundred
+parts a corner are drawn from a normal distribution of zero mean with the
+sigma of the transistor samples' before-trim offsets at that corner, from
+numpy's default_rng(20261), and the eight transistor samples of each corner
+are then run on the model with their own before-trim offsets. The table
+below gives the result from ``make model-trim`` on the same run's cards and
+trim samples, in a few seconds.
+
+=======  ========  =======  ==========  ==========  ==============
+Corner   Sigma     Within   Worst       Codes       Samples: code
+         (mV)      +-3 mV   after (mV)              change, most
+=======  ========  =======  ==========  ==========  ==============
+tt       5.089     100/100  0.281       -19 to 27   2
+ss_cold  5.182     100/100  -0.309      -18 to 25   3
+ss_hot   5.478     100/100  0.295       -20 to 28   2
+ff_hot   4.227     100/100  -0.294      -16 to 22   2
+=======  ========  =======  ==========  ==========  ==============
+
+The model picks a code of smaller size than the transistors by up to
+3 codes. Its offset is nearly a straight line in the shift (c2
+under 0.001 /V), with the slope of the chord from code -63 to +63, while a
+sample's offset is flatter near code 0 and bends upward at the ends. A
+parabola through three codes cannot hold that odd bend, so the model's code
+is the one it predicts, not the transistors'. Both end well inside +-3 mV.
 
 6. Testbench methods
 ====================
@@ -903,7 +975,7 @@ dac_step (met)
   1.073 mV, and the 19-unit mirror meets the row at every corner.
 
 10. Studies of the first circuit
-===============================
+================================
 
 The first circuit had no bias current through the quad, a fixed gate step of
 2 mV a code and the first op-amp. Its studies chose the gate wiring and

@@ -97,12 +97,15 @@ this revision.
      - moderate
      - Faults only on single-run rows.
      - Timed, and not met. On the first circuit a whole ``signoff run -j 2``
-       took 2,091 s (35 minutes). On this revision it took 119.6 minutes of
-       wall time and 236 CPU minutes on 2 cores, about two hours for CI on a
-       2-core machine. The README records the run and each testbench's time
-       at tt. The trim testbench takes about 130 of those CPU minutes
-       (246 s a sample, 32 samples). Its settling time is still the fixed
-       200 ns, not one set from the measured time constant. Open.
+       took 2,091 s (35 minutes). On the revision before the model it took
+       119.6 minutes of wall time and 236 CPU minutes on 2 cores. The trim
+       testbench's step is now 15 ps, which cuts a sample by 30%, and the
+       model testbench and the fault feedback_cap_doubled add about as much.
+       ``.ci/run`` took 38.5 minutes on 8 cores and 230 CPU minutes, so a
+       2-core machine would still need about two hours. The settling time
+       cannot be cut, because the offset still settles at 200 ns (time
+       constant about 300 ns). The README records the runs and each
+       testbench's time at tt. Open.
    * - R9
      - The model's a3 fitted at -25 and -15 dBm measures clipping.
      - moderate
@@ -253,5 +256,5 @@ The table below lists the findings of the second round in the same form.
      - The plan's CPU budget was short.
      - moderate
      - Budget corrected to 130 CPU minutes.
-     - Whole-run time recorded in the README: 236 CPU minutes, so the
+     - Whole-run time recorded in the README: 230 CPU minutes, so the
        corrected budget is exceeded (see R8). Open.

@@ -53,6 +53,9 @@ def main():
         model_run, rows = read_table(args.sweeps, ("corner", "f_if_mhz", "gain_db"))
     except MeasurementError as error:
         fail("plot_gain_if.py", [str(error)])
+    if Path(model_run).resolve() != args.run.resolve():
+        fail("plot_gain_if.py", [f"{args.sweeps} holds the model of {model_run}, not of "
+                                 f"{args.run}: run make model-sweeps on that run first"])
     for corner in corners:
         points = sorted((row["f_if_mhz"] * 1e6, row["gain_db"]) for row in rows
                         if row["corner"] == corner)
@@ -79,7 +82,7 @@ def main():
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=6, loc="lower left")
     axis.set_title("Conversion gain against IF frequency, code 0, -40 dBm RF\n"
-                   f"lines: model fitted from the {SOURCE}, run {model_run}\n"
+                   f"lines: model fitted in the run below from the {SOURCE}\n"
                    f"markers: transistors, {SOURCE}", fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, "gain_if.png", "plot_gain_if.py", args.run)
