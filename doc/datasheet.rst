@@ -30,7 +30,7 @@ and temperature. Each part's code is found by a three-point fit of the
 offset against the shift (section 5).
 
 The figure below shows the signal path. The quad, the LO coupling and bias
-network and the DAC form the drawn core (fm_rfcore); the op-amp and the
+network and the DAC form the drawn core (fm_rfcore). The op-amp and the
 feedback network are schematic cells.
 
 ::
@@ -100,8 +100,7 @@ A     ``signoff run signoff/fantail.toml`` made by ``.ci/run`` on a clean clone 
       revision 8a75980, with an empty HOME
 B     ``make model-sweeps RUN=...`` and ``make model-trim RUN=...`` on the run
       folder of run A
-C     ``make characterise`` (design notes, section 2.3), schematic
-D     ``make crossings`` (design notes, section 7), outside the locked corners
+C     ``make crossings`` (design notes, section 7), outside the locked corners
 ====  ===============================================================================
 
 The table below gives the minimum, typical (tt) and maximum over the four
@@ -228,7 +227,38 @@ for example ``N1 rf_p rf_n lo_p lo_n if_p if_n vcm vgate ibias trim5 trim4
 trim3 trim2 trim1 trim0 trim_sign vdd 0 fm`` with ``.model fm
 fantail_mixer a1=86.13 ...``, after ``osdi build/model/fantail_mixer.osdi``.
 
-8. Layout
+8. Circuit
+==========
+
+The leaf sheets below are drawn in xschem with each stage in a titled box,
+and carry the operating point at tt with the LO off (code 0, and code +63
+where marked), from ``make schematic-op`` on the schematic netlists. The
+pictures come from ``make schematic-plots``. The trim DAC sheet is written
+by its generator (``make trim-dac-sheet``).
+
+The switch quad and its RF-side bias sinks:
+
+.. image:: figures/fm_quad.png
+
+The LO coupling, the gate bias network and the reference resistor:
+
+.. image:: figures/fm_lo_bias.png
+
+The trim DAC, with its replica switch, reference, unit sinks and sign
+steering:
+
+.. image:: figures/fm_trim_dac.png
+
+The op-amp, with its bias, input stage, second stage, CMFB and start-up
+pull-downs:
+
+.. image:: figures/fm_opamp.png
+
+The RF-CF feedback network and the input shunt C_X:
+
+.. image:: figures/fm_feedback.png
+
+9. Layout
 =========
 
 The drawn core fm_rfcore is 133.7 by 306.4 um. It places the quad as a
@@ -241,8 +271,8 @@ drawn.
 
 .. image:: figures/fm_rfcore_layout.png
 
-9. Verification
-===============
+10. Verification
+================
 
 The sign-off configuration judges every row of the specification at the
 four corners, with eight mismatch samples a corner for the trim rows. The
@@ -260,3 +290,10 @@ r2_to_wrong_half           a gate resistor on the wrong half node        caught,
 
 The miswired quad still gives 20.77 dB at tt, over the 20 dB limit of the
 gain row, because the steered bias current keeps one half working.
+
+Outside the four corners, the shortest testbenches were run at three
+crossings that the specification's ranges allow (run C, source E): ff at
+85 C and 1.71 V, ss at 85 C and 1.71 V with resistors and capacitors low,
+and ff at -40 C and 1.89 V with them high. Every row was met there. The
+smallest margin was the differential loop's 58.2 degrees at the slow
+crossing, where the end-code gain was 24.6 dB.
