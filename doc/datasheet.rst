@@ -90,8 +90,8 @@ vcm, vgate, ibias          0.6 V, 1.2 V, 10 uA
 
 The figures come from the runs below. Source E is the whole mixer with the
 drawn core extracted from its layout and the op-amp and feedback network
-as schematics with estimated wire loads, S is the schematic, and M is the
-Verilog-A model fitted at the same corner (section 7).
+as schematics with estimated wire loads, and M is the Verilog-A model
+fitted at the same corner (section 7).
 
 ====  ===============================================================================
 Run   Command

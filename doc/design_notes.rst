@@ -346,7 +346,7 @@ codes -63 and +63 at tt (36.23 and -36.28 mV) agrees with the reach of
 The noise is referred through the fitted gain at each frequency, not
 through a running-gain transient as in the noise testbench, to avoid a
 further 1 us transient a corner. At 1 MHz the two referrals differ by about
-5%: the model's input noise at tt is 5.82 nV/rtHz against 6.02 nV/rtHz
+3%. The model's input noise at tt is 5.82 nV/rtHz against 6.02 nV/rtHz
 from the noise testbench.
 
 The model runs repeat the -40 dBm runs at the three codes, so the gain error
