@@ -60,7 +60,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 # main job: conversion gain and power at the typical corner
-mixer: netlists layout
+mixer: netlists layout model
 	signoff sim signoff/fantail.toml mixer --corner tt
 
 signoff: netlists layout model
@@ -80,12 +80,12 @@ characterise: netlists
 	$(PYTHON) benches/characterise.py $(CHARACTERISE_FLAGS)
 
 # Transient loop method against the AC analysis, LO off, outside CI
-loop-check: netlists layout
+loop-check: netlists layout model
 	signoff sim signoff/fantail.toml loop --corner tt --at lo_amp=0 --out build/loop_check
 
 # Shortest testbenches at the crossing corners, outside CI
 CROSSINGS = ff_hot_low,ss_hot_rlow,ff_cold_rhigh
-crossings: netlists layout
+crossings: netlists layout model
 	signoff sim benches/crossings.toml mixer loop noise startup dac trim_4sigma --corner $(CROSSINGS) \
 	  --out build/crossings
 
