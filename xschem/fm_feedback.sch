@@ -11,60 +11,36 @@ C {iopin.sym} -260 0 0 0 {name=p3 lab=if_p}
 C {iopin.sym} -260 40 0 0 {name=p4 lab=if_n}
 C {iopin.sym} -260 80 0 0 {name=p5 lab=vss}
 T {RF 3 kohm sets the conversion gain, and CF 3.5 pF puts the RF-CF pole at 15.3 MHz,} 0 -100 0 0 0.2 0.2 {}
-T {above 12 MHz with resistors and capacitors high. C_X holds the op-amp inputs quiet} 0 -80 0 0 0.2 0.2 {}
-T {at the LO, and R_X in series gives the no-LO loop a resistive input above 3 MHz.} 0 -60 0 0 0.2 0.2 {}
+T {above 12 MHz with resistors and capacitors high. C_X across the inputs holds them quiet} 0 -80 0 0 0.2 0.2 {}
+T {at the LO and leaves their common mode free, and R_X in series keeps the no-LO input resistive.} 0 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 100 0 0 {name=RFp W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
 T {W 2 L 17.2, 3 kohm} 110 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CFp model=cap_mim_m3_1 W=41.5 L=41.5 MF=1 spiceprefix=X}
 T {41.5 x 41.5 um, 3.5 pF} 310 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 260 0 0 {name=CXp model=cap_mim_m3_1 W=50 L=50 MF=20 spiceprefix=X}
-T {20 x 50 x 50 um, 100 pF} 100 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 340 380 0 0 {name=RXp W=16 L=1 model=res_high_po spiceprefix=X mult=1}
-T {W 16 L 1, 47 ohm} 365 322 0 0 0.2 0.2 {}
 N 100 70 100 20 {}
 N 300 70 300 20 {}
 N 100 20 300 20 {}
 C {lab_pin.sym} 100 20 0 0 {name=l1 lab=if_p}
 N 100 130 100 180 {}
 N 300 130 300 180 {}
-N 340 230 340 180 {}
 N 100 180 300 180 {}
-N 300 180 340 180 {}
 C {lab_pin.sym} 100 180 0 0 {name=l2 lab=x_p}
-N 340 290 340 350 {}
-C {lab_pin.sym} 340 290 0 1 {name=l3 lab=cx_p}
-N 340 410 340 430 {}
-C {lab_pin.sym} 340 430 0 1 {name=l4 lab=vss}
 N 80 100 60 100 {}
 C {lab_pin.sym} 60 100 0 0 {name=l5 lab=vss}
-N 320 380 300 380 {}
-C {lab_pin.sym} 300 380 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RFn W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
 T {W 2 L 17.2, 3 kohm} 610 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=CFn model=cap_mim_m3_1 W=41.5 L=41.5 MF=1 spiceprefix=X}
 T {41.5 x 41.5 um, 3.5 pF} 810 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 260 0 0 {name=CXn model=cap_mim_m3_1 W=50 L=50 MF=20 spiceprefix=X}
-T {20 x 50 x 50 um, 100 pF} 600 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 380 0 0 {name=RXn W=16 L=1 model=res_high_po spiceprefix=X mult=1}
-T {W 16 L 1, 47 ohm} 865 322 0 0 0.2 0.2 {}
 N 600 70 600 20 {}
 N 800 70 800 20 {}
 N 600 20 800 20 {}
 C {lab_pin.sym} 600 20 0 0 {name=l7 lab=if_n}
 N 600 130 600 180 {}
 N 800 130 800 180 {}
-N 840 230 840 180 {}
 N 600 180 800 180 {}
-N 800 180 840 180 {}
 C {lab_pin.sym} 600 180 0 0 {name=l8 lab=x_n}
-N 840 290 840 350 {}
-C {lab_pin.sym} 840 290 0 1 {name=l9 lab=cx_n}
-N 840 410 840 430 {}
-C {lab_pin.sym} 840 430 0 1 {name=l10 lab=vss}
 N 580 100 560 100 {}
 C {lab_pin.sym} 560 100 0 0 {name=l11 lab=vss}
-N 820 380 800 380 {}
-C {lab_pin.sym} 800 380 0 0 {name=l12 lab=vss}
 T {Operating point at tt with the LO off and code 0,} -320 160 0 0 0.2 0.2 {layer=8}
 T {from the schematic netlists (xschem/op_tt.py)} -320 180 0 0 0.2 0.2 {layer=8}
 L 4 -40 -30 1020 -30 {dash=5}
@@ -80,8 +56,36 @@ T {Input shunt} -30 225 0 0 0.4 0.4 {}
 T {0.597 V} 120 0 0 0 0.2 0.2 {layer=8}
 T {0.462 V} 120 185 0 0 0.2 0.2 {layer=8}
 T {45.2 uA} 20 130 0 0 0.2 0.2 {layer=8}
-T {0 V} 350 300 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 620 0 0 0 0.2 0.2 {layer=8}
 T {0.462 V} 620 185 0 0 0.2 0.2 {layer=8}
 T {45.2 uA} 520 130 0 0 0.2 0.2 {layer=8}
-T {0 V} 850 300 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 340 260 0 0 {name=RXp W=16 L=1 model=res_high_po spiceprefix=X mult=1}
+T {W 16 L 1, 47 ohm} 365 232 0 0 0.2 0.2 {}
+N 300 180 340 180 {}
+N 340 180 340 230 {}
+N 320 260 300 260 {}
+C {lab_pin.sym} 300 260 0 0 {name=l3 lab=vss}
+N 340 290 340 330 {}
+N 340 330 440 330 {}
+C {lab_pin.sym} 340 330 0 0 {name=l4 lab=cx_p}
+C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=RXn W=16 L=1 model=res_high_po spiceprefix=X mult=1}
+T {W 16 L 1, 47 ohm} 865 232 0 0 0.2 0.2 {}
+N 800 180 840 180 {}
+N 840 180 840 230 {}
+N 820 260 800 260 {}
+C {lab_pin.sym} 800 260 0 0 {name=l6 lab=vss}
+N 840 290 840 330 {}
+N 740 330 840 330 {}
+C {lab_pin.sym} 840 330 0 1 {name=l9 lab=cx_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 590 300 1 0 {name=CXa model=cap_mim_m3_1 W=50 L=50 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 590 380 3 0 {name=CXb model=cap_mim_m3_1 W=50 L=50 MF=5 spiceprefix=X}
+N 440 330 440 300 {}
+N 440 300 560 300 {}
+N 620 300 740 300 {}
+N 740 300 740 330 {}
+N 440 330 440 380 {}
+N 440 380 560 380 {}
+N 620 380 740 380 {}
+N 740 380 740 330 {}
+T {C_X 50 pF across the inputs: two 5 x 50 x 50 um halves,} 450 400 0 0 0.2 0.2 {}
+T {top plates on opposite sides so x_p and x_n see equal plate loads} 450 420 0 0 0.2 0.2 {}
