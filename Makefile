@@ -11,7 +11,7 @@ DRAWN    = fm_quad fm_lo_bias fm_trim_dac fm_rfcore
 CONFIGS  = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout model test mixer signoff check characterise loop-check crossings plots wirings-plot layout-plot
-.PHONY: schematic-plots schematic-op trim-dac-sheet model-sweeps model-trim clean
+.PHONY: schematic-plots schematic-op model-sweeps model-trim clean
 
 all: netlists layout model
 
@@ -116,11 +116,6 @@ wirings-plot:
 	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) doc/figures/plot_trim_authority.py
 
 # ----------------------------------------------------------------- schematic sheets
-# The trim DAC sheet is written by its generator; rerun it after editing the
-# script, then check that the netlist is unchanged.
-trim-dac-sheet:
-	$(PYTHON) xschem/generate_fm_trim_dac.py
-
 # Operating point at tt that the sheets are annotated with
 schematic-op: netlists
 	$(PYTHON) xschem/op_tt.py
@@ -132,7 +127,7 @@ schematic-op: netlists
 SHEETS                 = fm_quad fm_lo_bias fm_trim_dac fm_opamp fm_feedback
 PLOT_AREA_fm_quad      = -460 -420 820 540
 PLOT_AREA_fm_lo_bias   = -560 -540 1380 380
-PLOT_AREA_fm_trim_dac  = -1000 -1340 2540 2160
+PLOT_AREA_fm_trim_dac  = -1000 -1340 1960 460
 PLOT_AREA_fm_opamp     = -700 -500 2560 1200
 PLOT_AREA_fm_feedback  = -340 -190 1040 490
 PLOT_WIDTH_fm_trim_dac = 2000

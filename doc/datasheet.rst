@@ -233,8 +233,8 @@ fantail_mixer a1=86.13 ...``, after ``osdi build/model/fantail_mixer.osdi``.
 The leaf sheets below are drawn in xschem with each stage in a titled box,
 and carry the operating point at tt with the LO off (code 0, and code +63
 where marked), from ``make schematic-op`` on the schematic netlists. The
-pictures come from ``make schematic-plots``. The trim DAC sheet is written
-by its generator (``make trim-dac-sheet``).
+pictures come from ``make schematic-plots``. The trim DAC sheet is drawn by
+hand, with one bus-indexed instance for each group of equal units.
 
 The switch quad and its RF-side bias sinks:
 

@@ -45,10 +45,10 @@ carries its operating point at tt with the LO off (code 0, and code +63 where
 marked), written on the nets. The op-amp sheet also gives the source-drain
 voltage over saturation of its input pair and tail. The figures come from
 ``make schematic-op``, an operating point of the whole mixer on the schematic
-netlists. The trim DAC sheet is written by its
-generator (``make trim-dac-sheet``). The four redrawn sheets netlist to the
-same device lines and port order as the sheets they replaced. The pictures
-below come from ``make schematic-plots``, from the schematic.
+netlists. The trim DAC sheet is drawn by hand, with one bus-indexed instance
+for each group of equal units. The five redrawn sheets netlist to the same
+device lines and port order as the sheets they replaced. The pictures below
+come from ``make schematic-plots``, from the schematic.
 
 .. image:: figures/fm_quad.png
 .. image:: figures/fm_lo_bias.png
