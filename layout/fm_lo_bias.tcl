@@ -12,7 +12,7 @@ set r2_l          41.1
 set r2_segments   2
 set r2_pitch      2.2
 set r1_w          1.41      ;# R1a, R1b and each part of R_REF: one width and length
-set r1_l          71
+set r1_l          35.5
 set r1_segments   2
 set ref_parts     4         ;# R_REFa to R_REFd in series
 set r1_pitch      3.0
@@ -205,7 +205,7 @@ proc resistor_group {cell group segments pitch x0 top w seg_l} {
 set r2_x0       [expr {$drop(g1) + 1.0}]
 set r2_seg      [expr {double($r2_l) / $r2_segments}]
 set r1_seg      [expr {double($r1_l) / $r1_segments}]
-set ring_bottom [expr {$res_top - $r1_seg - 2 * 2.05 - 1.0}]
+set ring_bottom [expr {$res_top - max($r1_seg, $r2_seg) - 2 * 2.05 - 1.0}]
 set r2_x1 [resistor_group $r2_cell $r2_group $r2_segments $r2_pitch $r2_x0 $res_top $r2_w $r2_seg]
 set r1_x0 [expr {$r2_x1 + 2.6}]
 set r1_x1 [resistor_group $r1_cell $r1_group $r1_segments $r1_pitch $r1_x0 $res_top $r1_w $r1_seg]

@@ -88,8 +88,8 @@ N 400 60 500 60 {}
 N 500 60 600 60 {}
 C {lab_pin.sym} 600 60 0 1 {name=l12 lab=hn}
 T {1.20 V} 620 70 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 100 140 2 0 {name=R1a W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 500 140 2 0 {name=R1b W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 140 2 0 {name=R1a W=1.41 L=35.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 140 2 0 {name=R1b W=1.41 L=35.5 model=res_high_po spiceprefix=X mult=1}
 N 100 60 100 110 {}
 N 500 60 500 110 {}
 N 120 140 140 140 {}
@@ -105,16 +105,16 @@ C {lab_pin.sym} 100 210 0 0 {name=l15 lab=vgate}
 T {1.20 V} 45 220 0 0 0.2 0.2 {layer=8}
 T {R2 W 0.69 L 41.1, 20 kohm: 400 times the C_LO reactance at the LO,} -140 250 0 0 0.2 0.2 {}
 T {so it barely loads the gate swing} -140 270 0 0 0.2 0.2 {}
-T {R1 W 1.41 L 71, 16.6 kohm: sets the gate shift per DAC code} -140 300 0 0 0.2 0.2 {}
+T {R1 W 1.41 L 35.5, 8.3 kohm: gate shift per code; short, so the gates settle fast} -140 300 0 0 0.2 0.2 {}
 L 4 820 -440 1340 -440 {dash=5}
 L 4 1340 -440 1340 340 {dash=5}
 L 4 1340 340 820 340 {dash=5}
 L 4 820 340 820 -440 {dash=5}
 T {Reference resistor} 830 -430 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -250 0 0 {name=R_REFa W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1000 -130 0 0 {name=R_REFb W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1000 -10 0 0 {name=R_REFc W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1000 110 0 0 {name=R_REFd W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -250 0 0 {name=R_REFa W=1.41 L=35.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -130 0 0 {name=R_REFb W=1.41 L=35.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -10 0 0 {name=R_REFc W=1.41 L=35.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 110 0 0 {name=R_REFd W=1.41 L=35.5 model=res_high_po spiceprefix=X mult=1}
 N 1000 -320 1000 -280 {}
 C {lab_pin.sym} 1000 -320 0 0 {name=l16 lab=rref_a}
 T {1.200 V} 920 -310 0 0 0.2 0.2 {layer=8}

@@ -163,19 +163,29 @@ C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=RL1 W=0.35 L=55 model=res_hig
 C {sky130_fd_pr/res_high_po.sym} 820 260 0 0 {name=RL2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 T {RL1, RL2: 50 k, first-stage} 680 300 0 0 0.2 0.2 {}
 T {common-mode sense} 680 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 330 0 0 {name=CZ1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 330 0 0 {name=CZ2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 660 180 660 300 {}
+N 660 360 660 420 {}
+N 850 180 850 300 {}
+N 850 360 850 420 {}
+T {CZ1, CZ2: 0.5 pF across RL, lead that damps} 600 490 0 0 0.2 0.2 {}
+T {the load's common-mode loop near 5 MHz} 600 510 0 0 0.2 0.2 {}
 N 520 130 520 180 {}
 N 640 130 640 180 {}
 N 560 300 560 180 {}
 N 720 230 720 180 {}
 N 520 180 560 180 {}
 N 560 180 640 180 {}
-N 640 180 720 180 {}
+N 640 180 660 180 {}
+N 660 180 720 180 {}
 C {lab_pin.sym} 520 180 0 0 {name=l22 lab=d1}
 N 920 130 920 180 {}
 N 1040 130 1040 180 {}
 N 980 300 980 180 {}
 N 820 230 820 180 {}
-N 820 180 920 180 {}
+N 820 180 850 180 {}
+N 850 180 920 180 {}
 N 920 180 980 180 {}
 N 980 180 1040 180 {}
 C {lab_pin.sym} 1040 180 0 1 {name=l23 lab=d2}
@@ -185,9 +195,11 @@ N 940 330 920 330 {}
 N 920 330 920 420 {}
 N 720 290 720 420 {}
 N 820 290 820 420 {}
-N 500 420 720 420 {}
+N 500 420 660 420 {}
+N 660 420 720 420 {}
 N 720 420 820 420 {}
-N 820 420 920 420 {}
+N 820 420 850 420 {}
+N 850 420 920 420 {}
 C {lab_pin.sym} 500 420 0 0 {name=l24 lab=lgate}
 N 700 260 680 260 {}
 C {lab_pin.sym} 680 260 0 0 {name=l25 lab=vss}
@@ -231,6 +243,16 @@ T {W 70 L 0.5, 355 uA at tt with no LO,} 1445 305 0 0 0.2 0.2 {}
 T {its gm sets the second pole} 1445 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 260 0 0 {name=CC1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 T {0.65 pF} 1545 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1520 350 0 0 {name=RZ1 W=1 L=12.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1920 350 0 0 {name=RZ2 W=1 L=12.5 model=res_high_po spiceprefix=X mult=1}
+N 1500 350 1490 350 {}
+C {lab_pin.sym} 1490 350 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 1520 320 0 1 {name=l92 lab=mz1}
+C {lab_pin.sym} 1920 320 0 1 {name=l93 lab=mz2}
+N 1900 350 1890 350 {}
+C {lab_pin.sym} 1890 350 0 0 {name=l91 lab=vss}
+T {RZ1, RZ2: 4 k, W 1 L 12.5, puts the Miller zero} 1545 440 0 0 0.2 0.2 {}
+T {in the left half plane, pm_dm at slow cold crossings} 1545 460 0 0 0.2 0.2 {}
 T {Miller, sets GBW} 1545 255 0 0 0.2 0.2 {}
 N 1420 70 1420 50 {}
 C {lab_pin.sym} 1420 50 0 1 {name=l31 lab=vdd}
@@ -247,7 +269,8 @@ C {lab_pin.sym} 1600 200 0 1 {name=l34 lab=outp}
 N 1380 330 1360 330 {}
 N 1360 330 1360 420 {}
 N 1360 420 1520 420 {}
-N 1520 420 1520 290 {}
+N 1520 290 1520 320 {}
+N 1520 380 1520 420 {}
 C {lab_pin.sym} 1360 420 0 0 {name=l35 lab=d1}
 N 1420 360 1420 380 {}
 C {lab_pin.sym} 1420 380 0 1 {name=l36 lab=vss}
@@ -279,7 +302,8 @@ C {lab_pin.sym} 2000 200 0 1 {name=l41 lab=outn}
 N 1780 330 1760 330 {}
 N 1760 330 1760 420 {}
 N 1760 420 1920 420 {}
-N 1920 420 1920 290 {}
+N 1920 290 1920 320 {}
+N 1920 380 1920 420 {}
 C {lab_pin.sym} 1760 420 0 0 {name=l42 lab=d2}
 N 1820 360 1820 380 {}
 C {lab_pin.sym} 1820 380 0 1 {name=l43 lab=vss}
