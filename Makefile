@@ -8,6 +8,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES   = fm_quad fm_lo_bias fm_trim_dac fm_opamp fm_feedback
 NETLISTS = $(LEAVES:%=build/netlist/%.spice)
 DRAWN    = fm_quad fm_lo_bias fm_trim_dac fm_rfcore
+PEX      = build/pex/fm_rfcore.spice
 CONFIGS  = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout model test mixer signoff check characterise loop-check crossings plots wirings-plot layout-plot
@@ -18,7 +19,7 @@ all: netlists layout model
 # ----------------------------------------------------------------- netlists
 # xschem needs a writable HOME with a .xschem folder, and parallel runs
 # can cut a netlist short unless undo is kept in memory.
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(PEX)
 
 build/netlist/%.spice: xschem/%.sch | build/netlist build/xhome/.xschem
 	HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -54,6 +55,18 @@ build/layout/fm_rfcore.mag: $(filter-out %/fm_rfcore.mag,$(DRAWN:%=build/layout/
 
 build/layout:
 	mkdir -p $@
+
+# ----------------------------------------------------------------- extraction
+# The drawn core is simulated on its own extraction with parallel fingers
+# merged. It is part of the netlists, not of the layout, because signoff
+# extract stops on an LVS mismatch and the core's LVS fault builds only the
+# layout. The old file is removed first, so a failed run leaves none behind.
+build/pex/fm_rfcore.spice: build/layout/fm_rfcore.mag layout/merge_fingers.py \
+                           spice/fm_rfcore.spice signoff/fm_rfcore.toml \
+                           $(filter-out %/fm_rfcore.spice,$(DRAWN:%=build/netlist/%.spice))
+	rm -f $@ build/extracted/fm_rfcore.spice
+	signoff extract signoff/fm_rfcore.toml fm_rfcore
+	$(PYTHON) layout/merge_fingers.py build/extracted/fm_rfcore.spice $@
 
 # ----------------------------------------------------------------- tests
 test:
