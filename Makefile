@@ -96,11 +96,17 @@ characterise: netlists
 loop-check: netlists layout model
 	signoff sim signoff/fantail.toml loop --corner tt --at lo_amp=0 --out build/loop_check
 
-# Shortest testbenches at the crossing corners, outside CI
+# Shortest testbenches at the crossing corners, then the mixer and loop
+# testbenches with resistors and capacitors both high and both low at every
+# transistor corner, both temperature ends and both supply ends; outside CI
 CROSSINGS = ff_hot_low,ss_hot_rlow,ff_cold_rhigh
+PASSIVE_CROSSINGS = tt_rchigh,tt_rclow,ss_rchigh,ss_rclow,ff_rchigh,ff_rclow,sf_rchigh,sf_rclow,fs_rchigh,fs_rclow
+CROSSING_JOBS ?= 4
 crossings: netlists layout model
 	signoff sim benches/crossings.toml mixer loop noise startup dac trim_4sigma --corner $(CROSSINGS) \
-	  --out build/crossings
+	  -j $(CROSSING_JOBS) --out build/crossings
+	signoff sim benches/crossings.toml mixer loop --corner $(PASSIVE_CROSSINGS) \
+	  --at temp=-40,85 --at vdd=1.71,1.89 -j $(CROSSING_JOBS) --out build/crossings_passives
 
 # ----------------------------------------------------------------- model records
 # Sweeps and trim search on the model fitted in a sign-off run (RUN), outside

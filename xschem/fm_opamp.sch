@@ -229,29 +229,29 @@ L 4 2060 -60 2060 460 {dash=5}
 L 4 2060 460 1280 460 {dash=5}
 L 4 1280 460 1280 -60 {dash=5}
 T {Second stage and compensation} 1290 -50 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M8 W=100 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M8 W=140 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 100 L 0.5, CMFB-set source; high} 1445 75 0 0 0.2 0.2 {}
+T {W 140 L 0.5, CMFB-set source; high} 1445 75 0 0 0.2 0.2 {}
 T {Vsg keeps pgate low at ff_hot} 1445 125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 330 0 0 {name=M6 W=70 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 330 0 0 {name=M6 W=98 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 70 L 0.5, 355 uA at tt with no LO,} 1445 305 0 0 0.2 0.2 {}
+T {W 98 L 0.5, 1.4 times the first stage's density,} 1445 305 0 0 0.2 0.2 {}
 T {its gm sets the second pole} 1445 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 260 0 0 {name=CC1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
-T {0.65 pF} 1545 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1520 350 0 0 {name=RZ1 W=1 L=12.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1920 350 0 0 {name=RZ2 W=1 L=12.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 260 0 0 {name=CC1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+T {0.45 pF} 1545 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1520 350 0 0 {name=RZ1 W=1 L=18.75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1920 350 0 0 {name=RZ2 W=1 L=18.75 model=res_high_po spiceprefix=X mult=1}
 N 1500 350 1490 350 {}
 C {lab_pin.sym} 1490 350 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 1520 320 0 1 {name=l92 lab=mz1}
 C {lab_pin.sym} 1920 320 0 1 {name=l93 lab=mz2}
 N 1900 350 1890 350 {}
 C {lab_pin.sym} 1890 350 0 0 {name=l91 lab=vss}
-T {RZ1, RZ2: 4 k, W 1 L 12.5, puts the Miller zero} 1545 440 0 0 0.2 0.2 {}
+T {RZ1, RZ2: 6 k, W 1 L 18.75, puts the Miller zero} 1545 440 0 0 0.2 0.2 {}
 T {in the left half plane, pm_dm at slow cold crossings} 1545 460 0 0 0.2 0.2 {}
 T {Miller, sets GBW} 1545 255 0 0 0.2 0.2 {}
 N 1420 70 1420 50 {}
@@ -276,17 +276,17 @@ N 1420 360 1420 380 {}
 C {lab_pin.sym} 1420 380 0 1 {name=l36 lab=vss}
 N 1420 330 1440 330 {}
 C {lab_pin.sym} 1440 330 0 1 {name=l37 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M9 W=100 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M9 W=140 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 100 L 0.5} 1845 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 330 0 0 {name=M7 W=70 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 140 L 0.5} 1845 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 330 0 0 {name=M7 W=98 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 70 L 0.5} 1845 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 260 0 0 {name=CC2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+T {W 98 L 0.5} 1845 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 260 0 0 {name=CC2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 N 1820 70 1820 50 {}
 C {lab_pin.sym} 1820 50 0 1 {name=l38 lab=vdd}
 N 1820 100 1840 100 {}
@@ -362,11 +362,11 @@ L 4 1620 560 1620 1160 {dash=5}
 L 4 1620 1160 400 1160 {dash=5}
 L 4 400 1160 400 560 {dash=5}
 T {CMFB} 410 570 0 0 0.4 0.4 {}
-T {RS1, RS2: 50 k sense, light output load; CS1, CS2: 1 pF, cancel the sense pole} 410 600 0 0 0.2 0.2 {}
+T {RS1, RS2: 50 k sense, light output load; CS1, CS2: 0.65 pF, cancel the sense pole} 410 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 750 0 0 {name=RS1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=CS1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=CS1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 700 750 0 0 {name=RS2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 750 0 0 {name=CS2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 750 0 0 {name=CS2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 N 500 720 500 680 {}
 N 500 780 500 820 {}
 N 600 720 600 680 {}
