@@ -81,7 +81,7 @@ N 200 10 200 60 {}
 N 0 60 100 60 {}
 N 100 60 200 60 {}
 C {lab_pin.sym} 0 60 0 0 {name=l11 lab=hp}
-T {1.20 V, 1.072 V at +63} -130 70 0 0 0.2 0.2 {layer=8}
+T {1.20 V, 1.079 V at +63} -130 70 0 0 0.2 0.2 {layer=8}
 N 400 10 400 60 {}
 N 600 10 600 60 {}
 N 400 60 500 60 {}
@@ -96,7 +96,7 @@ N 120 140 140 140 {}
 C {lab_pin.sym} 140 140 0 1 {name=l13 lab=vss}
 N 520 140 540 140 {}
 C {lab_pin.sym} 540 140 0 1 {name=l14 lab=vss}
-T {0, 7.69 uA at +63} -70 90 0 0 0.2 0.2 {layer=8}
+T {0, 14.3 uA at +63} -70 90 0 0 0.2 0.2 {layer=8}
 T {0 at code 0} 330 90 0 0 0.2 0.2 {layer=8}
 N 100 170 100 210 {}
 N 500 170 500 210 {}
@@ -121,19 +121,19 @@ T {1.200 V} 920 -310 0 0 0.2 0.2 {layer=8}
 N 1000 -220 1000 -190 {}
 N 1000 -190 1000 -160 {}
 C {lab_pin.sym} 1000 -190 0 0 {name=l17 lab=rref_1}
-T {1.050 V} 890 -180 0 0 0.2 0.2 {layer=8}
+T {1.056 V} 890 -180 0 0 0.2 0.2 {layer=8}
 N 1000 -100 1000 -70 {}
 N 1000 -70 1000 -40 {}
 C {lab_pin.sym} 1000 -70 0 0 {name=l18 lab=rref_2}
-T {0.899 V} 890 -60 0 0 0.2 0.2 {layer=8}
+T {0.913 V} 890 -60 0 0 0.2 0.2 {layer=8}
 N 1000 20 1000 50 {}
 N 1000 50 1000 80 {}
 C {lab_pin.sym} 1000 50 0 0 {name=l19 lab=rref_3}
-T {0.749 V} 890 60 0 0 0.2 0.2 {layer=8}
+T {0.770 V} 890 60 0 0 0.2 0.2 {layer=8}
 N 1000 140 1000 180 {}
 C {lab_pin.sym} 1000 180 0 0 {name=l20 lab=rref_b}
-T {0.598 V} 920 190 0 0 0.2 0.2 {layer=8}
-T {I_REF 9.05 uA} 1010 -310 0 0 0.2 0.2 {layer=8}
+T {0.627 V} 920 190 0 0 0.2 0.2 {layer=8}
+T {I_REF 16.9 uA} 1010 -310 0 0 0.2 0.2 {layer=8}
 N 960 -250 980 -250 {}
 C {lab_pin.sym} 960 -250 0 0 {name=l21 lab=vss}
 N 960 -130 980 -130 {}

@@ -34,7 +34,7 @@ T {and code +63 where given, from the schematic} -900 -480 0 0 0.2 0.2 {layer=8}
 T {netlists (xschem/op_tt.py)} -900 -460 0 0 0.2 0.2 {layer=8}
 T {Reference amplifier} -490 -1150 0 0 0.4 0.4 {}
 T {1.186 V} -370 -930 0 0 0.2 0.2 {layer=8}
-T {1.192 V} -90 -930 0 0 0.2 0.2 {layer=8}
+T {1.125 V} -90 -930 0 0 0.2 0.2 {layer=8}
 T {1.200 V} -430 -850 0 0 0.2 0.2 {layer=8}
 T {2.39 uA each side} -280 -910 0 0 0.2 0.2 {layer=8}
 T {0.471 V} -370 -790 0 0 0.2 0.2 {layer=8}
@@ -44,8 +44,8 @@ T {MLA, MLB lvt W 8 L 2 keep the pair out of triode at ss_cold} -490 -650 0 0 0.
 T {MT W 1 L 20 with its gate at vdd, 3 to 5 uA over corners without a bias pin} -490 -630 0 0 0.2 0.2 {}
 T {CC 30 x 30 um, 1.8 pF, because the loop rings without it} -490 -610 0 0 0.2 0.2 {}
 T {Reference current and replica switch} 250 -1150 0 0 0.4 0.4 {}
-T {1.200 V, 4 x 2.26 uA = I_REF} 450 -890 0 0 0.2 0.2 {layer=8}
-T {0.598 V, I_REF 9.05 uA} 450 -790 0 0 0.2 0.2 {layer=8}
+T {1.200 V, 4 x 4.23 uA = I_REF} 450 -890 0 0 0.2 0.2 {layer=8}
+T {0.627 V, I_REF 16.9 uA} 450 -790 0 0 0.2 0.2 {layer=8}
 T {MP1a to MP1d lvt W 16 L 4 carry I_REF, and MP2, a fifth unit, copies a quarter} 580 -1110 0 0 0.2 0.2 {}
 T {lvt so rref_a can sit at vgate with vdd at 1.71 V} 580 -1090 0 0 0.2 0.2 {}
 T {R_REF (four R1 segments in fm_lo_bias) runs from rref_a, held at vgate,} 580 -865 0 0 0.2 0.2 {}
@@ -55,31 +55,31 @@ T {MREP W 20 L 0.15 nf 4, 5 um fingers as in M1 to M4, about 0.45 uA/um} 580 -69
 T {at tt where the step tracks the steered share, 2.48 mV a code} 580 -670 0 0 0.2 0.2 {}
 T {Sign switches} 150 -470 0 0 0.4 0.4 {}
 T {1.80 V} 420 -290 0 0 0.2 0.2 {layer=8}
-T {1.200 V, 1.072 V at +63} 630 -370 0 0 0.2 0.2 {layer=8}
+T {1.200 V, 1.079 V at +63} 630 -370 0 0 0.2 0.2 {layer=8}
 T {1.200 V} 980 -370 0 0 0.2 0.2 {layer=8}
-T {7.69 uA at +63} 630 -240 0 0 0.2 0.2 {layer=8}
+T {14.3 uA at +63} 630 -240 0 0 0.2 0.2 {layer=8}
 T {MSP, MSN W 2 L 0.5. Near 1.2 V they saturate as followers,} 1150 -440 0 0 0.2 0.2 {}
 T {and sum stays above the sink compliance} 1150 -420 0 0 0.2 0.2 {}
 T {MIP W 1, MIN W 0.42, L 0.15, small since sign_n drives only MSP} 1150 -390 0 0 0.2 0.2 {}
 T {Bit switches} -10 -150 0 0 0.4 0.4 {}
-T {1.200 V, 0.888 V at +63} 1450 -100 0 0 0.2 0.2 {layer=8}
+T {1.200 V, 0.844 V at +63} 1450 -100 0 0 0.2 0.2 {layer=8}
 T {MS5 to MS0 L 0.5 keeps code-0 leakage in the pA range} 1480 -50 0 0 0.2 0.2 {}
 T {W scales with the bit weight down to 0.42 um,} 1480 -30 0 0 0.2 0.2 {}
 T {so every bit node sits near 0.87 V at +63} 1480 -10 0 0 0.2 0.2 {}
 T {Binary-weighted unit sinks} -10 70 0 0 0.4 0.4 {}
-T {3.90 uA at +63} 130 110 0 0 0.2 0.2 {layer=8}
-T {1.95 uA at +63} 380 110 0 0 0.2 0.2 {layer=8}
-T {0.976 uA at +63} 630 110 0 0 0.2 0.2 {layer=8}
-T {0.488 uA at +63} 880 110 0 0 0.2 0.2 {layer=8}
-T {0.244 uA at +63} 1130 110 0 0 0.2 0.2 {layer=8}
-T {0.122 uA at +63} 1380 110 0 0 0.2 0.2 {layer=8}
+T {7.24 uA at +63} 130 110 0 0 0.2 0.2 {layer=8}
+T {3.62 uA at +63} 380 110 0 0 0.2 0.2 {layer=8}
+T {1.81 uA at +63} 630 110 0 0 0.2 0.2 {layer=8}
+T {0.905 uA at +63} 880 110 0 0 0.2 0.2 {layer=8}
+T {0.453 uA at +63} 1130 110 0 0 0.2 0.2 {layer=8}
+T {0.226 uA at +63} 1380 110 0 0 0.2 0.2 {layer=8}
 T {Unit sinks W 1 L 20, 0.7% current sigma each, so 3 sigma DNL} 1480 140 0 0 0.2 0.2 {}
 T {at the 31 to 32 step is about 0.17 LSB} 1480 160 0 0 0.2 0.2 {}
-T {0.122 uA a unit at +63, bit nodes at vss at code 0} 1480 200 0 0 0.2 0.2 {layer=8}
+T {0.226 uA a unit at +63, bit nodes at vss at code 0} 1480 200 0 0 0.2 0.2 {layer=8}
 T {Sink bias} -490 -150 0 0 0.4 0.4 {}
-T {2.30 uA} -270 30 0 0 0.2 0.2 {layer=8}
-T {0.687 V} -410 110 0 0 0.2 0.2 {layer=8}
-T {19 x 0.121 uA} -270 60 0 0 0.2 0.2 {layer=8}
+T {4.29 uA} -270 30 0 0 0.2 0.2 {layer=8}
+T {0.745 V} -410 110 0 0 0.2 0.2 {layer=8}
+T {19 x 0.226 uA} -270 60 0 0 0.2 0.2 {layer=8}
 T {MR, 19 units, gives 2.0 mV a code at tt,} -490 310 0 0 0.2 0.2 {}
 T {an end step under 1 mV and a reach over 4 sigma} -490 330 0 0 0.2 0.2 {}
 T {Same unit as the sinks, so I_LSB = I_REF / 76} -490 360 0 0 0.2 0.2 {}
