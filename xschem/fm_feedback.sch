@@ -10,13 +10,13 @@ C {iopin.sym} -260 -40 0 0 {name=p2 lab=x_n}
 C {iopin.sym} -260 0 0 0 {name=p3 lab=if_p}
 C {iopin.sym} -260 40 0 0 {name=p4 lab=if_n}
 C {iopin.sym} -260 80 0 0 {name=p5 lab=vss}
-T {RF 3 kohm sets the conversion gain, and CF 2.5 pF puts the RF-CF pole near 21 MHz,} 0 -100 0 0 0.2 0.2 {}
+T {RF 3 kohm sets the conversion gain, and CF 2.2 pF puts the RF-CF pole near 24 MHz,} 0 -100 0 0 0.2 0.2 {}
 T {so the 2 to 10 MHz fall stays under 2.5 dB with passives high. C_X across the inputs holds them quiet} 0 -80 0 0 0.2 0.2 {}
 T {at the LO and leaves their common mode free, and R_X in series keeps the no-LO input resistive.} 0 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 100 0 0 {name=RFp W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
 T {W 2 L 17.2, 3 kohm} 110 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CFp model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-T {35 x 35 um, 2.5 pF} 310 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CFp model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+T {33 x 33 um, 2.2 pF} 310 40 0 0 0.2 0.2 {}
 N 100 70 100 20 {}
 N 300 70 300 20 {}
 N 100 20 300 20 {}
@@ -29,8 +29,8 @@ N 80 100 60 100 {}
 C {lab_pin.sym} 60 100 0 0 {name=l5 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RFn W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
 T {W 2 L 17.2, 3 kohm} 610 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=CFn model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-T {35 x 35 um, 2.5 pF} 810 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=CFn model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+T {33 x 33 um, 2.2 pF} 810 40 0 0 0.2 0.2 {}
 N 600 70 600 20 {}
 N 800 70 800 20 {}
 N 600 20 800 20 {}

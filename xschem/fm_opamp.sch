@@ -150,15 +150,15 @@ N 880 100 880 240 {}
 N 1000 100 1000 240 {}
 N 880 240 1000 240 {}
 C {lab_pin.sym} 1000 240 0 1 {name=l21 lab=inn}
-C {sky130_fd_pr/nfet_01v8.sym} 540 330 0 0 {name=M3 W=600 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 540 330 0 0 {name=M3 W=750 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 960 330 0 0 {name=M4 W=600 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 330 0 0 {name=M4 W=750 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {M3, M4: W 600 L 8, long strongly inverted loads; d1 low enough for pair headroom at ff, 1.71 V} 410 470 0 0 0.2 0.2 {}
+T {M3, M4: W 750 L 8, long strongly inverted loads; d1 low enough for pair headroom at fs and ff, hot, 1.71 V} 410 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=RL1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 820 260 0 0 {name=RL2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 T {RL1, RL2: 50 k, first-stage} 680 300 0 0 0.2 0.2 {}
@@ -229,20 +229,20 @@ L 4 2060 -60 2060 460 {dash=5}
 L 4 2060 460 1280 460 {dash=5}
 L 4 1280 460 1280 -60 {dash=5}
 T {Second stage and compensation} 1290 -50 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M8 W=140 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M8 W=175 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 140 L 0.5, CMFB-set source; high} 1445 75 0 0 0.2 0.2 {}
+T {W 175 L 0.5, CMFB-set source; high} 1445 75 0 0 0.2 0.2 {}
 T {Vsg keeps pgate low at ff_hot} 1445 125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 330 0 0 {name=M6 W=98 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 330 0 0 {name=M6 W=122 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W 98 L 0.5, 498 uA at tt with no LO,} 1445 305 0 0 0.2 0.2 {}
 T {its gm sets the second pole} 1445 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 260 0 0 {name=CC1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-T {0.45 pF} 1545 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 260 0 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {0.51 pF} 1545 235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 350 0 0 {name=RZ1 W=1 L=18.75 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1920 350 0 0 {name=RZ2 W=1 L=18.75 model=res_high_po spiceprefix=X mult=1}
 N 1500 350 1490 350 {}
@@ -276,17 +276,17 @@ N 1420 360 1420 380 {}
 C {lab_pin.sym} 1420 380 0 1 {name=l36 lab=vss}
 N 1420 330 1440 330 {}
 C {lab_pin.sym} 1440 330 0 1 {name=l37 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M9 W=140 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M9 W=175 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 140 L 0.5} 1845 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 330 0 0 {name=M7 W=98 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 175 L 0.5} 1845 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 330 0 0 {name=M7 W=122 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 98 L 0.5} 1845 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 260 0 0 {name=CC2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+T {W 122 L 0.5} 1845 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 260 0 0 {name=CC2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 1820 70 1820 50 {}
 C {lab_pin.sym} 1820 50 0 1 {name=l38 lab=vdd}
 N 1820 100 1840 100 {}
@@ -362,11 +362,11 @@ L 4 1620 560 1620 1160 {dash=5}
 L 4 1620 1160 400 1160 {dash=5}
 L 4 400 1160 400 560 {dash=5}
 T {CMFB} 410 570 0 0 0.4 0.4 {}
-T {RS1, RS2: 50 k sense, light output load; CS1, CS2: 0.65 pF, cancel the sense pole} 410 600 0 0 0.2 0.2 {}
+T {RS1, RS2: 50 k sense, light output load; CS1, CS2: 0.5 pF, cancel the sense pole} 410 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 750 0 0 {name=RS1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=CS1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=CS1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 700 750 0 0 {name=RS2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 750 0 0 {name=CS2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 750 0 0 {name=CS2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 500 720 500 680 {}
 N 500 780 500 820 {}
 N 600 720 600 680 {}
@@ -429,9 +429,9 @@ N 1000 980 1160 980 {}
 C {lab_pin.sym} 940 980 0 0 {name=l62 lab=cfb}
 N 1220 930 1220 1000 {}
 N 1220 1000 1220 1030 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1060 0 0 {name=CM1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1060 0 0 {name=CM2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {CM1, CM2: 0.3 pF, Miller} 1300 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1060 0 0 {name=CM1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1060 0 0 {name=CM2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {CM1, CM2: 0.2 pF, Miller} 1300 930 0 0 0.2 0.2 {}
 T {compensation of the CMFB} 1300 950 0 0 0.2 0.2 {}
 N 1360 1030 1360 1000 {}
 N 1480 1030 1480 1000 {}
