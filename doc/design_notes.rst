@@ -230,18 +230,22 @@ M1A to M2B     pfet_01v8_lvt W 2400 L 1.5, 2 a     7200 um2 a side for 0.18 mV o
                                                    Vt for headroom at ff_hot
 M3, M4         nfet_01v8 W 600 L 8                 long, strongly inverted loads, 0.04 mV; width
                                                    sets d1 for the pair's headroom at ff, 1.71 V
-M6, M7         nfet_01v8 W 70 L 0.5                355 uA at tt with no LO, gm sets the second pole
-M8, M9         pfet_01v8 W 100 L 0.5               CMFB-driven current sources
-CC1, CC2       MIM 18 x 18 um, 0.65 pF             gain-bandwidth against the no-LO margin
+M6, M7         nfet_01v8 W 98 L 0.5                498 uA at tt with no LO, gm sets the second pole
+M8, M9         pfet_01v8 W 140 L 0.5               CMFB-driven current sources
+CC1, CC2       MIM 15 x 15 um, 0.45 pF             gain-bandwidth for the IF fall at the crossings
+RZ1, RZ2       res_high_po W 1 L 18.75, 6 kohm     Miller zero in the left half plane, pm_dm at
+                                                   the slow, cold crossings
+CZ1, CZ2       MIM 16 x 16 um, 0.5 pF across RL    lead that damps the loads' common-mode loop
 M10, M11       nfet_01v8 W 4 L 2                   10 uA always-on pull-downs for the all-high state
 MC1, MC2       pfet_01v8_lvt W 40 L 2, bulk at     CMFB error amplifier, saturated at ff_hot
                vdd
 MC3, MC4       nfet_01v8 W 4 L 4                   mirror load, high-impedance output on pgate
 CM1, CM2       MIM 12 x 12 um, 0.3 pF              Miller compensation of the CMFB, pgate to out
-RS, CS         50 kohm, 1 pF                       output common-mode sense, sense pole cancelled
-CF             MIM 41.5 x 41.5 um, 3.5 pF          RF-CF pole at 15.3 MHz, 12.1 MHz with R and C high
-C_X, R_X       100 pF in series with 47 ohm        quiet inputs at the LO; R_X keeps the input
-                                                   resistive above about 3 MHz with no LO
+RS, CS         50 kohm, 0.65 pF                    output common-mode sense, sense pole cancelled
+CF             MIM 35 x 35 um, 2.5 pF              RF-CF pole near 21 MHz, so the IF fall keeps
+                                                   0.5 dB of margin with R and C high
+C_X, R_X       50 pF across the inputs, 47 ohm     quiet inputs at the LO, common mode free; R_X
+               in series on each side              keeps the input resistive with no LO
 =============  ==================================  ================================================
 
 R_X is the change that moved the no-LO margin from about 35 to over 60
@@ -261,6 +265,52 @@ corners, and the loop testbench prints 62.7 to 66.7 dB at the crossings
 The op-amp was designed on the schematic with the first 20 kohm sinks and
 checked with 12 and 25 kohm in scratch runs. Its failures during design are
 listed under design failures below.
+
+3.1 C_X across the inputs
+-------------------------
+
+The second revision put 100 pF from each x node to vss (20 units of 50 by
+50 um each, about 0.1 mm2 of MIM). The x nodes' common mode then settled
+through RF into 2 x 100 pF with a time constant of 250 to 360 ns, and every
+trim reading was taken unsettled. One capacitor of 50 pF now sits across
+the inputs, as two antiparallel halves of five units each, with R_X
+(47 ohm) in series on each side. The differential half circuit is the
+same, and the capacitor area is 25,000 um2, a quarter. CZ1 and CZ2 below
+add 512 um2.
+
+A 2 us transient of the trim testbench's conditions at tt, code +63, on
+the circuit with the moved C_X still read 0.092 mV at 195 ns against its
+settled value. Window means of every node showed two causes.
+
+- The IF common mode, pgate and the x common mode rang at about 5.5 MHz
+  and fell by 2.5 each half period, and at the end codes the ring reached
+  the differential output. The no-LO common-mode loop gain had a notch at
+  4.7 MHz where its phase reached -155 degrees. The notch moved with the
+  capacitance on lgate (to 3 MHz with 80 pF added) and with RL (to 6.7 MHz
+  at half RL), and it stayed when the x common mode was held by 1 nF, so
+  it is the loads' own common-mode loop (RL into the 80 pF of the M3 and M4
+  gates) and not the x nodes. The second revision had it as well (-147
+  degrees), hidden under the slower x settling. CZ1 and CZ2 (0.5 pF across
+  each RL) put a lead in that loop: the margin from -180 degrees at the
+  notch rose from 20 to 48 degrees at the worst passive crossing, and the IF common mode's
+  ripple after 150 ns fell from 0.87 to 0.09 mV peak to peak.
+- The gates' DC level rose by 1.3 mV after the LO started, from the
+  charge that the gate capacitance rectifies, and settled through R1 and
+  R2 into C_LO with a time constant of about 130 ns. At the end codes the
+  output follows about 7% of that change. R1 and every part of R_REF were
+  halved together (L 71 to 35.5 um), which keeps the gate shift and doubles
+  the DAC's current. The schematic's residue at 205 ns fell from 0.060 to
+  0.023 mV. Halving R2 as well read 0.007 mV but left the LO swing at the
+  gates at 0.4506 V at ff_hot against the 0.45 V row, so R2 was kept. The
+  shift at code 63 fell by about 6% at every corner (127.8 to 120.6 mV at
+  tt on the schematic) because the sinks carry twice the current, and the
+  DNL is unchanged (0.0043 LSB).
+
+CZ cost about 5 degrees of pm_dm, and RZ in series with each Miller
+capacitor gives it back (section 7.1). These runs used a copy of the trim
+testbench that writes 10 ns window means of every node
+(``signoff sim`` of a scratch configuration outside the project, one
+ngspice run a code and corner).
 
 4. Drawn core
 =============
