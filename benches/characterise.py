@@ -102,6 +102,11 @@ def build_case(folder, corner, seed, edits=()):
 
 
 # ----------------------------------------------------------------- measurements
+def largest_residue(bench):
+    """Settling residue of largest size among the case's readings, in mV."""
+    return max((fit.residue for fit in bench.settling.values()), key=abs)
+
+
 def headroom(bench):
     """Source-drain voltage over saturation of the op-amp pair and tail at code 0, in V."""
     session = bench.session
@@ -156,6 +161,7 @@ def matched_case(folder, corner, edits=()):
             "noise_gain": noise_gain(with_source, offsets[0], SOURCE_MV),
             "weaker_reach_mv": weaker_reach_mv(figures),
             "end_step_mv": larger_end_step_mv(figures),
+            "residue_mv": largest_residue(bench),
             "cm_error_mv": max(bench.cm_errors.values(), key=abs)}
 
 
@@ -170,6 +176,7 @@ def sample_case(folder, corner, seed, edits=()):
     return {"offsets_mv": offsets, "before_mv": offsets[0],
             "roots_in_range": roots_in_range(fit, table),
             "shift_63_mv": table[63], "dnl_lsb": dnl_lsb(table),
+            "residue_mv": largest_residue(bench),
             "cm_error_mv": max(bench.cm_errors.values(), key=abs)}
 
 
@@ -190,6 +197,7 @@ def wiring_case(folder, corner, wiring, stimulus, seed):
             "slope_mv_per_code": linear_slope(WIRE_CODES, offsets),
             "roots_in_range": roots_in_range(fit, table),
             "shift_63_mv": table[63],
+            "residue_mv": largest_residue(bench),
             "cm_error_mv": max(bench.cm_errors.values(), key=abs)}
 
 
@@ -226,16 +234,18 @@ def report_corners(rows):
         return
     print("Matched circuit, offsets in mV at the IF output (schematic)")
     print(f"{'corner':8} {'shift63':>8} {'mV/code':>8} {'reach+':>8} {'reach-':>8} "
-          f"{'step+':>7} {'step-':>7} {'noise':>6} {'amp':>6} {'pair':>6} {'tail':>6} {'x':>6} {'cm':>6}")
+          f"{'step+':>7} {'step-':>7} {'noise':>6} {'amp':>6} {'pair':>6} {'tail':>6} {'x':>6} {'cm':>6} "
+          f"{'settle':>7}")
     for row in matched:
         print(f"{row['corner']:8} {row['shift_63_mv']:8.2f} {row['shift_per_code_mv']:8.3f} "
               f"{row['reach_up_mv']:8.2f} {row['reach_down_mv']:8.2f} "
               f"{row['end_step_up_mv']:7.3f} {row['end_step_down_mv']:7.3f} "
               f"{row['noise_gain']:6.1f} {row['amp_gain']:6.0f} {row['pair_v']:6.3f} {row['tail_v']:6.3f} "
-              f"{row['x_v']:6.3f} {row['cm_error_mv']:6.1f}")
+              f"{row['x_v']:6.3f} {row['cm_error_mv']:6.1f} {row['residue_mv']:7.4f}")
     print("shift63: gate shift at code 63 (mV); noise: output per unit at one op-amp input, "
           "LO running; amp: op-amp DC gain in place, LO off; pair, tail: V over saturation "
-          "at code 0, LO off; x: op-amp input level (V); cm: largest IF common-mode error (mV)")
+          "at code 0, LO off; x: op-amp input level (V); cm: largest IF common-mode error (mV); "
+          "settle: largest fitted settling residue of a reading (mV)")
     if len(matched) > 1:
         reaches = {row["corner"]: row["weaker_reach_mv"] for row in matched}
         weakest = min(reaches, key=reaches.get)
@@ -257,11 +267,11 @@ def report_samples(rows):
         good = [row for row in samples if not row["error"]]
         print(f"Mismatch samples at {corner} (schematic)")
         print(f"{'seed':>4} {'-63':>8} {'0':>8} {'+63':>8} {'roots':>5} {'shift63':>8} "
-              f"{'dnl':>6} {'cm':>6}")
+              f"{'dnl':>6} {'cm':>6} {'settle':>7}")
         for row in good:
             print(f"{row['seed']:4d} " + " ".join(f"{row['offsets_mv'][c]:8.3f}" for c in FIT_CODES)
                   + f" {row['roots_in_range']:5d} {row['shift_63_mv']:8.2f} {row['dnl_lsb']:6.3f}"
-                  f" {row['cm_error_mv']:6.1f}")
+                  f" {row['cm_error_mv']:6.1f} {row['residue_mv']:7.4f}")
         if len(good) >= 2:
             summary = sample_summary([row["before_mv"] for row in good],
                                      [row["roots_in_range"] for row in good])
@@ -276,11 +286,12 @@ def report_wirings(rows):
     if not wiring:
         return
     print(f"{'wiring':6} {'case':12} {'seed':>4} " + " ".join(f"{c:>8}" for c in WIRE_CODES)
-          + f" {'mV/code':>9} {'roots':>5} {'cm':>6}")
+          + f" {'mV/code':>9} {'roots':>5} {'cm':>6} {'settle':>7}")
     for row in wiring:
         print(f"{row['wiring']:6} {row['stimulus']:12} {row['seed'] or '-':>4} "
               + " ".join(f"{row['offsets_mv'][c]:8.3f}" for c in WIRE_CODES)
-              + f" {row['slope_mv_per_code']:9.4f} {row['roots_in_range']:5d} {row['cm_error_mv']:6.1f}")
+              + f" {row['slope_mv_per_code']:9.4f} {row['roots_in_range']:5d} {row['cm_error_mv']:6.1f}"
+              f" {row['residue_mv']:7.4f}")
 
 
 def simulator_setup(folder):

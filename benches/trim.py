@@ -13,21 +13,29 @@ sys.path.insert(0, str(ROOT))
 
 from fantail import MeasurementError                                   # noqa: E402
 from fantail.ngspice import Session                                    # noqa: E402
+from fantail.settle import charge_series, fit_settling                 # noqa: E402
 from fantail.trim import (CODES, END_CODES, before_over_span,          # noqa: E402
                           choose_code, end_steps_mv, fit_parabola, side_codes,
                           span_mv, step_mv, worst_step_mv)
-from fantail.wave import (check_common_mode, common_mode_error_mv,     # noqa: E402
-                          read_wrdata, window_mean)
+from fantail.wave import check_common_mode, common_mode_error_mv, read_wrdata  # noqa: E402
 
 # ----------------------------------------------------------------- run settings
-F_LO      = 1.5e9
-T_SETTLE  = 200e-9
-PERIODS   = 20
-T_STEP    = 15e-12
-T_RECORD  = T_SETTLE - 1e-9
-PINS      = ("vt5", "vt4", "vt3", "vt2", "vt1", "vt0")
-HALF_P    = "v(xdut.xcore.xopen.xrfcore.hp)"
-HALF_N    = "v(xdut.xcore.xopen.xrfcore.hn)"
+# A window is 15 LO periods, so the LO ripple cancels in each mean. The
+# offset is the last window's mean, whose residue the fit gives. The fit
+# starts at 450 ns because the common mode rings at about 5 MHz before then,
+# and no single exponential follows a ring.
+F_LO        = 1.5e9
+WINDOW      = 10e-9
+FIT_START   = 450e-9
+T_END       = 700e-9
+T_STEP      = 15e-12
+T_CHECK     = 2e-6
+DRIFT_MV    = 0.002
+MISFIT_MV   = 0.01
+CHECK_CODES = (-63, 0, 63)
+PINS        = ("vt5", "vt4", "vt3", "vt2", "vt1", "vt0")
+HALF_P      = "v(xdut.xcore.xopen.xrfcore.hp)"
+HALF_N      = "v(xdut.xcore.xopen.xrfcore.hn)"
 
 BENCH = """* Fantail mixer trim search
 .include {header}
@@ -88,6 +96,7 @@ class TrimBench:
         self.session = Session(deck, self.folder / f"{name}.log")
         self.name = name
         self.offsets = {}
+        self.settling = {}
         self.cm_errors = {}
         self.check_cm = check_cm
 
@@ -100,26 +109,73 @@ class TrimBench:
             self.session.run("destroy all")
         return table
 
+    def windows(self, code, start, stop, suffix=""):
+        """Edges, running integral of the differential IF and end levels of one run.
+
+        ngspice integrates the IF over every time step and interpolates the
+        integral at the window edges, so the file holds one row an edge.
+        The record starts 1 ns ahead of the first edge, since ngspice keeps
+        no point at tstart itself.
+        """
+        count = round((stop - start) / WINDOW)
+        if count < 1 or abs(start + count * WINDOW - stop) > 1e-3 * WINDOW:
+            raise MeasurementError(f"{start} to {stop} is not a whole number of windows")
+        path = self.folder / f"{self.name}_{code}{suffix}"
+        path.unlink(missing_ok=True)
+        lines = self.session.run(*code_commands(code, self.vdd), "save v(if_p) v(if_n) v(vcm)",
+                                 f"tran {T_STEP} {stop} {start - 1e-9} {T_STEP}",
+                                 "let if_charge = integ(v(if_p) - v(if_n))",
+                                 "echo record_plot $curplot")
+        plots = [line.split()[1] for line in lines
+                 if line.startswith("record_plot ") and len(line.split()) == 2]
+        if not plots:
+            raise MeasurementError(f"code {code}: ngspice named no transient plot")
+        plot = plots[-1]
+        self.session.run("setplot new", f"let edges = {start} + {WINDOW} * vector({count + 1})",
+                         "setscale edges", "set polydegree = 1",
+                         f"let charge = interpolate({plot}.if_charge)",
+                         f"let level_p = interpolate({plot}.v(if_p))",
+                         f"let level_n = interpolate({plot}.v(if_n))",
+                         f"let level_cm = interpolate({plot}.v(vcm))",
+                         f"wrdata {path} charge level_p level_n level_cm", "destroy all")
+        wave = read_wrdata(path, ("edges", "charge", "level_p", "level_n", "level_cm"))
+        edges = wave["edges"]
+        if len(edges) != count + 1 or abs(edges[0] - start) > 1e-3 * WINDOW \
+                or abs(edges[-1] - stop) > 1e-3 * WINDOW:
+            raise MeasurementError(f"{path}: edges do not run from {start} to {stop}")
+        return wave
+
     def offset(self, code):
-        """Mean differential IF over whole LO periods after settling, in mV."""
+        """Mean differential IF over the last window, in mV, once its settling is fitted."""
         if code in self.offsets:
             return self.offsets[code]
-        t_stop = T_SETTLE + PERIODS / F_LO
-        name = f"{self.name}_{code}"
-
-        # Only the window is written. ngspice keeps no point at tstart
-        # itself, so the record starts 1 ns ahead of the window.
-        self.session.run(*code_commands(code, self.vdd), "save v(if_p) v(if_n) v(vcm)",
-                         f"tran {T_STEP} {t_stop + 1e-9} {T_RECORD} {T_STEP}",
-                         f"wrdata {self.folder / name} v(if_p) v(if_n) v(vcm)", "destroy all")
-        wave = read_wrdata(self.folder / name, ("time", "v(if_p)", "v(if_n)", "v(vcm)"))
-        self.cm_errors[code] = common_mode_error_mv(wave["v(if_p)"], wave["v(if_n)"],
-                                                    float(wave["v(vcm)"][-1]))
+        wave = self.windows(code, FIT_START, T_END)
+        self.cm_errors[code] = common_mode_error_mv(wave["level_p"], wave["level_n"],
+                                                    float(wave["level_cm"][-1]))
         if self.check_cm:
             check_common_mode(self.cm_errors[code])
-        self.offsets[code] = 1e3 * window_mean(wave["time"], wave["v(if_p)"] - wave["v(if_n)"],
-                                               T_SETTLE, t_stop)
+        times, means = charge_series(wave["edges"], 1e3 * wave["charge"])
+        try:
+            self.settling[code] = fit_settling(times, means, DRIFT_MV, MISFIT_MV)
+        except MeasurementError as error:
+            raise MeasurementError(f"code {code}: {error}") from None
+        self.offsets[code] = float(means[-1])
         return self.offsets[code]
+
+    def settled(self, code, stop):
+        """Mean differential IF over the window that ends at stop, in mV."""
+        wave = self.windows(code, stop - WINDOW, stop, suffix="_check")
+        return float(charge_series(wave["edges"], 1e3 * wave["charge"])[1][-1])
+
+    def print_settling(self):
+        """Residue and tau of every reading as figures, and a table in the run folder."""
+        rows = [f"{'code':>5} {'offset_mv':>10} {'residue_mv':>10} {'tau_ns':>8} {'misfit_mv':>9}"]
+        for code, fit in self.settling.items():
+            print(f"settle_residue_mv = {fit.residue:.4f}")
+            print(f"settle_tau_ns = {fit.tau * 1e9:.1f}")
+            rows.append(f"{code:5d} {self.offsets[code]:10.4f} {fit.residue:10.4f} "
+                        f"{fit.tau * 1e9:8.1f} {fit.misfit:9.4f}")
+        (self.folder / f"{self.name}_settling.txt").write_text("\n".join(rows) + "\n")
 
 
 def fit_at(bench, table, codes):
@@ -165,13 +221,28 @@ def trim_search(bench):
     return table, full, code, after, step
 
 
+def settle_check(bench, chosen):
+    """Each checked reading against the same code carried on to T_CHECK."""
+    codes = list(CHECK_CODES) + ([] if chosen in CHECK_CODES else [chosen])
+    rows = [f"{'code':>5} {'reading_mv':>10} {'settled_mv':>10} {'difference_mv':>13}"]
+    for code in codes:
+        reading = bench.offset(code)
+        settled = bench.settled(code, T_CHECK)
+        print(f"check_code = {code}")
+        print(f"check_reading_mv = {reading:.4f}")
+        print(f"check_settled_mv = {settled:.4f}")
+        print(f"check_difference_mv = {reading - settled:.4f}")
+        rows.append(f"{code:5d} {reading:10.4f} {settled:10.4f} {reading - settled:13.4f}")
+    (bench.folder / f"{bench.name}_check.txt").write_text("\n".join(rows) + "\n")
+
+
 def environment():
     return (os.environ.get("SIGNOFF_DIR", "."), os.environ["SIGNOFF_HEADER"],
             os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"],
             os.environ["SIGNOFF_VCM"], os.environ["SIGNOFF_VGATE"])
 
 
-def injected_cases(offset_mv):
+def injected_cases(offset_mv, check=False):
     """Trim the matched circuit with the offset injected each way."""
     folder, header, netlist, vdd, vcm, vgate = environment()
     failed = False
@@ -187,15 +258,18 @@ def injected_cases(offset_mv):
         try:
             _, _, code, after, _ = trim_search(bench)
             before = bench.offsets[0]
+            print(f"injected_mv = {injected:.3f}")
+            print(f"trim_code = {code}")
+            print(f"offset_before_mv = {before:.4f}")
+            print(f"offset_after_mv = {after:.4f}")
+            bench.print_settling()
+            if check:
+                settle_check(bench, code)
         except MeasurementError as error:
             print(f"trim: injected {injected:+g} mV: {error}", file=sys.stderr)
             bench.session.close()
             failed = True
             continue
-        print(f"injected_mv = {injected:.3f}")
-        print(f"trim_code = {code}")
-        print(f"offset_before_mv = {before:.4f}")
-        print(f"offset_after_mv = {after:.4f}")
         failed |= bool(bench.session.close())
     return 1 if failed else 0
 
@@ -204,9 +278,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--inject-mv", type=float,
                         help="trim the matched circuit with this op-amp offset, each way")
+    parser.add_argument("--settle-check", action="store_true",
+                        help=f"also carry the checked readings on to {T_CHECK * 1e6:g} us")
     args = parser.parse_args()
     if args.inject_mv is not None:
-        return injected_cases(args.inject_mv)
+        return injected_cases(args.inject_mv, args.settle_check)
 
     bench = TrimBench(*environment())
     try:
@@ -233,6 +309,14 @@ def main():
     print(f"end_step_down_mv = {step_down:.4f}")
     print(f"step_mv = {step:.4f}")
     print(f"before_over_span = {ratio:.5f}")
+    bench.print_settling()
+    if args.settle_check:
+        try:
+            settle_check(bench, code)
+        except MeasurementError as error:
+            print(f"trim: settling check: {error}", file=sys.stderr)
+            bench.session.close()
+            return 1
     return 1 if bench.session.close() else 0
 
 
