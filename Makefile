@@ -89,13 +89,14 @@ crossings: netlists layout model
 	signoff sim benches/crossings.toml mixer loop noise startup dac trim_4sigma --corner $(CROSSINGS) \
 	  --out build/crossings
 
-# Trim readings of one sample and the four-sigma case against the same codes
-# run for 2 us, outside CI; SETTLE_CORNERS picks the corners.
+# Trim readings of two samples (the fewest that signoff draws) and of the
+# four-sigma case against the same codes run for 2 us, outside CI;
+# SETTLE_CORNERS picks the corners.
 SETTLE_CORNERS ?= tt
 .PHONY: settle-check
 settle-check: netlists layout model
 	signoff sim benches/settle_check.toml settle_check settle_check_4sigma --corner $(SETTLE_CORNERS) \
-	  --samples 1 -j 2 --out build/settle_check
+	  --samples 2 -j 2 --out build/settle_check
 
 # ----------------------------------------------------------------- model records
 # Sweeps and trim search on the model fitted in a sign-off run (RUN), outside

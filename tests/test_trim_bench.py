@@ -160,3 +160,17 @@ def test_short_record_fails(monkeypatch, tmp_path):
     bench.session.record = short
     with pytest.raises(MeasurementError):
         bench.offset(0)
+
+
+def test_settle_check_prints_each_code_once(monkeypatch, tmp_path, capsys):
+    bench = bench_with(monkeypatch, tmp_path, offset_mv=2.0, step_mv=30.0, tau=200e-9)
+    for code in (-63, 0, 63, 17):
+        bench.offset(code)
+    trim.settle_check(bench, 17)
+    pairs = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    assert [float(value) for name, value in pairs if name == "check_code"] == [-63, 0, 63, 17]
+    reading = window_mean(2.0, 30.0, 200e-9, trim.T_END)
+    settled = window_mean(2.0, 30.0, 200e-9, trim.T_CHECK)
+    differences = [float(value) for name, value in pairs if name == "check_difference_mv"]
+    assert differences == [pytest.approx(reading - settled, abs=1e-4)] * 4
+    assert reading - settled > 0.02
