@@ -16,6 +16,8 @@ GRID_POINTS  = 60
 REFINE_STEPS = 40
 TAU_FAST     = 0.2     # window spacings
 TAU_SLOW     = 3.0     # record spans
+TURN_SHARE   = 0.1     # of the drift floor, the smallest move back that is a turn
+MAX_TURNS    = 2
 GOLDEN       = (math.sqrt(5) - 1) / 2
 
 
@@ -55,6 +57,43 @@ def charge_series(edges, charge):
 
 
 # ----------------------------------------------------------------- fit
+def _turns(values, tolerance):
+    """Indices where values turn back by more than tolerance from an extreme."""
+    extreme, direction, turns = 0, 0.0, []
+    for index in range(1, values.size):
+        move = values[index] - values[extreme]
+        if direction == 0.0:
+            if abs(move) > tolerance:
+                direction, extreme = math.copysign(1.0, move), index
+        elif move * direction > 0:
+            extreme = index
+        elif abs(move) > tolerance:
+            turns.append(extreme)
+            direction, extreme = -direction, index
+    return turns
+
+
+def final_approach(means, tolerance):
+    """Index of the first window of the record's final approach.
+
+    Decaying terms of opposite sign turn the record, and a sum of three
+    exponentials turns at most twice, so a record that turns more often
+    rings. One exponential neither turns nor bends the other way, so after
+    a turn the approach starts at the steepest step, where the record stops
+    bending back. A turn counts once the means have moved back by more than
+    tolerance from their extreme.
+    """
+    means = np.asarray(means, dtype=float)
+    turns = _turns(means, tolerance)
+    if len(turns) > MAX_TURNS:
+        raise MeasurementError(f"window means turn {len(turns)} times, a ring and not "
+                               f"one exponential: settling undecided")
+    if not turns:
+        return 0
+    steps = np.abs(np.diff(means[turns[-1]:]))
+    return turns[-1] + int(np.argmax(steps))
+
+
 def _solve(x, y, tau):
     """Least-squares final value and amplitude at one tau, and the squared error."""
     basis = np.column_stack((np.ones_like(x), np.exp(-x / tau)))
@@ -84,6 +123,13 @@ def fit_settling(times, means, drift_floor, misfit_limit):
     for name, value in (("drift floor", drift_floor), ("misfit limit", misfit_limit)):
         if not (math.isfinite(value) and value > 0):
             raise MeasurementError(f"{name} {value!r} is not a positive size")
+
+    # last monotonic run only
+    first = final_approach(means, TURN_SHARE * drift_floor)
+    if times.size - first < MIN_WINDOWS:
+        raise MeasurementError(f"{times.size - first} windows after the record's turn, a "
+                               f"settling fit needs {MIN_WINDOWS}: settling undecided")
+    times, means = times[first:], means[first:]
 
     # Time from the first window in record spans, and means about the
     # last one in units of their own spread, so the solve sees numbers

@@ -3,13 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from fantail import MeasurementError
-from fantail.settle import charge_series, fit_settling, window_series
+from fantail.settle import charge_series, final_approach, fit_settling, window_series
 
+CASES  = Path(__file__).resolve().parent / "cases"
 F_LO   = 1.5e9
 WINDOW = 10e-9
 START  = 100e-9
@@ -69,6 +71,40 @@ def test_fit_from_a_waveform_with_lo_ripple():
     fit = fit_settling(times, means, DRIFT, MISFIT)
     assert fit.residue == pytest.approx(expected[-1] - final, rel=1e-2)
     assert fit.tau == pytest.approx(tau, rel=1e-2)
+
+
+def test_overshoot_is_fitted_from_its_turn():
+    # a fast term and a slower one of opposite sign turn the record once
+    final = 14.5
+    times, fast = exponential_means(0.0, 0.7, 40e-9)
+    slow = exponential_means(0.0, -0.07, 85e-9)[1]
+    means = final + fast + slow
+    assert 0 < final_approach(means, DRIFT / 10) <= times.size - 8
+    fit = fit_settling(times, means, DRIFT, MISFIT)
+    residue = means[-1] - final
+    assert fit.residue < 0
+    assert abs(residue) <= abs(fit.residue) < 4 * abs(residue)
+
+
+def test_recorded_two_turns_are_fitted_from_the_last():
+    times, means = np.loadtxt(CASES / "settle_two_turns.txt", unpack=True)
+    start = final_approach(means, DRIFT / 10)
+    assert 8 <= start <= times.size - 8
+    fit = fit_settling(times, means, DRIFT, MISFIT)
+    assert -0.005 < fit.residue < 0
+    assert fit.tau == pytest.approx(72e-9, rel=0.1)
+
+
+def test_three_turns_ring():
+    times = window_times()
+    means = 0.05 * np.exp(-times / 200e-9) * np.cos(2 * math.pi * 5.5e6 * times)
+    with pytest.raises(MeasurementError, match="turn 3 times"):
+        final_approach(means, DRIFT / 10)
+
+
+def test_no_turn_starts_at_the_first_window():
+    times, means = exponential_means(1.0, -0.5, 60e-9)
+    assert final_approach(means, DRIFT / 10) == 0
 
 
 # ----------------------------------------------------------------- settled records
