@@ -23,12 +23,12 @@ from fantail.wave import check_common_mode, common_mode_error_mv, read_wrdata  #
 # A window is 15 LO periods, so the LO ripple cancels in each mean. The
 # offset is the last window's mean, whose residue the fit gives. The slowest
 # term left is the gates' DC level after the LO starts (about 115 ns at
-# ss_hot); records that end at 350 ns or later agree with 900 ns runs
-# within 0.02 mV at the four corners, and 400 ns keeps margin for mismatch.
+# ss_hot, up to 250 ns with passives high at -40 C); records that end at
+# 500 ns keep every fitted residue under half the 0.05 mV limit.
 F_LO        = 1.5e9
 WINDOW      = 10e-9
 FIT_START   = 100e-9
-T_END       = 400e-9
+T_END       = 500e-9
 T_STEP      = 15e-12
 T_CHECK     = 2e-6
 DRIFT_MV    = 0.002
