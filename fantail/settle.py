@@ -124,13 +124,22 @@ def fit_settling(times, means, drift_floor, misfit_limit):
         if not (math.isfinite(value) and value > 0):
             raise MeasurementError(f"{name} {value!r} is not a positive size")
 
-    # last monotonic run only
-    first = final_approach(means, TURN_SHARE * drift_floor)
-    if times.size - first < MIN_WINDOWS:
-        raise MeasurementError(f"{times.size - first} windows after the record's turn, a "
-                               f"settling fit needs {MIN_WINDOWS}: settling undecided")
-    times, means = times[first:], means[first:]
+    # The whole record first; a record with terms of both signs turns, and
+    # its final approach alone is fitted when the whole one is undecided.
+    try:
+        return _fit_one(times, means, drift_floor, misfit_limit)
+    except MeasurementError as whole:
+        first = final_approach(means, TURN_SHARE * drift_floor)
+        if first == 0:
+            raise
+        if times.size - first < MIN_WINDOWS:
+            raise MeasurementError(f"{whole}; {times.size - first} windows after the "
+                                   f"record's turn, too few to fit") from None
+        return _fit_one(times[first:], means[first:], drift_floor, misfit_limit)
 
+
+def _fit_one(times, means, drift_floor, misfit_limit):
+    """One exponential through a checked record, or an undecided error."""
     # Time from the first window in record spans, and means about the
     # last one in units of their own spread, so the solve sees numbers
     # near one whatever the record.

@@ -73,17 +73,19 @@ def test_fit_from_a_waveform_with_lo_ripple():
     assert fit.tau == pytest.approx(tau, rel=1e-2)
 
 
-def test_overshoot_is_fitted_from_its_turn():
-    # a fast term and a slower one of opposite sign turn the record once
+@pytest.mark.parametrize("fast, slow", [(3.0, -0.3), (20.0, -1.0)])
+def test_overshoot_is_fitted_from_its_turn(fast, slow):
+    # a fast term and a slower one of opposite sign turn the record once,
+    # which one exponential over the whole record cannot decide
     final = 14.5
-    times, fast = exponential_means(0.0, 0.7, 40e-9)
-    slow = exponential_means(0.0, -0.07, 85e-9)[1]
-    means = final + fast + slow
+    times, means = exponential_means(final, fast, 30e-9)
+    means = means + exponential_means(0.0, slow, 85e-9)[1]
     assert 0 < final_approach(means, DRIFT / 10) <= times.size - 8
     fit = fit_settling(times, means, DRIFT, MISFIT)
     residue = means[-1] - final
     assert fit.residue < 0
-    assert abs(residue) <= abs(fit.residue) < 4 * abs(residue)
+    assert abs(residue) <= abs(fit.residue) < 2 * abs(residue)
+    assert fit.tau == pytest.approx(85e-9, rel=0.3)
 
 
 def test_recorded_two_turns_are_fitted_from_the_last():
