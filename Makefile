@@ -95,8 +95,10 @@ crossings: netlists layout model
 SETTLE_CORNERS ?= tt
 .PHONY: settle-check
 settle-check: netlists layout model
-	signoff sim benches/settle_check.toml settle_check settle_check_4sigma --corner $(SETTLE_CORNERS) \
-	  --samples 2 -j 2 --out build/settle_check
+	signoff sim benches/settle_check.toml settle_check --corner $(SETTLE_CORNERS) \
+	  --samples 2 -j 2 --out build/settle_check/samples
+	signoff sim benches/settle_check.toml settle_check_4sigma --corner $(SETTLE_CORNERS) \
+	  --samples 0 -j 2 --out build/settle_check/4sigma
 
 # ----------------------------------------------------------------- model records
 # Sweeps and trim search on the model fitted in a sign-off run (RUN), outside
