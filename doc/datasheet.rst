@@ -7,14 +7,16 @@ Fantail-Mixer: datasheet
 
 Fantail-Mixer is a 1.5 GHz direct-conversion downconversion mixer for
 SKY130 at 1.8 V. It converts an RF input from a 100 ohm differential source
-to a zero-IF voltage with 27 dB of conversion gain and a 10 MHz IF band,
+to a zero-IF voltage with 27 dB of conversion gain and an IF band of at
+least 10 MHz,
 for one channel of an I/Q receiver.
 
 The RF input is AC-coupled by 10 pF MIM capacitors into a passive quad of
 four nfet_01v8 switches in triode. The quad commutates the RF current into
 the virtual ground of a fully differential two-stage Miller op-amp with a
-PMOS input pair, whose RF-CF feedback (3 kohm, 3.5 pF) sets the gain and
-the IF pole. A resistive-sense common-mode loop holds the outputs, and
+PMOS input pair, whose RF-CF feedback (3 kohm, 2.2 pF) sets the gain and
+the IF pole. A 50 pF capacitor across the op-amp inputs holds them quiet
+at the LO and leaves their common mode free. A resistive-sense common-mode loop holds the outputs, and
 through RF the switch channels, at vcm. The LO is AC-coupled onto the
 switch gates by 2 pF MIM capacitors, and res_high_po resistors bias the
 gates at vgate.
@@ -23,8 +25,8 @@ The output offset is trimmed without a DC servo in the IF path. A 6-bit
 plus sign current DAC sinks current from one of the two gate bias nodes,
 which shifts the DC level of the LO on one half of the quad. A 45 uA bias
 current flows through each RF node of the quad, and the shift steers it
-between the halves, so the output offset moves by about 0.57 mV a code,
-36 mV each way over the code range. The DAC's LSB current follows the
+between the halves, so the output offset moves by about 0.51 mV a code,
+32 to 34 mV each way over the code range. The DAC's LSB current follows the
 overdrive of a replica switch, so the reach holds over process, supply
 and temperature. Each part's code is found by a three-point fit of the
 offset against the shift (section 5).
@@ -90,17 +92,19 @@ vcm, vgate, ibias          0.6 V, 1.2 V, 10 uA
 
 The figures come from the runs below. Source E is the whole mixer with the
 drawn core extracted from its layout and the op-amp and feedback network
-as schematics with estimated wire loads, and M is the Verilog-A model
-fitted at the same corner (section 7).
+as schematics with estimated wire loads, S is the whole mixer on
+schematics, and M is the Verilog-A model fitted at the same corner
+(section 7).
 
 ====  ===============================================================================
 Run   Command
 ====  ===============================================================================
 A     ``signoff run signoff/fantail.toml`` made by ``.ci/run`` on a clean clone of
-      revision 8a75980, with an empty HOME
+      revision d4b9849, with an empty HOME
 B     ``make model-sweeps RUN=...`` and ``make model-trim RUN=...`` on the run
       folder of run A
 C     ``make crossings`` (design notes, section 7), outside the locked corners
+D     ``make characterise`` (design notes, section 2.3), matched circuit
 ====  ===============================================================================
 
 The table below gives the minimum, typical (tt) and maximum over the four
@@ -111,35 +115,38 @@ statistical. Gain is quoted from the source's open-circuit voltage with
 ===================================  ==================  =======  =======  =======  =========  ======  ===
 Parameter                            Condition           Min      Typ      Max      Unit       Source  Run
 ===================================  ==================  =======  =======  =======  =========  ======  ===
-Conversion gain                      code 0              25.71    27.21    27.59    dB         E       A
-Conversion gain                      codes -63, 0, +63   24.94    26.37    27.59    dB         E       A
-IF roll-off, 2 to 10 MHz             code 0              1.01     1.67     2.84     dB         E       A
-IF 3 dB corner                       code 0              9.6      13.9     18.5     MHz        M       B
-Input noise at 1 MHz                 .noise estimate     4.65     6.02     6.98     nV/rtHz    E       A
-Input 1 dB compression               code 0              -23.3    -22.8    -22.0    dBm        M       B
-IIP3                                 5 and 6 MHz tones   -8.15    -6.09    -6.09    dBm        M       A
-Output offset before trim            sigma of 8          4.23     5.09     5.48     mV         E       A
-Output offset after trim             8 samples           -0.375            0.357    mV         E       A
-DAC step at the output               8 samples           0.720             0.869    mV         E       A
-Gate shift per code                  matched             1.761    2.032    2.274    mV         E       A
-Trim reach at the output             matched, each way   36.24    36.24    39.33    mV         E       A
-Offset over reach                    sigma of 8          0.116    0.143    0.149               E       A
-DAC DNL                              matched             0.0048   0.0049   0.0057   LSB        E       A
-Phase margin, differential loop      LO on and off       70.7     70.7     90.2     deg        E       A
-Phase margin, common-mode loop       LO on and off       61.5     62.5     63.9     deg        E       A
-IF common mode after start-up        from 0.6 V          1.33     2.88     4.56     mV         E       A
-Power                                tt                           3.25              mW         E       A
-Model gain error                     codes -63, 0, +63   0.0086   0.0098   0.0120   dB         M       A
+Conversion gain                      code 0              26.22    27.65    28.15    dB         E       A
+Conversion gain                      codes -63, 0, +63   25.45    26.85    28.15    dB         E       A
+Conversion gain, guaranteed          every code          24                         dB
+IF roll-off, 2 to 10 MHz             code 0              0.33     0.77     1.59     dB         E       A
+IF 3 dB corner                       code 0              13.8     21.1     32.8     MHz        M       B
+Input noise at 1 MHz                 .noise estimate     4.77     6.18     7.18     nV/rtHz    E       A
+Input 1 dB compression               code 0              -23.5    -22.8    -21.8    dBm        M       B
+IIP3                                 5 and 6 MHz tones   -9.56    -6.42    -5.13    dBm        M       A
+Output offset before trim            sigma of 8          5.04     5.58     6.10     mV         E       A
+Output offset after trim             8 samples           -0.345            0.336    mV         E       A
+DAC step at the output               8 samples           0.631             0.767    mV         E       A
+Gate shift per code                  matched             1.667    1.919    2.147    mV         E       A
+Trim reach at the output             matched, each way   32.10    32.10    34.10    mV         S       D
+Offset over reach                    sigma of 8          0.150    0.176    0.184               E       A
+DAC DNL                              matched             0.0042   0.0043   0.0048   LSB        E       A
+Phase margin, differential loop      LO on and off       67.9     78.5     98.8     deg        E       A
+Phase margin, common-mode loop       LO on and off       52.7     54.6     58.1     deg        E       A
+IF common mode after start-up        from 0.6 V          0.66     2.47     4.19     mV         E       A
+Power                                tt                           3.61              mW         E       A
+Model gain error                     codes -63, 0, +63   0.0090   0.0115   0.0218   dB         M       A
 ===================================  ==================  =======  =======  =======  =========  ======  ===
 
 Typical is the tt corner, and for conversion gain over codes and the two
-phase margins the lowest figure at tt. The reach is read by the model
-testbench at codes -63 and +63 (transistor runs, 100 to 300 ns). The
-output offsets are read 200 ns after the start of each trim transient,
-while the IF still settles with a time constant of about 300 ns. The
-reading is off by up to 1.3 mV at the end codes, and in the design notes'
-four-sigma case at ss_cold the chosen code settles at 1.5 mV, inside the
-+-3 mV limit (design notes, section 8.3).
+phase margins the lowest figure at tt. The minimum conversion gain of the
+IP is 24 dB over the four corners and the whole code range, 1.45 dB
+under the lowest figure measured, and the sign-off holds the gain at tt to
+it at codes -63, 0 and +63 (row gain_typical). The reach is read by the
+model testbench at codes -63 and +63 (transistor runs, 100 to 300 ns).
+Each output offset is the mean of the last 10 ns of a 500 ns transient,
+and an exponential fit of the 10 ns window means from 100 ns gives its
+residue, held within 0.05 mV at every corner and sample (design notes,
+section 2.5).
 
 The noise figure is a ``.noise`` estimate with one phase of the quad held
 on, referred to the input through the conversion gain measured with the LO
@@ -173,7 +180,7 @@ mismatch samples of each corner (run A, source E).
 .. image:: figures/offset_trim.png
 
 On the model, 100 parts a corner drawn with the before-trim spread of run A
-all end within +-0.31 mV after the same search (run B). For the same
+all end within +-0.28 mV after the same search (run B). For the same
 samples the model chooses codes up to 3 smaller in size than the
 transistors, because its offset is a parabola and the transistors' offset
 bends at the ends.
@@ -216,16 +223,16 @@ the main parameters (run A).
 Corner   a1      f_pole   a3       v_clip  r_in   c1      d_code   vn_white
                  (MHz)    (1/V2)   (V)     (ohm)          (mV)     (nV/rtHz)
 =======  ======  =======  =======  ======  =====  ======  =======  ========
-tt       86.13   13.92    -8484    1.242   80.0   -0.283  2.032    2.55
-ss_cold  83.42   11.17    -7434    1.244   97.9   -0.355  1.761    2.37
-ss_hot   85.68   9.65     -13252   1.253   95.8   -0.287  2.081    3.18
-ff_hot   69.81   18.65    -7165    1.145   81.7   -0.259  2.274    3.00
+tt       88.83   21.25    -8917    1.300   78.0   -0.268  1.919    2.60
+ss_cold  86.34   16.42    -6738    1.288   94.4   -0.326  1.667    2.38
+ss_hot   88.72   13.87    -16536   1.335   92.6   -0.275  1.954    3.25
+ff_hot   73.80   33.12    -5226    1.241   78.8   -0.252  2.148    3.04
 =======  ======  =======  =======  ======  =====  ======  =======  ========
 
 vn_white is referred to the RF pins. It is instantiated as an OSDI device,
 for example ``N1 rf_p rf_n lo_p lo_n if_p if_n vcm vgate ibias trim5 trim4
 trim3 trim2 trim1 trim0 trim_sign vdd 0 fm`` with ``.model fm
-fantail_mixer a1=86.13 ...``, after ``osdi build/model/fantail_mixer.osdi``.
+fantail_mixer a1=88.83 ...``, after ``osdi build/model/fantail_mixer.osdi``.
 
 8. Circuit
 ==========
@@ -279,21 +286,26 @@ four corners, with eight mismatch samples a corner for the trim rows. The
 planted faults below are patches to a copy of the project that a designer
 could make.
 
-=========================  ============================================  ==============
+=========================  ============================================  ==================
 Fault                      Change                                        Result
-=========================  ============================================  ==============
+=========================  ============================================  ==================
 dac_msb_high               MSB unit sinks 5% wide, sheet and layout      caught, dac_dnl
-quad_switch_to_wrong_half  switch M2 on the x_n rail, sheet and layout   not caught
+quad_switch_to_wrong_half  switch M2 on the x_n rail, sheet and layout   caught, gain_typical
 feedback_cap_doubled       both CF entered with MF=2                     caught, if_rolloff
 r2_to_wrong_half           a gate resistor on the wrong half node        caught, LVS
-=========================  ============================================  ==============
+=========================  ============================================  ==================
 
-The miswired quad still gives 20.77 dB at tt, over the 20 dB limit of the
-gain row, because the steered bias current keeps one half working.
+The miswired quad still gives about 21 dB at tt, over the 20 dB limit of
+the gain row, because the steered bias current keeps one half working, and
+the 24 dB minimum catches it.
 
 Outside the four corners, the shortest testbenches were run at three
-crossings that the specification's ranges allow (run C, source E): ff at
-85 C and 1.71 V, ss at 85 C and 1.71 V with resistors and capacitors low,
-and ff at -40 C and 1.89 V with them high. Every row was met there. The
-smallest margin was the differential loop's 58.2 degrees at the slow
-crossing, where the end-code gain was 24.6 dB.
+crossings that the specification's ranges allow, and the mixer and loop
+testbenches with resistors and capacitors both high and both low at every
+transistor corner, both temperature ends and both supply ends (run C,
+source E). Every row of the specification was met there. The IF fall from
+2 to 10 MHz stayed at or under 2.22 dB (fs, 85 C, 1.71 V, passives high)
+and the differential margin at or over 62.2 degrees (ss, -40 C, 1.71 V,
+passives low). At fs, 85 C and 1.71 V the input pair keeps 0.052 V over
+saturation, and with passives low the gain there is 23.9 dB (design notes,
+section 7.1).

@@ -17,7 +17,7 @@ res_high_po resistors. A DC bias current flows through the quad into two
 sinks at the RF nodes, and the trim steers it between the two halves by
 lowering the gates of one half, so the output offset moves with the code.
 The quad feeds a fully differential two-stage Miller op-amp with RF 3 kohm,
-CF 3.5 pF and an input capacitor C_X of 100 pF per side. The DAC sinks a
+CF 2.2 pF and an input capacitor C_X of 50 pF across its inputs. The DAC sinks a
 current from one half node of the gate bias network (hp or hn), and its LSB
 current follows the overdrive of a replica switch.
 
@@ -28,15 +28,17 @@ Cell           Contents
 =============  =====================================================================
 fm_quad        M1 to M4, nfet_01v8 W 100 L 0.15 nf 20, 25 ohm at the LO peak;
                RB 10 kohm (res_high_po W 1.41 L 42.2) from each RF node to vss
-fm_lo_bias     C_LO 2 pF (4), R2 20 kohm W 0.69 L 41.1 (4), R1 16.6 kohm W 1.41
-               L 71 (2), R_REF four segments of the R1 size in series
+fm_lo_bias     C_LO 2 pF (4), R2 20 kohm W 0.69 L 41.1 (4), R1 8.3 kohm W 1.41
+               L 35.5 (2), R_REF four segments of the R1 size in series
 fm_trim_dac    replica switch MREP (nfet_01v8 W 20 L 0.15 nf 4) under R_REF,
                NMOS-input reference amplifier, mirror of 19 unit inputs to 63
                unit sinks (W 1 L 20), bit and sign switches, sign inverter
 fm_opamp       pfet_01v8_lvt input pair 7200 um2 a side, 900 uA tail, NMOS loads
-               W 600 L 8, NMOS common-source second stage, 0.65 pF Miller
-               capacitors, error-amplifier CMFB, 10 uA output pull-downs
-fm_feedback    RF 3 kohm, CF 3.5 pF, C_X 100 pF in series with R_X 47 ohm, each side
+               W 750 L 8 with 0.5 pF across each RL, NMOS common-source second
+               stage, 0.51 pF Miller capacitors with 6 kohm in series,
+               error-amplifier CMFB, 10 uA output pull-downs
+fm_feedback    RF 3 kohm and CF 2.2 pF each side, C_X 50 pF across the inputs with
+               R_X 47 ohm on each side
 fm_rfcore      fm_quad, fm_lo_bias and fm_trim_dac drawn as one cell (section 4)
 =============  =====================================================================
 
@@ -99,11 +101,11 @@ its output is needed, since the loop rings without it.
 --------------------
 
 The figures below come from ``make characterise
-CHARACTERISE_FLAGS='--jobs 6'`` (``benches/characterise.py``) on the
-schematic, with the locked corners, in 18.0 CPU minutes and 3.4 minutes of
-wall time. Offsets are the mean differential IF over 20 LO periods after
-200 ns, with the LO running, no RF input and the 10 ps step of that
-revision. The noise gain is the output
+CHARACTERISE_FLAGS='--jobs 4'`` (``benches/characterise.py``) on the
+schematic, with the locked corners, in 19.9 CPU minutes and 5.1 minutes of
+wall time. Offsets are read as the trim testbench reads them (the last
+10 ns of a 500 ns transient, fitted for its residue, section 2.5), with
+the LO running and no RF input. The noise gain is the output
 change for a 0.2 mV source in series with one op-amp input at code 0, with
 the LO running. The operating-point figures are taken at code 0 with the LO
 off.
@@ -114,19 +116,20 @@ The table below gives the matched circuit at each corner.
 Corner   Shift 63  Step     Reach +  End step  Noise  Op-amp   Pair   Tail   x      IF CM
          (mV)      (mV)     (mV)     (mV)      gain   DC gain  (V)    (V)    (V)    (mV)
 =======  ========  =======  =======  ========  =====  =======  =====  =====  =====  ======
-tt       127.81    2.029    35.89    0.695     35.2   603      0.277  0.507  0.462  -3.6
-ss_cold  111.15    1.764    37.57    0.742     35.5   1047     0.425  0.279  0.467  -5.4
-ss_hot   131.24    2.083    37.30    0.726     38.2   583      0.235  0.425  0.461  -4.4
-ff_hot   142.69    2.265    37.04    0.711     30.9   328      0.148  0.720  0.462  -1.9
+tt       120.55    1.914    32.10    0.621     35.9   826      0.301  0.507  0.462  -3.2
+ss_cold  105.09    1.668    32.85    0.651     36.2   1354     0.446  0.279  0.467  -5.1
+ss_hot   123.08    1.954    33.56    0.650     39.1   822      0.262  0.425  0.461  -3.9
+ff_hot   134.55    2.136    34.10    0.651     32.1   511      0.175  0.720  0.463  -1.2
 =======  ========  =======  =======  ========  =====  =======  =====  =====  =====  ======
 
 Step is the gate shift per code. Reach + is the smaller of the two reaches
 (they agree within 0.02 mV), End step the larger of the two end steps, and
 Pair and Tail the source-drain voltage over saturation of the input pair and
-the tail. The reach spreads by 1.05 over the four corners, against 1.97 for
+the tail. The reach spreads by 1.06 over the four corners, against 1.97 for
 the first circuit with 20 kohm sinks and a resistor-ratio step, so the
-tracking reference does its work. The weakest reach is 35.89 mV at tt and
-the largest matched end step 0.742 mV at ss_cold.
+tracking reference does its work. The weakest reach is 32.10 mV at tt and
+the largest matched end step 0.651 mV at ff_hot. The reach was 35.89 mV at
+tt before R1 and R_REF were halved (section 3.1).
 
 The table below gives eight mismatch samples at tt (seeds 1 to 8), with the
 offsets in mV at codes -63, 0 and +63.
@@ -135,28 +138,29 @@ offsets in mV at codes -63, 0 and +63.
 Seed  -63      0        +63      Roots  Shift 63  DNL    IF CM
                                         (mV)      (LSB)  (mV)
 ====  =======  =======  =======  =====  ========  =====  ======
-1     28.156   -7.595   -41.877  1      124.95    0.123  -3.5
-2     34.959   -1.084   -36.740  1      127.52    0.073  -2.9
-3     34.794   -0.436   -35.747  1      125.22    0.102  -1.9
-4     38.514   2.048    -35.050  1      130.10    0.063  -2.1
-5     30.558   -7.266   -43.480  1      130.82    0.141  -2.7
-6     39.773   3.566    -33.638  1      130.01    0.121  -3.7
-7     38.925   3.046    -33.503  1      129.88    0.274  -6.2
-8     29.651   -6.222   -40.709  1      126.13    0.058  -4.0
+1     27.614   -4.564   -35.867  1      119.15  0.105   -2.5
+2     31.822   -0.354   -32.517  1      120.65  0.088   -3.0
+3     32.218   0.501    -31.603  1      120.31  0.056   -3.4
+4     33.940   2.097    -30.281  1      121.39  0.136   -3.7
+5     26.338   -6.317   -37.773  1      119.51  0.082   -0.7
+6     36.268   4.941    -27.613  1      120.49  0.030   -4.4
+7     33.634   2.106    -29.763  1      119.37  0.090   -3.9
+8     26.796   -5.742   -37.036  1      120.34  0.017   -3.2
 ====  =======  =======  =======  =====  ========  =====  ======
 
 Every sample has a root in range. The before-trim offset has a mean of
--1.74 mV and a sigma of 4.67 mV over these eight samples, inside the 7 mV of
-the offset budget, and the IF common mode stays within 6.2 mV of vcm.
+-0.92 mV and a sigma of 4.15 mV over these eight samples, inside the 7 mV of
+the offset budget, and the IF common mode stays within 4.4 mV of vcm. Every
+reading's fitted residue is within 0.005 mV.
 
 The reach falls short of the 40 mV each way that the trim was first sized
 for. That figure allowed a before-trim sigma of 10 mV. The measured sigma is
-4.2 to 5.5 mV over the sign-off draws and 4.7 mV here, so 35.9 mV is 5.1
-sigma at the budget's 7 mV and 7.7 sigma at the measured spread, and row
-dac_span (4 sigma) is met with a ratio of 0.15 or less. Both 40 mV of reach
-and a 1 mV end step over mismatch cannot be had from one binary DAC on this
-curve (section 2.4): the 17-unit mirror gave 41.3 mV of reach and missed
-dac_step at 1.073 mV.
+5.0 to 6.1 mV over the sign-off draws and 4.2 mV here, so 32.1 mV is 4.6
+sigma at the budget's 7 mV and 5.3 sigma at the largest measured spread,
+and row dac_span (4 sigma) is met with a ratio of 0.184 or less. Both 40 mV
+of reach and a 1 mV end step over mismatch cannot be had from one binary
+DAC on this curve (section 2.4): the 17-unit mirror gave 41.3 mV of reach
+and missed dac_step at 1.073 mV.
 
 2.4 Mirror ratio
 ----------------
@@ -211,6 +215,65 @@ Row span_mean (mean plus and minus three sigma of before/span) reads at
 most 0.482, at ss_hot. At the 7 mV of the offset budget the reach at
 ss_hot would still give a ratio of about 0.19.
 
+2.5 Settled readings
+--------------------
+
+Each trim reading runs one transient from the operating point to 500 ns
+with the LO running, and writes the running integral of the differential
+IF at every 10 ns (15 LO periods, so the LO ripple cancels). The means of
+the windows from 100 ns are fitted with one exponential, final + amplitude
+exp(-t / tau), by a 60-point grid in tau refined by 40 golden-section
+steps. The reading is the last window's mean and its residue is that mean
+less the fitted final value. A record can hold terms of both signs (at
+ss, 85 C and 1.71 V with passives low the four-sigma reading at code +63
+rose, fell and rose again by 0.01 mV). The whole record is fitted first.
+A fit whose tau sits at the slow end of the grid with a drift of more
+than 0.002 mV, or whose means lie more than 0.01 mV rms from the curve, is
+undecided. The record's final approach is then fitted alone: a sum of
+three exponentials turns at most twice, so that fit starts after the last
+turn, at the steepest step, and a record that turns three times is taken
+as a ring. A record still undecided, or with fewer than eight windows in
+its final approach, fails the run (``fantail/settle.py``). Rows
+trim_settling and trim_4sigma_settling hold every residue within 0.05 mV.
+
+The slowest term left is the gates' DC level after the LO starts (section
+3.1), about 115 ns at ss_hot. Window means of 900 ns runs at codes -63, 0
+and +63 at the four corners, matched, gave the record length: fits from
+100 ns to 300 ns were off by up to 0.03 mV from the 900 ns values, fits
+to 350 ns by 0.02 mV, and fits to 400 ns agreed within 0.011 mV with
+residues of at most 0.011 mV. Fits that started at 150 ns were unstable
+(undecided at ss_hot, 0.067 mV at 350 ns), so the fit starts at 100 ns.
+The four-sigma case at the crossing ff, -40 C, 1.89 V with passives high
+then fitted 0.051 mV at 400 ns (tau 254 ns), so the records end at 500 ns,
+where it fits 0.022 mV (``signoff sim benches/crossings.toml trim_4sigma
+--corner ff_cold_rhigh``).
+
+The 2 us check ran once on this circuit and this testbench, outside CI:
+``signoff sim benches/settle_check.toml settle_check --corner
+tt,ss_cold,ss_hot,ff_hot --samples 2 -j 3`` and ``signoff sim
+benches/settle_check.toml settle_check_4sigma --corner ss_cold --samples
+0``, the two halves of ``make settle-check``. signoff draws no fewer than
+two samples, so each corner has two. The check runs the trim search as
+sign-off does, then carries codes -63, 0, +63 and the chosen code on to
+2 us in the same session. The table below gives the largest difference
+between a reading and its 2 us value, and the largest fitted residue.
+
+=======================  ==========  ===============  ==================
+Case                     Readings    Largest |diff|   Largest |residue|
+                                     (mV)             (mV)
+=======================  ==========  ===============  ==================
+tt, 2 samples            6           0.0017           0.0049
+ss_cold, 2 samples       7           0.0029           0.0077
+ss_hot, 2 samples        7           0.0051           0.0073
+ff_hot, 2 samples        6           0.0005           0.0009
+four-sigma, ss_cold      8           0.0039           0.0099
+=======================  ==========  ===============  ==================
+
+A sample's chosen code can be one of the three fixed codes, so a sample
+gives three or four readings. Every reading agrees with its 2 us value
+within 0.006 mV, against 0.05 mV. The check took 24 CPU minutes for the
+eight samples and 7 for the four-sigma case.
+
 3. Op-amp and feedback network
 ==============================
 
@@ -228,11 +291,13 @@ MT             pfet_01v8 W 720 L 1                 900 uA tail with Vdsat under 
 M1A to M2B     pfet_01v8_lvt W 2400 L 1.5, 2 a     7200 um2 a side for 0.18 mV of pair offset;
                side, bulk at vdd                   L 1.5 keeps the pair fast; bulk at vdd raises
                                                    Vt for headroom at ff_hot
-M3, M4         nfet_01v8 W 600 L 8                 long, strongly inverted loads, 0.04 mV; width
-                                                   sets d1 for the pair's headroom at ff, 1.71 V
-M6, M7         nfet_01v8 W 98 L 0.5                498 uA at tt with no LO, gm sets the second pole
-M8, M9         pfet_01v8 W 140 L 0.5               CMFB-driven current sources
-CC1, CC2       MIM 15 x 15 um, 0.45 pF             gain-bandwidth for the IF fall at the crossings
+M3, M4         nfet_01v8 W 750 L 8                 long, strongly inverted loads, 0.04 mV; width
+                                                   sets d1 for the pair's headroom at fs and ff,
+                                                   85 C, 1.71 V
+M6, M7         nfet_01v8 W 122 L 0.5               450 uA at tt with no LO, gm sets the
+                                                   second pole
+M8, M9         pfet_01v8 W 175 L 0.5               CMFB-driven current sources
+CC1, CC2       MIM 16 x 16 um, 0.51 pF             gain-bandwidth for the IF fall at the crossings
 RZ1, RZ2       res_high_po W 1 L 18.75, 6 kohm     Miller zero in the left half plane, pm_dm at
                                                    the slow, cold crossings
 CZ1, CZ2       MIM 16 x 16 um, 0.5 pF across RL    lead that damps the loads' common-mode loop
@@ -240,9 +305,9 @@ M10, M11       nfet_01v8 W 4 L 2                   10 uA always-on pull-downs fo
 MC1, MC2       pfet_01v8_lvt W 40 L 2, bulk at     CMFB error amplifier, saturated at ff_hot
                vdd
 MC3, MC4       nfet_01v8 W 4 L 4                   mirror load, high-impedance output on pgate
-CM1, CM2       MIM 12 x 12 um, 0.3 pF              Miller compensation of the CMFB, pgate to out
-RS, CS         50 kohm, 0.65 pF                    output common-mode sense, sense pole cancelled
-CF             MIM 35 x 35 um, 2.5 pF              RF-CF pole near 21 MHz, so the IF fall keeps
+CM1, CM2       MIM 10 x 10 um, 0.2 pF              Miller compensation of the CMFB, pgate to out
+RS, CS         50 kohm, 0.5 pF                     output common-mode sense, sense pole cancelled
+CF             MIM 33 x 33 um, 2.2 pF              RF-CF pole near 24 MHz, so the IF fall keeps
                                                    0.5 dB of margin with R and C high
 C_X, R_X       50 pF across the inputs, 47 ohm     quiet inputs at the LO, common mode free; R_X
                in series on each side              keeps the input resistive with no LO
@@ -410,9 +475,8 @@ third harmonic between -35 and -30 dBm (hd3_slope, 3 for a pure cubic).
 ------------------------------------
 
 The table below comes from the model testbench in the sign-off run that
-``.ci/run`` made on a clean clone of revision 8a75980 (model fitted from the
-extracted core with the schematic op-amp). The same testbench run alone at
-the four corners with ``signoff sim`` printed the same figures. vn is the
+``.ci/run`` made on a clean clone of revision d4b9849 (model fitted from the
+extracted core, fingers merged, with the schematic op-amp). vn is the
 fitted white input noise referred to the source's open-circuit voltage.
 
 =======  ======  =======  =======  ======  =====  ======  =======  ======  ======  =====
@@ -420,21 +484,19 @@ Corner   a1      f_pole   a3       v_clip  r_in   c1      d_code   vn      Gain 
                  (MHz)    (1/V2)   (V)     (ohm)          (mV)     (nV/    error   (dBm)
                                                                    rtHz)   (dB)
 =======  ======  =======  =======  ======  =====  ======  =======  ======  ======  =====
-tt       86.13   13.92    -8484    1.242   80.0   -0.283  2.032    5.73    0.0098  -6.09
-ss_cold  83.42   11.17    -7434    1.244   97.9   -0.355  1.761    4.79    0.0086  -6.18
-ss_hot   85.68   9.65     -13252   1.253   95.8   -0.287  2.081    6.51    0.0109  -8.15
-ff_hot   69.81   18.65    -7165    1.145   81.7   -0.259  2.274    6.66    0.0120  -6.67
+tt       88.83   21.25    -8917    1.300   78.0   -0.268  1.919    5.92    0.0115  -6.42
+ss_cold  86.34   16.42    -6738    1.288   94.4   -0.326  1.667    4.91    0.0104  -6.03
+ss_hot   88.72   13.87    -16536   1.335   92.6   -0.275  1.954    6.76    0.0218  -9.56
+ff_hot   73.80   33.12    -5226    1.241   78.8   -0.252  2.148    6.89    0.0090  -5.13
 =======  ======  =======  =======  ======  =====  ======  =======  ======  ======  =====
 
-Row model_gain is met with 0.012 dB at worst (ff_hot). The stretch row iip3
-is not met: the model's intercept is -6.1 to -8.2 dBm against at least
-+5 dBm. The measured third harmonic at -30 dBm is 57 dB under the
-fundamental at tt, so a pure cubic gives an intercept near -6 dBm, and the
-model's two-tone figure agrees with that estimate within 0.2 dB. c2 is under
-0.001 /V at every corner, because the matched circuit's offset is nearly odd
-in the shift. The third harmonic rises 2.1 dB a dB at ss_cold and 4.0 to
-4.3 dB a dB at ss_hot and ff_hot between -35 and -30 dBm, so a3 is an
-average over that range there.
+Row model_gain is met with 0.022 dB at worst (ss_hot). The stretch row iip3
+is not met: the model's intercept is -5.1 to -9.6 dBm against at least
++5 dBm. The model's two-tone figure agrees with the estimate from the
+measured third harmonic within 0.02 dB at every corner. The third harmonic
+rises 3.2 to 4.5 dB a dB between -35 and -30 dBm (hd3_slope), so a3 is an
+average over that range. The second revision's model read -6.1 to -8.2 dBm
+with its slower op-amp.
 
 5.4 Departures from the plan
 ----------------------------
@@ -559,10 +621,11 @@ running gain was 26.35 to 27.25 dB over codes -63 to +63, against 27.5 to
 28.0 dB from the static gain times 2/pi, so the old referral understated the
 noise by about 1 dB.
 
-Each trim transient starts from the operating point at its code, settles
-for 200 ns and averages 20 LO periods, with a largest step of 15 ps. Only
-the window is written (from 199 ns). The offsets are still settling at
-200 ns (section 8.3). The trim testbench also measures the offset at codes
+Each trim transient starts from the operating point at its code and runs
+to 500 ns with a largest step of 15 ps. ngspice integrates the
+differential IF and writes the integral only at the 10 ns window edges from
+100 ns, and the reading is the last window's mean, fitted for its residue
+(section 2.5). The trim testbench also measures the offset at codes
 62 and -62, and step_mv is the larger of the fitted adjacent step and the
 two measured end steps.
 The four-sigma case (testbench trim_4sigma) injects 0.8 mV, four times the
@@ -613,6 +676,60 @@ slow crossing with low passives, the known risk to the end-code gain, keeps
 24.6 dB, because the bias current raises the switches' overdrive. Its
 no-LO margin, 58.2 degrees, is the smallest margin met anywhere, so the
 crossing stays in ``make crossings`` for every later change to the op-amp.
+
+7.1 Passive crossings
+---------------------
+
+Resistors and capacitors are also crossed with every transistor corner:
+``benches/crossings.toml`` holds ten corners (tt, ss, ff, sf and fs, each
+with resistors and capacitors both high and both low), and ``make
+crossings`` runs the mixer and loop testbenches at each of them at both
+temperature ends (-40 and 85 C) and both supply ends (1.71 and 1.89 V),
+40 cases. The aim is 0.5 dB of margin on if_rolloff (at most 2.5 dB) and
+5 degrees on pm_dm (at least 60 degrees) in every case.
+
+The first full run, with CZ and RZ of 4 kohm on the second revision's
+op-amp, read if_rolloff up to 3.67 dB (ff, passives high, 85 C, 1.71 V),
+and the circuit with only C_X moved had a no-LO pm_dm of 55.3 degrees (ss,
+passives low, -40 C, 1.71 V). The two pull against each other: the fall at 10 MHz
+needs gain-bandwidth and a high RF-CF pole, and the margin at slow, cold
+corners with low capacitors needs the opposite. The attempts that chose
+the op-amp, each read from the no-LO AC margin over the 40 cases and the
+mixer testbench at the worst fall, are in section 8.5. The design now has
+a second stage of W 122 and W 175 (from 70 and 100) over loads of W 750
+(from 600), CC of 0.51 pF with RZ of 6 kohm, CS of 0.5 pF, CM of 0.2 pF
+and CF of 2.2 pF. Power at tt rose from 3.25 to 3.61 mW, inside the
+specification's 5 mW and over the plan's 3.5 mW aim (section 8.5).
+
+The table below gives the final run (``make crossings``, second half,
+13.6 minutes of wall time on 5 cores, 66 CPU minutes), each figure the
+worst of the four temperature and supply ends, on the extracted core with
+the op-amp and feedback network as schematics. Every case keeps the
+margins.
+
+==========  ===========  ===========  ===========  ==========  ==========
+Corner      if_rolloff   pm_dm (deg)  pm_cm (deg)  gain (dB)   pair (V)
+            (dB)
+==========  ===========  ===========  ===========  ==========  ==========
+tt, high    1.80         69.0         55.7         27.75       0.207
+tt, low     0.27         65.1         49.2         25.52       0.207
+ss, high    1.59         67.3         52.7         27.19       0.265
+ss, low     0.17         62.2         46.3         24.82       0.265
+ff, high    1.95         74.0         58.1         27.59       0.149
+ff, low     0.35         70.6         51.7         25.39       0.149
+sf, high    1.93         76.5         56.5         28.20       0.354
+sf, low     0.34         70.6         50.2         25.99       0.355
+fs, high    2.22         66.0         54.4         26.01       0.052
+fs, low     0.53         62.9         48.0         23.91       0.053
+==========  ===========  ===========  ===========  ==========  ==========
+
+Two figures fall outside limits that hold only at the locked corners. At
+fs, 85 C and 1.71 V the input pair keeps 0.052 V over saturation against
+the 0.1 V of row pair_headroom (0.025 V before the loads were widened),
+because fast loads and slow PMOS meet at the low supply. The gain there
+with low passives is 23.9 dB, under the datasheet's 24 dB minimum, which
+is given for the four locked corners, and over the 20 dB of the
+specification.
 
 8. Design failures
 ==================
@@ -859,7 +976,7 @@ Whole run over its CPU budget (not mended)
   core. The step has since been raised to 15 ps, which cuts a sample by
   30%. The settling time could not be cut, as the next entry shows.
 
-Trim offsets still settling at 200 ns (not mended)
+Trim offsets still settling at 200 ns (mended in section 3.1)
   The mean differential IF keeps drifting long after the start of each trim
   transient. The drift was measured on transients of 1 us at the 10 ps step,
   run on the netlists and mismatch draws of the clean sign-off run of
@@ -996,28 +1113,83 @@ First candidates for the model's planted fault
   (``signoff sim`` of the mixer and model testbenches on a patched copy)
   and is caught by if_rolloff, 4.48 dB at tt against 3 dB.
 
+8.5 Third revision
+------------------
+
+The attempts below were scratch runs outside the project on copies of the
+netlists: the no-LO AC loop gain of the loop testbench over the 40 passive
+crossings (pm_dm is the lowest margin there) and the mixer testbench at the
+worst crossings for the IF fall (passives high, 85 C, 1.71 V). Each line
+gives the change against the line before unless it says otherwise.
+
+==  =====================================================  ========  ==========  ===================================
+No  Change                                                 pm_dm     if_rolloff  Result
+                                                           (deg)     (dB)
+==  =====================================================  ========  ==========  ===================================
+1   CZ 0.5 pF across RL on the op-amp with C_X moved       50.5      not run     ring damped, but CZ loads d1 and d2
+2   80 pF and 240 pF on lgate in place of CZ               not run   not run     notch margin 33 and 41 degrees; 240
+                                                                                 pF is 0.028 mm2 of gate
+3   R2 halved as well as R1                                not run   not run     gate swing 0.4506 V at ff_hot
+                                                                                 against 0.45 V; R2 kept
+4   CF 2.6 pF alone on the second revision's sizes         50.3      not run     the RF-CF zero is lead in the
+                                                                                 feedback factor
+5   RZ 3 and 4 kohm with CZ, CC 0.65 pF                    60.3,     3.67        margin back, fall too deep
+                                                           62.0
+6   R_X at half, a quarter and twice its width             47.2,     not run     R_X stays 47 ohm
+                                                           30.2,
+                                                           47.0
+7   C_X 40 and 30 pF                                       56.5,     3.56, 3.51  the fall is not set by C_X
+                                                           49.6
+8   CC 0.39 pF, RZ 8 kohm, CF 2.6 pF                       51.9      2.16        fall met, margin lost
+9   as 8 with second stage W 91 and 130, CS 0.29 pF        59.2      2.18        pm_cm 40.6 at the crossings
+10  second stage W 112 and 160, CC 0.45 pF, RZ 6 kohm, CF  62.0      2.11        3.94 mW with passives high at 85 C
+    2.5 pF                                                                       and 1.71 V
+11  second stage W 98 and 140, CS 0.65 pF, else as 10      61.3      2.12        the full run fell 2.74 dB at fs
+                                                                                 with passives high, 85 C, 1.71 V,
+                                                                                 where the pair kept 0.025 V over
+                                                                                 saturation
+12  CF 2.2 pF on 11                                        60.1      2.47        no margin on either
+13  loads W 750, second stage W 122 and 175 on 11          59.5      2.35        fall met, margin short
+14  13 with CS 0.5 pF, CM 0.2 pF, CC 0.51 pF, CF 2.2 pF    62.2      2.22        kept; full run in section 7.1
+==  =====================================================  ========  ==========  ===================================
+
+The first trim fit (records to 800 ns, fitted from 400 ns) was chosen on
+the circuit that still rang at 5 MHz, and one exponential cannot follow a
+ring. With CZ and the halved R1 the fit starts at 100 ns, and the records
+ended at 400 ns until the ff, cold, passives-high crossing fitted 0.051 mV
+there (section 2.5). The same crossings found a four-sigma record at ss,
+85 C, 1.71 V with passives low that rose, fell and rose again by 0.015 mV,
+which one exponential over the whole record left undecided; the fit now
+starts at the record's final approach.
+
+The held-high start checked that the outputs were still within 0.1 V of
+vdd at 1 ns. With the wider second stage they read 1.66 V at tt, because
+the Miller capacitors first kick them to 2.4 V as d1 and d2 charge and the
+second stage then pulls them down, so the check now takes their peak over
+the first ns (2.45 to 2.59 V at the four corners).
+
 9. Rows not met
 ===============
 
 Every row of the specification is met at every corner and over mismatch in
-this revision, and so is the model's agreement (row model_gain). The
-stretch row iip3 is not met, and the pending file holds one planted case
-that misses.
+this revision, and so are the model's agreement (row model_gain) and the
+project's rows. The stretch row iip3 is not met, and the pending file is
+empty.
 
 iip3 (stretch row, not met)
-  The model's intercept is -6.1 dBm at tt and -8.2 dBm at ss_hot, against
-  at least +5 dBm (section 5.3). It follows from the transistors' third
-  harmonic, 57 dB under the fundamental at -30 dBm at tt, which the op-amp's
-  output stage sets. The row gates nothing, and no attempt to raise the
-  intercept has been made.
+  The model's intercept is -6.42 dBm at tt and -9.56 dBm at ss_hot, against at least
+  +5 dBm (section 5.3). It follows from the transistors' third harmonic,
+  which the op-amp's output stage sets. The row gates nothing, and the
+  attempts to raise the intercept belong to later work.
 
-Planted fault quad_switch_to_wrong_half (listed miss)
+Planted fault quad_switch_to_wrong_half (caught)
   The fault moves M2 to the x_n rail in the sheet and the layout alike.
   With the bias current steered through the quad, the miswired circuit
-  still gives 20.77 dB at tt at codes -63 and +63, over the 20 dB
-  of row gain_tt, so the fault is not caught. It stays in the configuration
-  as a listed miss. A design change that made it visible would weaken the
-  circuit, so none is made.
+  still gives about 21 dB at tt, over the 20 dB of row gain_tt. Row
+  gain_typical holds the gain at tt at all three codes to the datasheet's
+  24 dB minimum, chosen from the spread (the lowest of the four corners is
+  about 25 dB and the codes at tt spread by 0.8 dB), and it catches the
+  fault at 21.08 dB.
 
 dac_step (met)
   The attempts are in section 2.4. The first run of 16 units missed on the

@@ -258,3 +258,89 @@ The table below lists the findings of the second round in the same form.
      - Budget corrected to 130 CPU minutes.
      - Whole-run time recorded in the README: 230 CPU minutes, so the
        corrected budget is exceeded (see R8). Open.
+
+4. Third round
+==============
+
+The third round read the signed-off second revision and the plan's third
+revision. The table below lists its findings in the same form. R25, R26,
+R27, R29 and R30 belong to the power-down, linearity and layout work that
+follows, and nothing covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The trim testbench read each offset 200 ns after the start while the
+       x nodes' common mode still settled through RF into 2 x 100 pF (0.35
+       mV of error at tt and 1.39 mV at ss_cold at code +63).
+     - serious
+     - One 50 pF C_X across the op-amp inputs with R_X on each side. The
+       residue it left (0.09 mV at tt) came from a 5 MHz ring of the loads'
+       common-mode loop and from the gates' DC settling after the LO
+       starts; CZ across RL damps the first, and R1 and R_REF halved speed
+       up the second.
+     - Rows trim_settling and trim_4sigma_settling (trim testbenches at every
+       corner and sample); the 2 us check of ``make settle-check``,
+       recorded in the design notes.
+   * - R22
+     - A quad with one switch on the wrong half gave 20.77 dB at tt, over
+       the 20 dB row, so the planted fault was missed.
+     - serious
+     - Row gain_typical holds the gain at tt, at codes -63, 0 and +63, to
+       the datasheet's minimum of 24 dB.
+     - Planted fault quad_switch_to_wrong_half, aimed at gain_typical.
+   * - R23
+     - The trim DAC's sheet was written by a committed generator.
+     - moderate
+     - The sheet is drawn in xschem with one vector instance for each group
+       of equal units; the generator is deleted.
+     - ``make netlists`` (the same 104 devices) and the LVS of fm_rfcore.
+   * - R24
+     - The whole run took 38.6 minutes on 8 cores, and each extracted
+       finger was one instance.
+     - serious
+     - fm_rfcore is simulated from its extraction with parallel fingers
+       merged (m and mult, so the kit's mismatch term is kept), and the
+       trim transients are fitted rather than waited out.
+     - Whole-run time and the per-testbench times at tt in the README.
+   * - R25
+     - In-band IIP3 is -6.1 to -8.2 dBm on the model, and a floor sits
+       under the transistor two-tone.
+     - serious
+     - Later work.
+     - None yet.
+   * - R26
+     - Probes of device internals fail once fm_opamp is extracted.
+     - serious
+     - Later work.
+     - None yet.
+   * - R27
+     - The macro's LVS would meet fm_core's ideal wire loads.
+     - serious
+     - Later work.
+     - None yet.
+   * - R28
+     - A drift between two adjacent windows understates the residue by the
+       time constant over the window.
+     - serious
+     - The trim testbench fits one exponential to 10 ns window means from
+       100 ns and prints each reading's extrapolated residue.
+     - Rows trim_settling and trim_4sigma_settling; ``tests/test_settle.py``
+       (known exponentials, both signs, a ringing and a short record).
+   * - R29
+     - The DAC mirror's gate takes 3 to 5 us to recharge after power-down.
+     - serious
+     - Later work.
+     - None yet.
+   * - R30
+     - A drawn op-amp extracted finger by finger would double the run.
+     - serious
+     - Later work.
+     - None yet.

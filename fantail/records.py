@@ -113,18 +113,24 @@ def shift_table_from_log(path):
     return _table(table)
 
 
-def trim_offsets_mv(folder, t_start, t_stop):
-    """{code: mV} mean differential IF of every trim_<code> waveform in folder."""
+def trim_offsets_mv(folder, window):
+    """{code: mV} last-window mean of every trim_<code> record in folder.
+
+    Each record holds the running integral of the differential IF at the
+    window edges, as the trim testbench writes it.
+    """
     folder = Path(folder)
     offsets = {}
     for path in sorted(folder.iterdir()) if folder.is_dir() else ():
         match = OFFSET.match(path.name)
         if not match:
             continue
-        wave = read_wrdata(path, ("time", "v(if_p)", "v(if_n)"))
-        offsets[int(match.group(1))] = 1e3 * window_mean(
-            wave["time"], wave["v(if_p)"] - wave["v(if_n)"], t_start, t_stop)
+        record = read_wrdata(path, ("edges", "charge"))
+        edges, charge = record["edges"], record["charge"]
+        if len(edges) < 2 or abs(edges[-1] - edges[-2] - window) > 1e-3 * window:
+            raise MeasurementError(f"{path}: the last window is not {window} s wide")
+        offsets[int(match.group(1))] = 1e3 * (charge[-1] - charge[-2]) / (edges[-1] - edges[-2])
     if not offsets:
-        raise MeasurementError(f"{folder}: no trim waveforms")
+        raise MeasurementError(f"{folder}: no trim records")
     return offsets
 

@@ -133,42 +133,52 @@ def test_shift_table_missing(tmp_path):
         shift_table_from_log(tmp_path / "trim.log")
 
 
-# ----------------------------------------------------------------- trim waveforms
-def write_if(path, offset_mv, f_lo=1.5e9, t_stop=215e-9):
-    t = np.arange(0, t_stop, 10e-12)
-    ripple = 0.02 * np.sin(2 * math.pi * f_lo * t)
-    half = offset_mv * 1e-3 / 2
-    rows = ["time v(if_p) v(if_n) v(vcm)"] + [
-        f"{a:.12e} {b:.12e} {c:.12e} 0.6" for a, b, c in
-        zip(t, 0.6 + half + ripple, 0.6 - half + ripple * 0.5)]
+# ----------------------------------------------------------------- trim records
+WINDOW = 10e-9
+
+
+def write_record(path, offset_mv, tail_mv=0.5, tau=100e-9, stop=500e-9):
+    """Running integral of offset + tail exp(-t / tau) at 10 ns edges from 100 ns."""
+    edges = np.arange(100e-9, stop + WINDOW / 2, WINDOW)
+    charge = 1e-3 * (offset_mv * (edges - edges[0])
+                     + tail_mv * tau * (np.exp(-edges[0] / tau) - np.exp(-edges / tau)))
+    rows = ["edges charge level_p level_n level_cm"] + [
+        f"{a:.12e} {b:.12e} 0.6 0.6 0.6" for a, b in zip(edges, charge)]
     path.write_text("\n".join(rows) + "\n")
 
 
+def last_window_mv(offset_mv, tail_mv=0.5, tau=100e-9, stop=500e-9):
+    start = stop - WINDOW
+    return offset_mv + tail_mv * tau / WINDOW * (math.exp(-start / tau) - math.exp(-stop / tau))
+
+
 def test_trim_offsets_known(tmp_path):
-    write_if(tmp_path / "trim_-4", 1.5)
-    write_if(tmp_path / "trim_0", -2.25)
-    (tmp_path / "trim.sp").write_text("* not a waveform\n")
-    offsets = trim_offsets_mv(tmp_path, 200e-9, 200e-9 + 20 / 1.5e9)
+    write_record(tmp_path / "trim_-4", 1.5)
+    write_record(tmp_path / "trim_0", -2.25, tail_mv=-3.0)
+    (tmp_path / "trim.sp").write_text("* not a record\n")
+    (tmp_path / "trim_0_check").write_text("* not a reading\n")
+    offsets = trim_offsets_mv(tmp_path, WINDOW)
     assert sorted(offsets) == [-4, 0]
-    assert offsets[-4] == pytest.approx(1.5, abs=1e-6)
-    assert offsets[0] == pytest.approx(-2.25, abs=1e-6)
+    assert offsets[-4] == pytest.approx(last_window_mv(1.5), abs=1e-9)
+    assert offsets[0] == pytest.approx(last_window_mv(-2.25, tail_mv=-3.0), abs=1e-9)
+    assert abs(offsets[0] - (-2.25)) > 0.02
 
 
 def test_trim_offsets_garbled(tmp_path):
-    write_if(tmp_path / "trim_0", 1.0)
+    write_record(tmp_path / "trim_0", 1.0)
     text = (tmp_path / "trim_0").read_text().splitlines()
-    text[500] = text[500].replace("e-", "x-", 1)
+    text[20] = text[20].replace("e-", "x-", 1)
     (tmp_path / "trim_0").write_text("\n".join(text) + "\n")
     with pytest.raises(MeasurementError):
-        trim_offsets_mv(tmp_path, 200e-9, 200e-9 + 20 / 1.5e9)
+        trim_offsets_mv(tmp_path, WINDOW)
 
 
-def test_trim_offsets_short_or_missing(tmp_path):
+def test_trim_offsets_wrong_window_or_missing(tmp_path):
     with pytest.raises(MeasurementError):
-        trim_offsets_mv(tmp_path, 200e-9, 210e-9)
-    write_if(tmp_path / "trim_0", 1.0, t_stop=150e-9)
+        trim_offsets_mv(tmp_path, WINDOW)
+    write_record(tmp_path / "trim_0", 1.0)
     with pytest.raises(MeasurementError):
-        trim_offsets_mv(tmp_path, 200e-9, 210e-9)
+        trim_offsets_mv(tmp_path, 2 * WINDOW)
 
 
 # ----------------------------------------------------------------- loop phase

@@ -216,14 +216,14 @@ C {lab_pin.sym} 1000 330 0 1 {name=l30 lab=vss}
 T {1.11 V} 460 30 0 0 0.2 0.2 {layer=8}
 T {0.462 V} 420 250 0 0 0.2 0.2 {layer=8}
 T {0.462 V} 1010 250 0 0 0.2 0.2 {layer=8}
-T {0.748 V} 460 190 0 0 0.2 0.2 {layer=8}
-T {0.748 V} 1050 190 0 0 0.2 0.2 {layer=8}
-T {0.748 V} 445 430 0 0 0.2 0.2 {layer=8}
+T {0.724 V} 460 190 0 0 0.2 0.2 {layer=8}
+T {0.724 V} 1050 190 0 0 0.2 0.2 {layer=8}
+T {0.724 V} 445 430 0 0 0.2 0.2 {layer=8}
 T {229 uA} 525 140 0 0 0.2 0.2 {layer=8}
 T {229 uA} 645 140 0 0 0.2 0.2 {layer=8}
 T {229 uA} 925 140 0 0 0.2 0.2 {layer=8}
 T {229 uA} 1045 140 0 0 0.2 0.2 {layer=8}
-T {Vsd - Vdsat 0.277 V each} 680 40 0 0 0.2 0.2 {layer=8}
+T {Vsd - Vdsat 0.301 V each} 680 40 0 0 0.2 0.2 {layer=8}
 L 4 1280 -60 2060 -60 {dash=5}
 L 4 2060 -60 2060 460 {dash=5}
 L 4 2060 460 1280 460 {dash=5}
@@ -239,7 +239,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 330 0 0 {name=M6 W=122 L=0.5 nf=7 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 98 L 0.5, 498 uA at tt with no LO,} 1445 305 0 0 0.2 0.2 {}
+T {W 122 L 0.5, 450 uA at tt with no LO,} 1445 305 0 0 0.2 0.2 {}
 T {its gm sets the second pole} 1445 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 260 0 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 T {0.51 pF} 1545 235 0 0 0.2 0.2 {}
@@ -309,16 +309,16 @@ N 1820 360 1820 380 {}
 C {lab_pin.sym} 1820 380 0 1 {name=l43 lab=vss}
 N 1820 330 1840 330 {}
 C {lab_pin.sym} 1840 330 0 1 {name=l44 lab=vss}
-T {0.594 V} 1310 110 0 0 0.2 0.2 {layer=8}
+T {0.631 V} 1310 110 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 1610 210 0 0 0.2 0.2 {layer=8}
-T {0.748 V} 1300 430 0 0 0.2 0.2 {layer=8}
-T {554 uA} 1430 150 0 0 0.2 0.2 {layer=8}
-T {498 uA} 1373 255 0 0 0.2 0.2 {layer=8}
-T {0.594 V} 1710 110 0 0 0.2 0.2 {layer=8}
+T {0.724 V} 1300 430 0 0 0.2 0.2 {layer=8}
+T {505 uA} 1430 150 0 0 0.2 0.2 {layer=8}
+T {450 uA} 1373 255 0 0 0.2 0.2 {layer=8}
+T {0.631 V} 1710 110 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 2010 210 0 0 0.2 0.2 {layer=8}
-T {0.748 V} 1700 430 0 0 0.2 0.2 {layer=8}
-T {554 uA} 1830 150 0 0 0.2 0.2 {layer=8}
-T {498 uA} 1773 255 0 0 0.2 0.2 {layer=8}
+T {0.724 V} 1700 430 0 0 0.2 0.2 {layer=8}
+T {505 uA} 1830 150 0 0 0.2 0.2 {layer=8}
+T {450 uA} 1773 255 0 0 0.2 0.2 {layer=8}
 L 4 2100 -60 2520 -60 {dash=5}
 L 4 2520 -60 2520 460 {dash=5}
 L 4 2520 460 2100 460 {dash=5}
@@ -456,7 +456,7 @@ T {0.597 V} 970 830 0 0 0.2 0.2 {layer=8}
 T {1.32 V} 1050 835 0 0 0.2 0.2 {layer=8}
 T {0.600 V} 1105 910 0 0 0.2 0.2 {layer=8}
 T {0.871 V} 885 990 0 0 0.2 0.2 {layer=8}
-T {0.594 V} 1490 1010 0 0 0.2 0.2 {layer=8}
+T {0.631 V} 1490 1010 0 0 0.2 0.2 {layer=8}
 T {13.0 uA} 1005 940 0 0 0.2 0.2 {layer=8}
 T {12.8 uA} 1225 940 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 1310 1120 0 0 0.2 0.2 {layer=8}

@@ -21,7 +21,6 @@ from fantail.trim import CODES, choose_code, evaluate, side_codes
 
 LIMIT_MV = 3.0
 SAMPLES  = 8
-T_STOP   = trim_bench.T_SETTLE + trim_bench.PERIODS / trim_bench.F_LO
 
 
 class Replay:
@@ -55,7 +54,7 @@ def sample(folder):
     """Shift table, measured offsets, both fits and the chosen code of one sample."""
     printed = printed_figures(folder / "command.log")
     table = shift_table_from_log(folder / "trim.log")
-    bench = Replay(table, trim_offsets_mv(folder, trim_bench.T_SETTLE, T_STOP))
+    bench = Replay(table, trim_offsets_mv(folder, trim_bench.WINDOW))
     _, full, code, after, _ = trim_bench.trim_search(bench)
     side = side_codes(choose_code(full, table)[0])
     local = trim_bench.fit_at(bench, table, side) if side else None

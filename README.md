@@ -22,21 +22,20 @@ gates, so no DC servo sits in the IF path.
 
 A DC bias current flows through the quad (RB of 10 kohm from each RF node
 to vss), and the gate shift steers it, so the trim moves the output offset
-by about 36 mV each way at every corner. The DAC's LSB current follows the
+by 32 to 35 mV each way over the corners. The DAC's LSB current follows the
 overdrive of a replica switch, so the reach tracks the quad over the
-corners. The op-amp has an error-amplifier CMFB. The quad, the gate bias
-network and the DAC are drawn as one Magic cell, fm_rfcore, which every
-testbench simulates from its extracted layout. A Verilog-A model
-(`model/fantail_mixer.va`) is fitted at each corner from that corner's
-transistor runs and agrees with the transistor gain within 0.02 dB.
+corners. The op-amp has an error-amplifier CMFB, and its input capacitor
+C_X (50 pF) sits across the inputs. The quad, the gate bias network and
+the DAC are drawn as one Magic cell, fm_rfcore, which every testbench
+simulates from its extracted layout with parallel fingers merged. A
+Verilog-A model (`model/fantail_mixer.va`) is fitted at each corner from
+that corner's transistor runs.
 
 Every row of the specification is met at every corner and over mismatch,
-including the model's agreement. The stretch row iip3 is not met: the
-model's intercept is about -6 dBm against +5 dBm. The trim testbench reads
-its offsets before the IF has fully settled, by up to 1.3 mV at the end
-codes, and this error is listed. Every unmet row, missed planted case and
-known testbench error is listed, with its figure and reason, in
-`signoff/pending`, which CI prints.
+including the model's agreement, and every trim reading is proven settled
+to within 0.05 mV by an exponential fit of its window means. The stretch
+row iip3 is not met. Every unmet row and missed planted case is listed,
+with its figure and reason, in `signoff/pending`, which CI prints.
 
 The IP has no logic. The trim code is set at the pins, and the code of a
 part is found by the trim testbench's search. No OpenROAD flow, logic
@@ -49,65 +48,64 @@ measurements that chose the design, with every design failure, are in
 ## 2. Results
 
 The figures below come from the `signoff run signoff/fantail.toml` that
-`.ci/run` made on a clean clone of revision 8a75980 with an empty HOME
-(38.5 minutes of wall time for the whole of CI on 8 cores); the commits
-after it change only documents and figures. The drawn core (fm_rfcore) is
-extracted and the op-amp and feedback network are schematics with
-estimated wire loads, so the source of every transistor figure is
-"extracted core" although signoff prints "schematic" for a mixed netlist.
-The rows model_gain and iip3 come from the model, fitted at each corner in
-the same run. The table gives the limit, the typical figure (tt), and the
-worst figure with its corner.
+`.ci/run` made on a clean clone of revision d4b9849 with an empty HOME; the
+commits after it change only documents and figures. The drawn core
+(fm_rfcore) is simulated from its extraction with parallel fingers merged,
+and the op-amp and feedback network are schematics with estimated wire
+loads, so the source of every transistor figure is "extracted core"
+although signoff prints "schematic" for a mixed netlist. The rows
+model_gain and iip3 come from the model, fitted at each corner in the same
+run. The table gives the limit, the typical figure (tt, over codes or
+samples where the row has several), and the worst figure with its corner.
 
 | Row | Limit | Typical (tt) | Worst | Corner |
 |---|---|---|---|---|
-| gain_tt | at least 20 dB | 26.37 dB | 26.37 dB | tt, code +63 |
-| gain | at least 20 dB | 26.37 dB | 24.94 dB | ff_hot |
-| offset (after trim, 8 samples) | within +-3 mV | -0.37 to 0.30 mV | -0.375 mV | ff_hot sample 5 |
-| offset_before_sigma (reported) | none | 5.09 mV | 5.48 mV | ss_hot |
-| dac_step | at most 1 mV | 0.778 mV | 0.869 mV | ss_cold sample 7 |
-| dac_span (sigma of before/span) | at most 0.25 | 0.143 | 0.149 | ss_hot |
-| noise (.noise estimate) | at most 12 nV/rtHz | 6.02 nV/rtHz | 6.98 nV/rtHz | ff_hot |
-| pm_dm (running loop and no LO) | at least 55 deg | 70.7 deg | 70.7 deg | tt |
-| pm_cm | at least 45 deg | 62.5 deg | 61.5 deg | ff_hot |
-| startup | at most 30 mV | 2.88 mV | 4.56 mV | ss_cold |
-| power | at most 5 mW | 3.25 mW | 3.25 mW | tt |
-| model_gain (model against transistors) | at most 1 dB | 0.0098 dB | 0.012 dB | ff_hot |
-| iip3 (stretch, model) | at least +5 dBm | -6.09 dBm | -8.15 dBm, not met | ss_hot |
-| if_rolloff (project row) | at most 3 dB | 1.67 dB | 2.84 dB | ss_hot |
-| loop_op_cm (project row) | at most 30 mV | 2.89 mV | 4.63 mV | ss_cold |
-| pair_headroom (project row) | at least 0.1 V | 0.280 V | 0.151 V | ff_hot |
+| gain_tt | at least 20 dB | 26.85 to 27.65 dB | 26.85 dB | tt |
+| gain | at least 20 dB | 26.85 to 27.65 dB | 25.45 dB | ff_hot |
+| offset (after trim, 8 samples) | within +-3 mV | -0.345 to 0.295 mV | -0.345 mV | tt sample 7 |
+| offset_before_sigma (reported) | none | 5.58 mV | 6.10 mV | ss_hot |
+| dac_step | at most 1 mV | 0.631 to 0.700 mV | 0.767 mV | ss_cold sample 6 |
+| dac_span (sigma of before/span) | at most 0.25 | 0.176 | 0.184 | ss_hot |
+| noise (.noise estimate) | at most 12 nV/rtHz | 5.90 to 6.18 nV/rtHz | 7.18 nV/rtHz | ff_hot |
+| pm_dm (running loop and no LO) | at least 55 deg | 78.5 deg | 68.0 deg | ss_cold |
+| pm_cm | at least 45 deg | 54.6 deg | 52.7 deg | ss_cold |
+| startup | at most 30 mV | 2.47 mV | 4.19 mV | ss_cold |
+| power | at most 5 mW | 3.61 mW | 3.61 mW | tt |
+| model_gain (model against transistors) | at most 1 dB | 0.0115 dB | 0.0218 dB | ss_hot |
+| iip3 (stretch, model) | at least +5 dBm | -6.42 dBm | -9.56 dBm, not met | ss_hot |
+| if_rolloff (project row) | at most 3 dB | 0.774 dB | 1.59 dB | ss_hot |
+| gain_typical (project row) | at least 24 dB | 26.85 to 27.65 dB | 26.85 dB | tt |
+| loop_op_cm (project row) | at most 30 mV | 2.50 mV | 4.31 mV | ss_cold |
+| pair_headroom (project row) | at least 0.1 V | 0.304 V | 0.178 V | ff_hot |
 | tail_headroom (project row) | at least 0.1 V | 0.506 V | 0.277 V | ss_cold |
-| trim_4sigma (project row) | within +-3 mV | -0.132 to 0.119 mV | 0.156 mV | ss_cold |
-| dac_dnl (project row, matched) | at most 0.3 LSB | 0.0049 LSB | 0.0057 LSB | ff_hot |
-| span_mean (project row) | mean +- 3 sigma within +-0.75 | 0.466 | 0.482 | ss_hot |
+| trim_4sigma (project row) | within +-3 mV | -0.005 mV | -0.193 mV | ff_hot |
+| dac_dnl (project row, matched) | at most 0.3 LSB | 0.0043 LSB | 0.0048 LSB | ff_hot |
+| span_mean (project row) | mean +- 3 sigma within +-0.75 | -0.48 to 0.57 | 0.600 | ss_hot |
+| trim_settling (project row) | within +-0.05 mV | -0.005 to 0.006 mV | 0.0085 mV | ss_cold sample 3 |
+| trim_4sigma_settling (project row) | within +-0.05 mV | -0.005 to 0.005 mV | 0.0099 mV | ss_cold |
 | gate_swing (fm_rfcore configuration) | at least 0.45 V | 0.457 V | 0.452 V | ff_hot |
 
-The trim offsets are read 200 ns after the start of each transient, while
-the IF still settles with a time constant of about 300 ns. In the
-four-sigma case at ss_cold the chosen code settles at 1.5 mV, against
-about 0.2 mV read at 200 ns (design notes, section 8.3). Every offset row
-keeps its limit with that error, which stands in the pending list.
+Every trim reading is the last 10 ns of a 500 ns transient, and its
+residue from an exponential fit of the window means is printed and held to
+0.05 mV. Once, outside CI, the readings of two samples at each corner and
+of the four-sigma case at ss_cold were compared with the same codes run
+for 2 us, and agreed within 0.006 mV (design notes, section 2.5).
 
-The planted fault dac_msb_high (MSB units 5% wide in sheet and layout) was
-caught by dac_dnl, feedback_cap_doubled (both feedback capacitors entered
-with MF=2, which moves the model's IF pole from 13.9 to 6.9 MHz at tt) by
+The planted faults were all caught: quad_switch_to_wrong_half (M2 on the
+x_n rail, 21.1 dB at tt) by gain_typical, dac_msb_high (MSB units 5% wide)
+by dac_dnl, feedback_cap_doubled (both CF entered with MF=2) by
 if_rolloff, and the layout fault r2_to_wrong_half of fm_rfcore by its LVS.
-The planted fault quad_switch_to_wrong_half was not caught: the miswired
-quad still gives 20.77 dB at tt, and it stands in the pending list as a
-listed miss.
 
 The figure below shows the offset before and after trim over the eight
-mismatch samples of each corner, from the same run (`make plots`). The
-datasheet has the other figures.
+mismatch samples of each corner, from the same run (`make plots`), with
+every reading fitted as settled. The datasheet has the other figures.
 
 ![Offset before and after trim](doc/figures/offset_trim.png)
 
-The trim's reach (35.9 mV each way at tt, the weakest corner), its end
-steps and the noise gain at the four corners, the model's fit and its long
-records, the check of the transient loop method against AC, and the
-crossing corners are recorded with their commands in the design notes
-(sections 2.3, 5, 6 and 7).
+The passive crossings (resistors and capacitors both high and both low at
+every transistor corner, temperature end and supply end), the trim's reach
+and end steps, the model's fit and the 2 us check are recorded with their
+commands in the design notes (sections 2, 5 and 7).
 
 ## 3. Ports
 
@@ -146,29 +144,43 @@ OpenVAF and the drawn core from its Tcl scripts (Magic), runs the Python
 tests, and runs `signoff run` on every configuration in `signoff/`. CI
 (`.ci/run`) installs what it needs and runs `make check`.
 
-`.ci/run` on a clean clone of revision 8a75980 with an empty HOME took
-38.5 minutes of wall time on 8 cores and 230 CPU minutes. The trim
-testbench now runs its transients with a 15 ps step in place of 10 ps and
-writes only the averaging window (design notes, section 8.3), which cut a
-sample from 262 s to 184 s at tt on one core. The model testbench (about
-5 minutes a corner) and the planted fault feedback_cap_doubled (the mixer
-testbench at four corners) add about as much as that saves, so the whole
-run still needs about 230 CPU minutes against the plan's budget of 130. On
-a 2-core machine CI would therefore take close to two hours, at the
-120-minute limit of CI (design review, rows R8 and R20). A whole
-`signoff run signoff/fantail.toml -j 2` of the previous revision on 2
-cores took 119.6 minutes. The benches at tt, one core each (`signoff sim
-signoff/fantail.toml BENCH --corner tt -j 1`), took: trim about 185 s a
-sample, noise 437 s, trim_4sigma 390 s, model about 300 s, mixer 260 s,
-loop 173 s, dac 27 s and startup 10 s.
+`.ci/run` on a clean clone of revision d4b9849 with an empty HOME took
+13.1 minutes of wall time on 8 cores and 73.5 CPU minutes (two other
+single-threaded simulations ran on the machine at the same time). The
+second revision's run took 38.5 minutes and 230 CPU minutes, so a 2-core
+machine should now finish CI in about 40 minutes.
+
+The drawn core is simulated from its extraction with parallel fingers
+merged (`layout/merge_fingers.py`, 198 MOS fingers in 31 lines, each with
+m and mult so the kit's mismatch term is kept), and each trim reading is a
+400 ns transient fitted for its residue. The table below gives the CPU
+time of each testbench at tt on one core (`signoff sim
+signoff/fantail.toml BENCH --corner tt -j 1`), before these changes
+(revision 655d3b4, one core each on a quiet machine) and after (this
+revision, one core each beside other runs on 8 cores).
+
+| Testbench | Before (CPU s) | After (CPU s) |
+|---|---|---|
+| trim, one sample | 130 | 64 |
+| trim_4sigma | 390 | 114 |
+| model | about 300 | 55 |
+| mixer | 190 | 52 |
+| noise | 437 | 93 |
+| loop | 173 | 41 |
+| dac | 27 | 17 |
+| startup | 10 | 4 |
+
+The before column takes the mixer and trim times from runs made for this
+table; the others are the README's figures of the previous revision.
 
 These targets run outside CI, and their results are in the design notes:
 
 | Target | What it runs |
 |---|---|
-| `make characterise` | trim reach, end steps and noise gain at the four corners, eight mismatch samples at tt (18 CPU minutes) |
+| `make characterise` | trim reach, end steps and noise gain at the four corners, eight mismatch samples at tt (20 CPU minutes) |
 | `make loop-check` | the loop testbench with the LO off, to check the transient loop method against AC |
-| `make crossings` | the shortest testbenches at the crossing corners (benches/crossings.toml) |
+| `make crossings` | the shortest testbenches at three crossing corners, and the mixer and loop testbenches with resistors and capacitors both high and both low at every transistor corner, temperature end and supply end (benches/crossings.toml) |
+| `make settle-check` | trim readings against the same codes run for 2 us, two samples at each corner of `SETTLE_CORNERS`, and the four-sigma case |
 | `make model-sweeps` | RF power, two-tone and IF sweeps of the model fitted in a sign-off run, at the four corners (about 1 CPU minute a corner) |
 | `make model-trim` | the trim search on the fitted model: 100 drawn parts a corner, and the transistor samples' offsets (seconds) |
 | `make plots` | the datasheet's figures from a sign-off run (`RUN=folder`), the IF figure after `make model-sweeps` on the same run |
