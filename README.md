@@ -145,10 +145,13 @@ tests, and runs `signoff run` on every configuration in `signoff/`. CI
 (`.ci/run`) installs what it needs and runs `make check`.
 
 `.ci/run` on a clean clone of revision d4b9849 with an empty HOME took
-13.1 minutes of wall time on 8 cores and 73.5 CPU minutes (two other
-single-threaded simulations ran on the machine at the same time). The
-second revision's run took 38.5 minutes and 230 CPU minutes, so a 2-core
-machine should now finish CI in about 40 minutes.
+13.1 minutes of wall time on 8 cores and 73.5 CPU minutes, and on a clean
+clone of revision 94d04ed (the same circuits and testbenches, with the
+figure scripts' record reader changed) 12.1 minutes and 77.9 CPU minutes,
+both SIGNOFF PASS. Two other single-threaded simulations ran on the
+machine during the first. The second revision's run took 38.5 minutes and
+230 CPU minutes, so a 2-core machine should now finish CI in about 40
+minutes.
 
 The drawn core is simulated from its extraction with parallel fingers
 merged (`layout/merge_fingers.py`, 198 MOS fingers in 31 lines, each with
