@@ -64,9 +64,9 @@ xtrim trim5 trim4 trim3 trim2 trim1 trim0 trim_sign trim_drive code=0
 * vz and iz carry the AC injections, bz and bi the transient tones; vs
 * senses the current that the op-amp delivers into the load side, vsi
 * the injected current.
-xopen sw_p sw_n lo_p lo_n if_p if_n x_p x_n vgate
-+     trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd 0 fm_core_open
-xamp  x_n x_p amp_p amp_n if_p if_n vcm ibias vdd 0 fm_opamp
+xopen sw_p sw_n lo_p lo_n if_p if_n x_p x_n vgate ibias
++     trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vdd 0 fm_core_open
+xamp  x_n x_p amp_p amp_n if_p if_n vcm ibias vdd vdd 0 fm_opamp
 vs_p  amp_p mid_p dc 0
 vs_n  amp_n mid_n dc 0
 vz_p  mid_p tone_p dc 0 ac 0

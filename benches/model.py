@@ -94,7 +94,7 @@ TRANSISTOR = """* Fantail mixer model fit, transistor runs
 .include {root}/benches/trim_drive.spice
 {sources}
 xdut rf_p rf_n lo_p lo_n if_p if_n vcm vgate ibias
-+    trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd 0 fantail_mixer
++    trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vdd 0 fantail_mixer
 .end
 """
 

@@ -4,17 +4,17 @@
 
 * ----------------------------------------------------------------- core
 .subckt fm_core rf_p rf_n lo_p lo_n if_p if_n vcm vgate ibias
-+ trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vss
-xopen  rf_p rf_n lo_p lo_n if_p if_n x_p x_n vgate
-+      trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vss fm_core_open
-xopamp x_n x_p if_p if_n if_p if_n vcm ibias vdd vss       fm_opamp
++ trim5 trim4 trim3 trim2 trim1 trim0 trim_sign enable vdd vss
+xopen  rf_p rf_n lo_p lo_n if_p if_n x_p x_n vgate ibias
++      trim5 trim4 trim3 trim2 trim1 trim0 trim_sign enable vdd vss fm_core_open
+xopamp x_n x_p if_p if_n if_p if_n vcm ibias enable vdd vss fm_opamp
 .ends fm_core
 
 * ----------------------------------------------------------------- core less its op-amp
 * The loop testbench breaks the op-amp outputs from this network, so it
 * holds everything but the op-amp.
-.subckt fm_core_open rf_p rf_n lo_p lo_n if_p if_n x_p x_n vgate
-+ trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vss
+.subckt fm_core_open rf_p rf_n lo_p lo_n if_p if_n x_p x_n vgate ibias
++ trim5 trim4 trim3 trim2 trim1 trim0 trim_sign enable vdd vss
 
 * ----------------------------------------------------------------- drawn core and feedback
 * fm_rfcore is extracted from its layout, wires between its leaves

@@ -13,13 +13,14 @@ C {ipin.sym} -560 -200 0 0 {name=p5 lab=sense_p}
 C {ipin.sym} -560 -160 0 0 {name=p6 lab=sense_n}
 C {ipin.sym} -560 -120 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -560 -80 0 0 {name=p8 lab=ibias}
-C {iopin.sym} -560 -40 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -560 0 0 0 {name=p10 lab=vss}
-T {The sense inputs are pins so that the loop testbench} -620 60 0 0 0.2 0.2 {}
-T {can break the CMFB loop at the outputs. fm_core ties} -620 80 0 0 0.2 0.2 {}
-T {them to the outputs.} -620 100 0 0 0.2 0.2 {}
-T {Operating point at tt with the LO off and code 0,} -620 140 0 0 0.2 0.2 {layer=8}
-T {from the schematic netlists (xschem/op_tt.py)} -620 160 0 0 0.2 0.2 {layer=8}
+C {ipin.sym} -560 -40 0 0 {name=p11 lab=enable}
+C {iopin.sym} -560 0 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -560 40 0 0 {name=p10 lab=vss}
+T {The sense inputs are pins so that the loop testbench} -620 80 0 0 0.2 0.2 {}
+T {can break the CMFB loop at the outputs. fm_core ties} -620 100 0 0 0.2 0.2 {}
+T {them to the outputs.} -620 120 0 0 0.2 0.2 {}
+T {Operating point at tt with the LO off and code 0,} -620 160 0 0 0.2 0.2 {layer=8}
+T {from the schematic netlists (xschem/op_tt.py)} -620 180 0 0 0.2 0.2 {layer=8}
 L 4 -300 -60 340 -60 {dash=5}
 L 4 340 -60 340 420 {dash=5}
 L 4 340 420 -300 420 {dash=5}
@@ -35,6 +36,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W 8 L 2, 20 uA into MB2} -15 275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 210 0 0 {name=MEB W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {W 4 L 0.15, cuts MB1 in power-down} -15 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 210 0 0 {name=l70 lab=enable}
+N -40 210 -20 210 {}
+C {lab_pin.sym} -20 210 0 1 {name=l71 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -60 60 0 0 {name=MB2 W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -60,7 +69,10 @@ N -100 300 -100 240 {}
 N -240 240 -180 240 {}
 N -180 240 -100 240 {}
 C {lab_pin.sym} -240 240 0 0 {name=l1 lab=ibias}
-N -40 270 -40 160 {}
+N -40 270 -40 255 {}
+N -40 255 -40 240 {}
+C {lab_pin.sym} -40 255 0 0 {name=l72 lab=mb1_d}
+N -40 180 -40 160 {}
 N -40 90 -40 160 {}
 N -80 60 -100 60 {}
 N -100 60 -100 160 {}
@@ -461,3 +473,86 @@ T {13.0 uA} 1005 940 0 0 0.2 0.2 {layer=8}
 T {12.8 uA} 1225 940 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 1310 1120 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 1490 1120 0 0 0.2 0.2 {layer=8}
+L 4 2600 -60 3300 -60 {dash=5}
+L 4 3300 -60 3300 460 {dash=5}
+L 4 3300 460 2600 460 {dash=5}
+L 4 2600 460 2600 -60 {dash=5}
+T {Power-down} 2610 -50 0 0 0.4 0.4 {}
+T {enable low: pbias and pgate to vdd turn off every bias branch,} 2610 -20 0 0 0.2 0.2 {}
+T {MEB opens MB1, and the outputs are held at vss} 2610 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 100 0 0 {name=MPB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 2720 70 2720 50 {}
+C {lab_pin.sym} 2720 50 0 1 {name=lpd1 lab=vdd}
+N 2720 100 2740 100 {}
+C {lab_pin.sym} 2740 100 0 1 {name=lpd2 lab=vdd}
+N 2720 130 2720 160 {}
+C {lab_pin.sym} 2720 160 0 1 {name=lpd3 lab=pbias}
+C {lab_pin.sym} 2680 100 0 0 {name=lpd4 lab=enable}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 100 0 0 {name=MPG W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 2900 70 2900 50 {}
+C {lab_pin.sym} 2900 50 0 1 {name=lpd5 lab=vdd}
+N 2900 100 2920 100 {}
+C {lab_pin.sym} 2920 100 0 1 {name=lpd6 lab=vdd}
+N 2900 130 2900 160 {}
+C {lab_pin.sym} 2900 160 0 1 {name=lpd7 lab=pgate}
+C {lab_pin.sym} 2860 100 0 0 {name=lpd8 lab=enable}
+T {W 1 L 0.15, pull-ups,} 2625 185 0 0 0.2 0.2 {}
+T {off in operation} 2625 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 330 0 0 {name=MPD1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 2720 300 2720 270 {}
+C {lab_pin.sym} 2720 270 0 1 {name=lpd9 lab=outp}
+N 2720 330 2740 330 {}
+C {lab_pin.sym} 2740 330 0 1 {name=lpd10 lab=vss}
+N 2720 360 2720 380 {}
+C {lab_pin.sym} 2720 380 0 1 {name=lpd11 lab=vss}
+C {lab_pin.sym} 2680 330 0 0 {name=lpd12 lab=enable_n}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 330 0 0 {name=MPD2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 2900 300 2900 270 {}
+C {lab_pin.sym} 2900 270 0 1 {name=lpd13 lab=outn}
+N 2900 330 2920 330 {}
+C {lab_pin.sym} 2920 330 0 1 {name=lpd14 lab=vss}
+N 2900 360 2900 380 {}
+C {lab_pin.sym} 2900 380 0 1 {name=lpd15 lab=vss}
+C {lab_pin.sym} 2860 330 0 0 {name=lpd16 lab=enable_n}
+T {W 1 L 0.15, outputs to vss} 2625 405 0 0 0.2 0.2 {}
+T {in power-down} 2625 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 100 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 330 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 3120 70 3120 50 {}
+C {lab_pin.sym} 3120 50 0 1 {name=lpd17 lab=vdd}
+N 3120 100 3140 100 {}
+C {lab_pin.sym} 3140 100 0 1 {name=lpd18 lab=vdd}
+N 3120 360 3120 380 {}
+C {lab_pin.sym} 3120 380 0 1 {name=lpd19 lab=vss}
+N 3120 330 3140 330 {}
+C {lab_pin.sym} 3140 330 0 1 {name=lpd20 lab=vss}
+N 3120 130 3120 215 {}
+N 3120 215 3120 300 {}
+N 3120 215 3180 215 {}
+C {lab_pin.sym} 3180 215 0 1 {name=lpd21 lab=enable_n}
+N 3080 100 3060 100 {}
+N 3060 100 3060 215 {}
+N 3060 215 3060 330 {}
+N 3060 330 3080 330 {}
+N 3060 215 3040 215 {}
+C {lab_pin.sym} 3040 215 0 0 {name=lpd22 lab=enable}
+T {Inverter, P W 1 / N W 0.42,} 3040 405 0 0 0.2 0.2 {}
+T {L 0.15, no static current} 3040 425 0 0 0.2 0.2 {}

@@ -78,7 +78,7 @@ rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 {trim}
 xdut rf_p rf_n lo_p lo_n if_p if_n vcm vgate ibias
-+    trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd 0 fantail_mixer
++    trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vdd 0 fantail_mixer
 
 .control
 set num_threads = 1
