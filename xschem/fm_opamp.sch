@@ -26,16 +26,17 @@ L 4 340 -60 340 420 {dash=5}
 L 4 340 420 -300 420 {dash=5}
 L 4 -300 420 -300 -60 {dash=5}
 T {Bias} -290 -50 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 300 0 0 {name=MB0 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -200 300 0 0 {name=MB0 W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 4 L 2, 10 uA reference diode} -155 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -60 300 0 0 {name=MB1 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 16 L 8, 10 uA reference diode, the loads' L} -155 275 0 0 0.2 0.2 {}
+T {and current density, so it holds lgate} -155 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 300 0 0 {name=MB1 W=32 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 8 L 2, 20 uA into MB2} -15 275 0 0 0.2 0.2 {}
+T {W 32 L 8, 20 uA into MB2} -15 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -60 210 0 0 {name=MEB W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,8 +174,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {M3, M4: W 750 L 8, long strongly inverted loads; d1 low enough for pair headroom at fs and ff, hot, 1.71 V} 410 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=RL1 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 820 260 0 0 {name=RL2 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
-T {RL1, RL2: 50 k, first-stage} 680 300 0 0 0.2 0.2 {}
-T {common-mode sense} 680 320 0 0 0.2 0.2 {}
+T {RL1, RL2: 50 k, first-stage} 680 340 0 0 0.2 0.2 {}
+T {common-mode sense} 680 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 330 0 0 {name=CZ1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 330 0 0 {name=CZ2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 660 180 660 300 {}
@@ -205,12 +206,12 @@ N 520 330 500 330 {}
 N 500 330 500 420 {}
 N 940 330 920 330 {}
 N 920 330 920 420 {}
-N 720 290 720 420 {}
-N 820 290 820 420 {}
+N 720 290 720 310 {}
+C {lab_pin.sym} 720 310 0 0 {name=l73 lab=lsw1}
+N 820 290 820 310 {}
+C {lab_pin.sym} 820 310 0 1 {name=l74 lab=lsw2}
 N 500 420 660 420 {}
-N 660 420 720 420 {}
-N 720 420 820 420 {}
-N 820 420 850 420 {}
+N 660 420 850 420 {}
 N 850 420 920 420 {}
 C {lab_pin.sym} 500 420 0 0 {name=l24 lab=lgate}
 N 700 260 680 260 {}
@@ -336,10 +337,10 @@ L 4 2520 -60 2520 460 {dash=5}
 L 4 2520 460 2100 460 {dash=5}
 L 4 2100 460 2100 -60 {dash=5}
 T {Start-up} 2110 -50 0 0 0.4 0.4 {}
-T {M10, M11: W 4 L 2, 10 uA always-on} 2110 -20 0 0 0.2 0.2 {}
+T {M10, M11: W 16 L 8, 10 uA always-on} 2110 -20 0 0 0.2 0.2 {}
 T {pull-downs, pull the outputs out} 2110 0 0 0 0.2 0.2 {}
 T {of the all-high state} 2110 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 330 0 0 {name=M10 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2200 330 0 0 {name=M10 W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -351,7 +352,7 @@ N 2220 360 2220 380 {}
 C {lab_pin.sym} 2220 380 0 1 {name=l47 lab=vss}
 N 2220 330 2240 330 {}
 C {lab_pin.sym} 2240 330 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=M11 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=M11 W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -439,7 +440,8 @@ N 1160 1060 1160 980 {}
 N 940 980 1000 980 {}
 N 1000 980 1160 980 {}
 C {lab_pin.sym} 940 980 0 0 {name=l62 lab=cfb}
-N 1220 930 1220 1000 {}
+N 1220 930 1220 960 {}
+C {lab_pin.sym} 1220 960 0 1 {name=l75 lab=cmfb_d}
 N 1220 1000 1220 1030 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1060 0 0 {name=CM1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1060 0 0 {name=CM2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -556,3 +558,55 @@ N 3060 215 3040 215 {}
 C {lab_pin.sym} 3040 215 0 0 {name=lpd22 lab=enable}
 T {Inverter, P W 1 / N W 0.42,} 3040 405 0 0 0.2 0.2 {}
 T {L 0.15, no static current} 3040 425 0 0 0.2 0.2 {}
+L 4 2600 460 2600 860 {dash=5}
+L 4 2600 860 3300 860 {dash=5}
+L 4 3300 860 3300 460 {dash=5}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 660 0 0 {name=MLS1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 2720 630 2720 610 {}
+C {lab_pin.sym} 2720 610 0 1 {name=lpd101 lab=lsw1}
+N 2720 690 2720 710 {}
+C {lab_pin.sym} 2720 710 0 1 {name=lpd102 lab=lgate}
+N 2720 660 2740 660 {}
+C {lab_pin.sym} 2740 660 0 1 {name=lpd103 lab=vss}
+C {lab_pin.sym} 2680 660 0 0 {name=lpd104 lab=enable}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 660 0 0 {name=MLS2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 2880 630 2880 610 {}
+C {lab_pin.sym} 2880 610 0 1 {name=lpd105 lab=lsw2}
+N 2880 690 2880 710 {}
+C {lab_pin.sym} 2880 710 0 1 {name=lpd106 lab=lgate}
+N 2880 660 2900 660 {}
+C {lab_pin.sym} 2900 660 0 1 {name=lpd107 lab=vss}
+C {lab_pin.sym} 2840 660 0 0 {name=lpd108 lab=enable}
+C {sky130_fd_pr/nfet_01v8.sym} 3020 660 0 0 {name=MLH W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 3040 630 3040 610 {}
+C {lab_pin.sym} 3040 610 0 1 {name=lpd109 lab=lgate}
+N 3040 690 3040 710 {}
+C {lab_pin.sym} 3040 710 0 1 {name=lpd110 lab=ibias}
+N 3040 660 3060 660 {}
+C {lab_pin.sym} 3060 660 0 1 {name=lpd111 lab=vss}
+C {lab_pin.sym} 3000 660 0 0 {name=lpd112 lab=enable_n}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 660 0 0 {name=MCS W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 3200 630 3200 610 {}
+C {lab_pin.sym} 3200 610 0 1 {name=lpd113 lab=pgate}
+N 3200 690 3200 710 {}
+C {lab_pin.sym} 3200 710 0 1 {name=lpd114 lab=cmfb_d}
+N 3200 660 3220 660 {}
+C {lab_pin.sym} 3220 660 0 1 {name=lpd115 lab=vss}
+C {lab_pin.sym} 3160 660 0 0 {name=lpd116 lab=enable}
+T {MLS1, MLS2: W 1 L 0.15, open RL} 2610 740 0 0 0.2 0.2 {}
+T {so the held lgate draws nothing} 2610 760 0 0 0.2 0.2 {}
+T {MLH: W 1 L 0.15, holds lgate at the ibias diode's} 2610 790 0 0 0.2 0.2 {}
+T {level, whose current density matches the loads'} 2610 810 0 0 0.2 0.2 {}
+T {MCS: W 2 L 0.15, opens MC2 from the pulled-up pgate} 2610 830 0 0 0.2 0.2 {}
