@@ -13,6 +13,10 @@ vdd   vdd   0 {vdd}
 vcm   vcm   0 {vcm}
 vgate vgate 0 {vgate}
 
+* ----------------------------------------------------------------- bias pin into the op-amp's reference diode
+iib   vdd ibias 10u
+xmb0  ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * ----------------------------------------------------------------- LO, 0.5 V peak each side through 50 ohm
 vlop  los_p 0 sin(0 0.5 {flo})
 vlon  los_n 0 sin(0 -0.5 {flo})
@@ -35,8 +39,8 @@ rfb_n x_n vcm 3k
 xtrim trim5 trim4 trim3 trim2 trim1 trim0 trim_sign trim_drive code=0
 
 * ----------------------------------------------------------------- device under test
-xdut rf_p rf_n x_p x_n lo_p lo_n vgate trim5 trim4 trim3 trim2 trim1 trim0
-+    trim_sign vdd 0 fm_rfcore
+xdut rf_p rf_n x_p x_n lo_p lo_n vgate ibias trim5 trim4 trim3 trim2 trim1 trim0
++    trim_sign vdd vdd 0 fm_rfcore
 
 .control
 set num_threads = 1
@@ -44,14 +48,23 @@ option noinit
 save v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 tran 2p 20n 0 2p
 
-* 15 LO periods after 10 ns
+* 15 LO periods after 10 ns. Each figure is preset so that a failed
+* meas gives a negative swing instead of an old value.
+let g1_max = 0
 meas tran g1_max max v(xdut.g1) from=10n to=20n
+let g1_min = 10
 meas tran g1_min min v(xdut.g1) from=10n to=20n
+let g2_max = 0
 meas tran g2_max max v(xdut.g2) from=10n to=20n
+let g2_min = 10
 meas tran g2_min min v(xdut.g2) from=10n to=20n
+let g3_max = 0
 meas tran g3_max max v(xdut.g3) from=10n to=20n
+let g3_min = 10
 meas tran g3_min min v(xdut.g3) from=10n to=20n
+let g4_max = 0
 meas tran g4_max max v(xdut.g4) from=10n to=20n
+let g4_min = 10
 meas tran g4_min min v(xdut.g4) from=10n to=20n
 let g1_swing_v = (g1_max - g1_min) / 2
 let g2_swing_v = (g2_max - g2_min) / 2

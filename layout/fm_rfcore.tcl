@@ -59,7 +59,7 @@ foreach net {g1 g2 g3 g4} {
 }
 foreach net $bias_nets { set bias_port($net) [leaf_label fm_lo_bias $net] }
 foreach net {lo_p lo_n} { set lo_port($net) [leaf_label fm_lo_bias $net] }
-foreach net {hp hn vgate rref_a rref_b vss trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd} {
+foreach net {hp hn vgate rref_a rref_b vss ibias trim5 trim4 trim3 trim2 trim1 trim0 trim_sign enable vdd} {
     set dac_port($net) [leaf_label fm_trim_dac $net]
 }
 foreach net {rf_p rf_n x_p x_n vss} { set quad_port($net) [leaf_label fm_quad $net] }
@@ -152,7 +152,7 @@ foreach net {lo_p lo_n} {
     lassign $lo_port($net) x y
     pin $net m5 [expr {$bias_x + $x}] [expr {$bias_y + $y}] 0.8
 }
-foreach net {vgate trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vss} {
+foreach net {vgate ibias trim5 trim4 trim3 trim2 trim1 trim0 trim_sign enable vdd vss} {
     lassign $dac_port($net) x y
     pin $net m2 [expr {$dac_x + $x}] [expr {$dac_y + $y}] 0.15
 }

@@ -7,6 +7,7 @@ set unit_w        1
 set unit_l        20
 set unit_pitch    2.4
 set reference_units 19      ;# MR1 to MR19, the mirror's input
+set hold_units      4       ;# MD1 to MD4, the power-down hold
 set bit_units     {bit5 32 bit4 16 bit3 8 bit2 4 bit1 2 bit0 1}
 
 # ----------------------------------------------------------------- reference and switches
@@ -21,10 +22,16 @@ set pmos_row {
     {MP1c  pfet_01v8_lvt 16 4    rref_a  amp_out   vdd}
     {MP1d  pfet_01v8_lvt 16 4    rref_a  amp_out   vdd}
     {MP2   pfet_01v8_lvt 16 4    nbias   amp_out   vdd}
+    {MPU   pfet_01v8     1  0.5  amp_out enable    vdd}
     {MIP   pfet_01v8     1  0.15 sign_n  trim_sign vdd}
+    {MEP   pfet_01v8     1  0.15 enable_n enable   vdd}
+    {MGP1  pfet_01v8     1  0.15 nor_p   enable_n  vdd}
+    {MGP2  pfet_01v8     1  0.15 gate_p  trim_sign nor_p}
+    {MGN1  pfet_01v8     1  0.15 nor_n   enable_n  vdd}
+    {MGN2  pfet_01v8     1  0.15 gate_n  sign_n    nor_n}
 }
 set nmos_row {
-    {MT    nfet_01v8     1    20   tail    vdd       vss}
+    {MT    nfet_01v8     1    20   tail    enable    vss}
     {MA    nfet_01v8     8    4    amp_d   rref_a    tail}
     {MB    nfet_01v8     8    4    amp_out vgate     tail}
     {MREPa nfet_01v8     5    0.15 rref_b  rref_b    vss}
@@ -37,14 +44,23 @@ set nmos_row {
     {MS2   nfet_01v8     0.5  0.5  sum     trim2     bit2}
     {MS1   nfet_01v8     0.42 0.5  sum     trim1     bit1}
     {MS0   nfet_01v8     0.42 0.5  sum     trim0     bit0}
-    {MSP   nfet_01v8     2    0.5  hp      sign_n    sum}
-    {MSN   nfet_01v8     2    0.5  hn      trim_sign sum}
+    {MSP   nfet_01v8     2    0.5  hp      gate_p    sum}
+    {MSN   nfet_01v8     2    0.5  hn      gate_n    sum}
     {MIN   nfet_01v8     0.42 0.15 sign_n  trim_sign vss}
+    {MEN   nfet_01v8     0.42 0.15 enable_n enable   vss}
+    {MGP3  nfet_01v8     0.42 0.15 gate_p  trim_sign vss}
+    {MGP4  nfet_01v8     0.42 0.15 gate_p  enable_n  vss}
+    {MGN3  nfet_01v8     0.42 0.15 gate_n  sign_n    vss}
+    {MGN4  nfet_01v8     0.42 0.15 gate_n  enable_n  vss}
+    {MSD   nfet_01v8     1    0.5  nbias   enable    mirror}
+    {MH    nfet_01v8     1    0.5  ibias   enable_n  nbias}
+    {MXS   nfet_01v8     1    0.5  ibias   enable_n  hold}
 }
 
-# compensation capacitor CC, top plate on vdd
+# compensation capacitors, CC with its top plate on vdd and CK on enable_n
 set cc_w          30
-set cc_l          30
+set cc_l          15
+set cc_gap        3.0
 set device_gap    1.2
 set track_pitch   0.8
 
@@ -153,7 +169,7 @@ proc row_extent {row} {
 set channel(A) [lsort -unique [nets_of $pmos_row gate]]
 set channel(B) [lsort -unique [concat [nets_of $pmos_row diffusion] [nets_of $nmos_row gate]]]
 set channel(C) [lsort -unique [concat [nets_of $nmos_row diffusion] \
-    nbias bit5 bit4 bit3 bit2 bit1 bit0 amp_out vdd vss]]
+    nbias mirror hold bit5 bit4 bit3 bit2 bit1 bit0 amp_out enable_n vdd vss]]
 
 # A tap strip runs under each row, so every diffusion keeps within the
 # 15 um latch-up distance of a tap.
@@ -247,13 +263,13 @@ stub 1.35 [expr {$nmos_y - 4.0}] $track(C,vss)
 lappend reach(C,vss) 1.35
 
 # ----------------------------------------------------------------- unit array
-# Every unit sink and mirror input in one array of two columns, a dummy at
-# each end of a column. The codes are spread by error diffusion along the
+# Every unit sink, mirror input and hold diode in one array of two
+# columns, a dummy at each end of a column. The codes are spread by error diffusion along the
 # array so that every bit keeps its centroid near the middle; an odd count
 # leaves one more dummy at the top of the second column.
-set slots [expr {$reference_units + 63}]
+set slots [expr {$reference_units + $hold_units + 63}]
 set rows  [expr {($slots + 1) / 2}]
-set wants [concat nbias $reference_units $bit_units]
+set wants [concat mirror $reference_units hold $hold_units $bit_units]
 foreach {net count} $wants { set given($net) 0 }
 set assignment {}
 for {set slot 0} {$slot < $slots} {incr slot} {
@@ -275,7 +291,9 @@ proc slot_net {column row} {
     return [lindex $::assignment $slot]
 }
 
-set drain_nets {nbias bit0 bit1 bit2 bit3 bit4 bit5}
+# The mirror and hold drains lie left of the gate track and every bit
+# right of it, which the gate arms below rely on.
+set drain_nets {mirror hold nbias bit0 bit1 bit2 bit3 bit4 bit5}
 set shared 0
 foreach net [lsort -unique [concat $channel(A) $channel(B) $channel(C)]] {
     set seen 0
@@ -329,20 +347,23 @@ foreach column {1 2} cx [list $col1_x $col2_x] side {1 -1} orient {0 180} {
     lappend reach(C,vss) $rail_x
 }
 
-# Gate arms to the nbias track, on rows where the other column's unit at
-# the same height is a mirror input, so the arm and that unit's drain
-# stub are one net.
+# Gate arms to the nbias track, which carries no drain. An arm from
+# column 1 runs at the height of a column 2 unit, so that unit must drain
+# to a bit track right of nbias; an arm from column 2 runs at the height
+# of a column 1 unit, which must drain to a track left of it.
 set arm(1) ""
 set arm(2) ""
 for {set row 0} {$row < $rows - 1} {incr row} {
-    if {$arm(1) eq "" && [info exists bridged(1,$row)] && [slot_net 2 $row] eq "nbias"} {
+    if {$arm(1) eq "" && [info exists bridged(1,$row)] && [string match bit* [slot_net 2 $row]]} {
         set y [expr {[unit_y 1 $row] - $unit_pitch / 2.0}]
         rect m1 [expr {$col1_x + $pad - 0.2}] [expr {$y - 0.13}] [expr {$array_track(nbias) + 0.13}] [expr {$y + 0.13}]
+        via12 $array_track(nbias) $y
         set arm(1) $row
     }
-    if {$arm(2) eq "" && [info exists bridged(2,$row)] && [slot_net 1 [expr {$row + 1}]] eq "nbias"} {
+    if {$arm(2) eq "" && [info exists bridged(2,$row)] && [slot_net 1 [expr {$row + 1}]] in {mirror hold}} {
         set y [expr {[unit_y 2 $row] - $unit_pitch / 2.0}]
         rect m1 [expr {$array_track(nbias) - 0.13}] [expr {$y - 0.13}] [expr {$col2_x - $pad + 0.2}] [expr {$y + 0.13}]
+        via12 $array_track(nbias) $y
         set arm(2) $row
     }
 }
@@ -367,26 +388,29 @@ set ring_x1 [expr {$col2_x + $strip + 1.8}]
 box ${ring_x0}um ${array_bottom}um ${ring_x1}um [expr {$array_y + 1.6}]um
 sky130::subconn_guard_draw
 
-# ----------------------------------------------------------------- compensation capacitor
-# CC sits under channel C, left of the array. Its bottom plate rises on
-# metal 3 to amp_out; its top plate rises on metal 4 and steps down to
-# vdd beside the track, since Magic cannot stack via 2 and via 3.
+# ----------------------------------------------------------------- compensation capacitors
+# CC and CK sit side by side under channel C, left of the array. Each
+# bottom plate rises on metal 3 to amp_out; each top plate rises on metal 4
+# and steps down beside its track (vdd for CC, enable_n for CK), since
+# Magic cannot stack via 2 and via 3.
 set cc_half_x [expr {$cc_w / 2.0 + 0.93}]
 set cc_half_y [expr {$cc_l / 2.0 + 0.2}]
-set cc_x      [expr {3.0 + $cc_half_x}]
 set cc_y      [expr {$track(C,[lindex $channel(C) end]) - 3.0 - $cc_half_y}]
-place $cc_cell $cc_x $cc_y
-set x [expr {$cc_x - $cc_w / 2.0 + 2.0}]
-rect m3 [expr {$x - 0.3}] [expr {$cc_y + $cc_half_y - 0.5}] [expr {$x + 0.3}] [expr {$track(C,amp_out) + 0.19}]
-via2 $x $track(C,amp_out)
-lappend reach(C,amp_out) $x
-set x [expr {$cc_x + 2.0}]
-set y $track(C,vdd)
-rect m4 [expr {$x - 0.4}] [expr {$cc_y + $cc_l / 2.0 - 1.5}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-rect m3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 1.3}] [expr {$y + 0.25}]
-via2 [expr {$x + 1.0}] $y
-lappend reach(C,vdd) [expr {$x + 1.0}]
+foreach index {0 1} top {vdd enable_n} {
+    set cc_x [expr {3.0 + $cc_half_x + $index * (2 * $cc_half_x + $cc_gap)}]
+    place $cc_cell $cc_x $cc_y
+    set x [expr {$cc_x - $cc_w / 2.0 + 2.0}]
+    rect m3 [expr {$x - 0.3}] [expr {$cc_y + $cc_half_y - 0.5}] [expr {$x + 0.3}] [expr {$track(C,amp_out) + 0.19}]
+    via2 $x $track(C,amp_out)
+    lappend reach(C,amp_out) $x
+    set x [expr {$cc_x + 2.0}]
+    set y $track(C,$top)
+    rect m4 [expr {$x - 0.4}] [expr {$cc_y + $cc_l / 2.0 - 1.5}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 1.3}] [expr {$y + 0.25}]
+    via2 [expr {$x + 1.0}] $y
+    lappend reach(C,$top) [expr {$x + 1.0}]
+}
 
 # ----------------------------------------------------------------- risers and tracks
 # A net found in more than one channel is joined by a metal 3 riser
@@ -409,7 +433,7 @@ foreach net [lsort -unique [concat $channel(A) $channel(B) $channel(C)]] {
 }
 if {$riser_x > $array_x - 0.5} { error "the risers run into the unit array" }
 
-set ports {hp hn rref_a rref_b vgate trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vss}
+set ports {hp hn rref_a rref_b vgate ibias trim5 trim4 trim3 trim2 trim1 trim0 trim_sign enable vdd vss}
 set port_x 0.0
 foreach name {A B C} {
     foreach net $channel($name) {

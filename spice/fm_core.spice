@@ -19,8 +19,8 @@ xopamp x_n x_p if_p if_n if_p if_n vcm ibias enable vdd vss fm_opamp
 * ----------------------------------------------------------------- drawn core and feedback
 * fm_rfcore is extracted from its layout, wires between its leaves
 * included, so it carries no estimated wire loads here.
-xrfcore   rf_p rf_n x_p x_n lo_p lo_n vgate trim5 trim4 trim3 trim2 trim1 trim0
-+         trim_sign vdd vss                                    fm_rfcore
+xrfcore   rf_p rf_n x_p x_n lo_p lo_n vgate ibias trim5 trim4 trim3 trim2 trim1
++         trim0 trim_sign enable vdd vss                       fm_rfcore
 xfeedback x_p x_n if_p if_n vss                                fm_feedback
 
 * ----------------------------------------------------------------- wire loads, fm_opamp

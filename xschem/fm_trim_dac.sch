@@ -29,9 +29,9 @@ L 4 -60 -160 -60 420 {dash=5}
 L 4 -500 420 -60 420 {dash=5}
 L 4 -500 -160 -500 420 {dash=5}
 T {fm_trim_dac  offset trim current DAC} -900 -1300 0 0 0.5 0.5 {}
-T {Operating point at tt with the LO off, code 0,} -900 -500 0 0 0.2 0.2 {layer=8}
-T {and code +63 where given, from the schematic} -900 -480 0 0 0.2 0.2 {layer=8}
-T {netlists (xschem/op_tt.py)} -900 -460 0 0 0.2 0.2 {layer=8}
+T {Operating point at tt with the LO off, code 0,} -900 -470 0 0 0.2 0.2 {layer=8}
+T {and code +63 where given, from the schematic} -900 -450 0 0 0.2 0.2 {layer=8}
+T {netlists (xschem/op_tt.py)} -900 -430 0 0 0.2 0.2 {layer=8}
 T {Reference amplifier} -490 -1150 0 0 0.4 0.4 {}
 T {1.186 V} -370 -930 0 0 0.2 0.2 {layer=8}
 T {1.125 V} -90 -930 0 0 0.2 0.2 {layer=8}
@@ -40,9 +40,10 @@ T {2.39 uA each side} -280 -910 0 0 0.2 0.2 {layer=8}
 T {0.471 V} -370 -790 0 0 0.2 0.2 {layer=8}
 T {4.78 uA} -190 -795 0 0 0.2 0.2 {layer=8}
 T {MA, MB W 8 L 4, an NMOS pair for inputs at 1.2 V, 32 um2 for low offset} -490 -670 0 0 0.2 0.2 {}
-T {MLA, MLB lvt W 8 L 2 keep the pair out of triode at ss_cold} -490 -650 0 0 0.2 0.2 {}
-T {MT W 1 L 20 with its gate at vdd, 3 to 5 uA over corners without a bias pin} -490 -630 0 0 0.2 0.2 {}
-T {CC 30 x 30 um, 1.8 pF, because the loop rings without it} -490 -610 0 0 0.2 0.2 {}
+T {MLA, MLB lvt W 8 L 2 keep the pair out of triode at ss_cold} -490 -655 0 0 0.2 0.2 {}
+T {MT W 1 L 20 with its gate on enable, 3 to 5 uA over corners without a bias pin} -490 -640 0 0 0.2 0.2 {}
+T {CC and CK 30 x 15 um, 1.8 pF together, because the loop rings without it} -490 -625 0 0 0.2 0.2 {}
+T {CK on enable_n pulls amp_out down at wake, sparing the tail a 0.7 V slew} -490 -610 0 0 0.2 0.2 {}
 T {Reference current and replica switch} 250 -1150 0 0 0.4 0.4 {}
 T {1.200 V, 4 x 4.23 uA = I_REF} 450 -890 0 0 0.2 0.2 {layer=8}
 T {0.627 V, I_REF 16.9 uA} 450 -790 0 0 0.2 0.2 {layer=8}
@@ -106,7 +107,7 @@ N -300 -800 -200 -800 {lab=tail}
 N -200 -800 -100 -800 {lab=tail}
 N -100 -830 -100 -800 {lab=tail}
 N -200 -800 -200 -770 {lab=tail}
-N -260 -740 -240 -740 {lab=vdd}
+N -260 -740 -240 -740 {lab=enable}
 N -200 -710 -200 -690 {lab=vss}
 N -200 -740 -180 -740 {lab=vss}
 N 100 -940 360 -940 {lab=amp_out}
@@ -134,11 +135,10 @@ N 220 -300 260 -300 {lab=trim_sign}
 N 320 -330 320 -300 {lab=sign_n}
 N 320 -300 320 -270 {lab=sign_n}
 N 320 -300 500 -300 {lab=sign_n}
-N 500 -300 580 -300 {lab=sign_n}
 N 620 -380 620 -330 {lab=hp}
 N 620 -300 640 -300 {lab=vss}
 N 970 -380 970 -330 {lab=hn}
-N 910 -300 930 -300 {lab=trim_sign}
+N 910 -300 930 -300 {lab=gate_n}
 N 970 -300 990 -300 {lab=vss}
 N 620 -270 620 -200 {lab=sum}
 N 970 -270 970 -200 {lab=sum}
@@ -210,7 +210,6 @@ N -280 -70 -280 -50 {lab=vdd}
 N -280 -20 -260 -20 {lab=vdd}
 N -340 -20 -320 -20 {lab=amp_out}
 N -280 10 -280 100 {lab=nbias}
-N -280 100 -280 150 {lab=nbias}
 N -340 100 -280 100 {lab=nbias}
 N -340 100 -340 180 {lab=nbias}
 N -340 180 -320 180 {lab=nbias}
@@ -222,15 +221,17 @@ C {iopin.sym} -880 -1080 0 0 {name=p2 lab=hn}
 C {iopin.sym} -880 -1040 0 0 {name=p3 lab=rref_a}
 C {iopin.sym} -880 -1000 0 0 {name=p4 lab=rref_b}
 C {ipin.sym} -880 -960 0 0 {name=p5 lab=vgate}
-C {ipin.sym} -880 -920 0 0 {name=p6 lab=trim5}
-C {ipin.sym} -880 -880 0 0 {name=p7 lab=trim4}
-C {ipin.sym} -880 -840 0 0 {name=p8 lab=trim3}
-C {ipin.sym} -880 -800 0 0 {name=p9 lab=trim2}
-C {ipin.sym} -880 -760 0 0 {name=p10 lab=trim1}
-C {ipin.sym} -880 -720 0 0 {name=p11 lab=trim0}
-C {ipin.sym} -880 -680 0 0 {name=p12 lab=trim_sign}
-C {iopin.sym} -880 -640 0 0 {name=p13 lab=vdd}
-C {iopin.sym} -880 -600 0 0 {name=p14 lab=vss}
+C {ipin.sym} -880 -920 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -880 -880 0 0 {name=p7 lab=trim5}
+C {ipin.sym} -880 -840 0 0 {name=p8 lab=trim4}
+C {ipin.sym} -880 -800 0 0 {name=p9 lab=trim3}
+C {ipin.sym} -880 -760 0 0 {name=p10 lab=trim2}
+C {ipin.sym} -880 -720 0 0 {name=p11 lab=trim1}
+C {ipin.sym} -880 -680 0 0 {name=p12 lab=trim0}
+C {ipin.sym} -880 -640 0 0 {name=p13 lab=trim_sign}
+C {ipin.sym} -880 -600 0 0 {name=p14 lab=enable}
+C {iopin.sym} -880 -560 0 0 {name=p15 lab=vdd}
+C {iopin.sym} -880 -520 0 0 {name=p16 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -280 -1000 0 1 {name=MLA W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -251,7 +252,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -220 -740 0 0 {name=MT W=1 L=20 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -970 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -970 0 0 {name=CC model=cap_mim_m3_1 W=30 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 -1050 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -100 -1050 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -320 -1000 0 0 {name=l3 lab=vdd}
@@ -264,7 +265,7 @@ C {lab_pin.sym} -40 -860 0 1 {name=l9 lab=vgate}
 C {lab_pin.sym} -280 -860 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -120 -860 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -300 -800 0 0 {name=l12 lab=tail}
-C {lab_pin.sym} -260 -740 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} -260 -740 0 0 {name=l13 lab=enable}
 C {lab_pin.sym} -200 -690 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -180 -740 0 1 {name=l15 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -1000 0 0 {name=MP1a,MP1b,MP1c,MP1d W=16 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -306,7 +307,7 @@ C {lab_pin.sym} 500 -300 0 1 {name=l27 lab=sign_n}
 C {lab_pin.sym} 620 -380 0 1 {name=l28 lab=hp}
 C {lab_pin.sym} 640 -300 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 970 -380 0 1 {name=l30 lab=hn}
-C {lab_pin.sym} 910 -300 0 0 {name=l31 lab=trim_sign}
+C {lab_pin.sym} 910 -300 0 0 {name=l31 lab=gate_n}
 C {lab_pin.sym} 990 -300 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -20 0 0 {name=MS5 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -401,3 +402,212 @@ C {lab_pin.sym} -340 -20 0 0 {name=l66 lab=amp_out}
 C {lab_pin.sym} -340 100 0 0 {name=l67 lab=nbias}
 C {lab_pin.sym} -280 230 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} -260 180 0 1 {name=l69 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -970 0 0 {name=CK model=cap_mim_m3_1 W=30 L=15 MF=1 spiceprefix=X}
+N 160 -1040 160 -1000 {lab=enable_n}
+C {lab_pin.sym} 160 -1040 0 0 {name=l101 lab=enable_n}
+N 100 -940 160 -940 {lab=amp_out}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=MPU W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 20 -1150 20 -1130 {lab=vdd}
+C {lab_pin.sym} 20 -1150 0 1 {name=l102 lab=vdd}
+N 20 -1070 20 -1050 {lab=amp_out}
+C {lab_pin.sym} 20 -1050 0 1 {name=l103 lab=amp_out}
+N -40 -1100 -20 -1100 {lab=enable}
+C {lab_pin.sym} -40 -1100 0 0 {name=l104 lab=enable}
+N 20 -1100 40 -1100 {lab=vdd}
+C {lab_pin.sym} 40 -1100 0 1 {name=l105 lab=vdd}
+T {MPU W 1 L 0.5, low leakage} 90 -1110 0 0 0.2 0.2 {}
+T {1.80 V off} 50 -1030 0 0 0.2 0.2 {layer=8}
+N 560 -300 580 -300 {lab=gate_p}
+C {lab_pin.sym} 560 -300 0 0 {name=l106 lab=gate_p}
+N -280 130 -280 150 {lab=mirror}
+C {lab_pin.sym} -280 130 0 1 {name=l107 lab=mirror}
+L 4 -500 460 1000 460 {dash=5}
+L 4 1000 460 1000 840 {dash=5}
+L 4 -500 840 1000 840 {dash=5}
+L 4 -500 460 -500 840 {dash=5}
+T {Mirror hold} -490 470 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 600 0 0 {name=MSD W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N -380 550 -380 570 {lab=nbias}
+C {lab_pin.sym} -380 550 0 1 {name=l148 lab=nbias}
+N -380 630 -380 650 {lab=mirror}
+C {lab_pin.sym} -380 650 0 1 {name=l149 lab=mirror}
+N -440 600 -420 600 {lab=enable}
+C {lab_pin.sym} -440 600 0 0 {name=l150 lab=enable}
+N -380 600 -360 600 {lab=vss}
+C {lab_pin.sym} -360 600 0 1 {name=l151 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -150 600 0 0 {name=MH W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N -130 550 -130 570 {lab=ibias}
+C {lab_pin.sym} -130 550 0 1 {name=l152 lab=ibias}
+N -130 630 -130 650 {lab=nbias}
+C {lab_pin.sym} -130 650 0 1 {name=l153 lab=nbias}
+N -190 600 -170 600 {lab=enable_n}
+C {lab_pin.sym} -190 600 0 0 {name=l154 lab=enable_n}
+N -130 600 -110 600 {lab=vss}
+C {lab_pin.sym} -110 600 0 1 {name=l155 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=MXS W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 120 550 120 570 {lab=ibias}
+C {lab_pin.sym} 120 550 0 1 {name=l156 lab=ibias}
+N 120 630 120 650 {lab=hold}
+C {lab_pin.sym} 120 650 0 1 {name=l157 lab=hold}
+N 60 600 80 600 {lab=enable_n}
+C {lab_pin.sym} 60 600 0 0 {name=l158 lab=enable_n}
+N 120 600 140 600 {lab=vss}
+C {lab_pin.sym} 140 600 0 1 {name=l159 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 350 600 0 0 {name=MD[1..4] W=1 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 370 550 370 570 {lab=hold}
+C {lab_pin.sym} 370 550 0 1 {name=l160 lab=hold}
+N 370 630 370 650 {lab=vss}
+C {lab_pin.sym} 370 650 0 1 {name=l161 lab=vss}
+N 310 600 330 600 {lab=nbias}
+C {lab_pin.sym} 310 600 0 0 {name=l162 lab=nbias}
+N 370 600 390 600 {lab=vss}
+C {lab_pin.sym} 390 600 0 1 {name=l163 lab=vss}
+T {MSD closes the mirror diodes only while enabled, so in power-down they carry no current} -490 680 0 0 0.2 0.2 {}
+T {and MH holds nbias at the ibias pin with no current into nbias. MXS adds MD1 to MD4,} -490 700 0 0 0.2 0.2 {}
+T {units like MR, beside the op-amp's reference diode, which pulls ibias from 0.756 V to} -490 720 0 0 0.2 0.2 {}
+T {the mirror's 0.745 V at tt. The hold cannot follow I_REF over corners (3.4 to 5.4 uA} -490 740 0 0 0.2 0.2 {}
+T {against a fixed 10 uA), so it lands 19 mV high at ss_cold and 24 mV low at ff_hot.} -490 760 0 0 0.2 0.2 {}
+T {Switches W 1 L 0.5, low leakage, no DC current through any of them when enabled} -490 780 0 0 0.2 0.2 {}
+T {0.746 V held (0.745 V enabled)} -330 560 0 0 0.2 0.2 {layer=8}
+T {0.746 V held, 0 V enabled} 420 560 0 0 0.2 0.2 {layer=8}
+T {0 V held} -330 660 0 0 0.2 0.2 {layer=8}
+L 4 1260 -1160 1900 -1160 {dash=5}
+L 4 1900 -1160 1900 -580 {dash=5}
+L 4 1260 -580 1900 -580 {dash=5}
+L 4 1260 -1160 1260 -580 {dash=5}
+T {Power-down logic} 1270 -1150 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -1040 0 0 {name=MEP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1360 -1090 1360 -1070 {lab=vdd}
+C {lab_pin.sym} 1360 -1090 0 1 {name=l301 lab=vdd}
+N 1360 -1010 1360 -990 {lab=enable_n}
+C {lab_pin.sym} 1360 -990 0 1 {name=l302 lab=enable_n}
+N 1300 -1040 1320 -1040 {lab=enable}
+C {lab_pin.sym} 1300 -1040 0 0 {name=l303 lab=enable}
+N 1360 -1040 1380 -1040 {lab=vdd}
+C {lab_pin.sym} 1380 -1040 0 1 {name=l304 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -920 0 0 {name=MEN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1360 -970 1360 -950 {lab=enable_n}
+C {lab_pin.sym} 1360 -970 0 1 {name=l305 lab=enable_n}
+N 1360 -890 1360 -870 {lab=vss}
+C {lab_pin.sym} 1360 -870 0 1 {name=l306 lab=vss}
+N 1300 -920 1320 -920 {lab=enable}
+C {lab_pin.sym} 1300 -920 0 0 {name=l307 lab=enable}
+N 1360 -920 1380 -920 {lab=vss}
+C {lab_pin.sym} 1380 -920 0 1 {name=l308 lab=vss}
+T {0 V on, 1.80 V off} 1380 -985 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -1090 0 0 {name=MGP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1660 -1140 1660 -1120 {lab=vdd}
+C {lab_pin.sym} 1660 -1140 0 1 {name=l309 lab=vdd}
+N 1600 -1090 1620 -1090 {lab=enable_n}
+C {lab_pin.sym} 1600 -1090 0 0 {name=l310 lab=enable_n}
+C {lab_pin.sym} 1660 -1090 0 1 {name=l311 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -990 0 0 {name=MGP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1660 -1060 1660 -1020 {lab=nor_p}
+C {lab_pin.sym} 1660 -1040 0 1 {name=l312 lab=nor_p}
+N 1600 -990 1620 -990 {lab=trim_sign}
+C {lab_pin.sym} 1600 -990 0 0 {name=l313 lab=trim_sign}
+C {lab_pin.sym} 1660 -990 0 1 {name=l314 lab=vdd}
+N 1660 -960 1660 -910 {lab=gate_p}
+N 1600 -910 1740 -910 {lab=gate_p}
+C {lab_pin.sym} 1800 -910 0 1 {name=l315 lab=gate_p}
+N 1740 -910 1800 -910 {lab=gate_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -850 0 0 {name=MGP3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1600 -910 1600 -880 {lab=gate_p}
+N 1600 -820 1600 -800 {lab=vss}
+C {lab_pin.sym} 1600 -800 0 1 {name=l316 lab=vss}
+N 1540 -850 1560 -850 {lab=trim_sign}
+C {lab_pin.sym} 1540 -850 0 0 {name=l317 lab=trim_sign}
+C {lab_pin.sym} 1600 -850 0 1 {name=l318 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -850 0 1 {name=MGP4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1740 -910 1740 -880 {lab=gate_p}
+N 1740 -820 1740 -800 {lab=vss}
+C {lab_pin.sym} 1740 -800 0 1 {name=l319 lab=vss}
+N 1780 -850 1800 -850 {lab=enable_n}
+C {lab_pin.sym} 1800 -850 0 1 {name=l320 lab=enable_n}
+C {lab_pin.sym} 1740 -850 0 0 {name=l321 lab=vss}
+T {1.80 V at code +63} 1720 -920 0 0 0.2 0.2 {layer=8}
+T {gate_p = trim_sign NOR enable_n, so MSP opens in power-down} 1270 -700 0 0 0.2 0.2 {}
+T {whatever the code, and gate_n likewise for MSN} 1270 -680 0 0 0.2 0.2 {}
+T {Minimum devices (PMOS W 1, NMOS W 0.42, L 0.15),} 1270 -660 0 0 0.2 0.2 {}
+T {each drives one switch gate} 1270 -640 0 0 0.2 0.2 {}
+L 4 1040 460 1900 460 {dash=5}
+L 4 1900 460 1900 840 {dash=5}
+L 4 1040 840 1900 840 {dash=5}
+L 4 1040 460 1040 840 {dash=5}
+T {Power-down logic, hn switch} 1050 470 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 530 0 0 {name=MGN1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1420 480 1420 500 {lab=vdd}
+C {lab_pin.sym} 1420 480 0 1 {name=l322 lab=vdd}
+N 1360 530 1380 530 {lab=enable_n}
+C {lab_pin.sym} 1360 530 0 0 {name=l323 lab=enable_n}
+C {lab_pin.sym} 1420 530 0 1 {name=l324 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 630 0 0 {name=MGN2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1420 560 1420 600 {lab=nor_n}
+C {lab_pin.sym} 1420 580 0 1 {name=l325 lab=nor_n}
+N 1360 630 1380 630 {lab=sign_n}
+C {lab_pin.sym} 1360 630 0 0 {name=l326 lab=sign_n}
+C {lab_pin.sym} 1420 630 0 1 {name=l327 lab=vdd}
+N 1420 660 1420 710 {lab=gate_n}
+N 1360 710 1500 710 {lab=gate_n}
+C {lab_pin.sym} 1560 710 0 1 {name=l328 lab=gate_n}
+N 1500 710 1560 710 {lab=gate_n}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 770 0 0 {name=MGN3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1360 710 1360 740 {lab=gate_n}
+N 1360 800 1360 820 {lab=vss}
+C {lab_pin.sym} 1360 820 0 1 {name=l329 lab=vss}
+N 1300 770 1320 770 {lab=sign_n}
+C {lab_pin.sym} 1300 770 0 0 {name=l330 lab=sign_n}
+C {lab_pin.sym} 1360 770 0 1 {name=l331 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 770 0 1 {name=MGN4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1500 710 1500 740 {lab=gate_n}
+N 1500 800 1500 820 {lab=vss}
+C {lab_pin.sym} 1500 820 0 1 {name=l332 lab=vss}
+N 1540 770 1560 770 {lab=enable_n}
+C {lab_pin.sym} 1560 770 0 1 {name=l333 lab=enable_n}
+C {lab_pin.sym} 1500 770 0 0 {name=l334 lab=vss}
+T {0 V at code +63} 1480 700 0 0 0.2 0.2 {layer=8}
