@@ -32,11 +32,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W 16 L 8, 10 uA reference diode, the loads' L} -155 275 0 0 0.2 0.2 {}
 T {and current density, so it holds lgate} -155 255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -60 300 0 0 {name=MB1 W=32 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -60 300 0 0 {name=MB1 W=32 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 32 L 8, 20 uA into MB2} -15 275 0 0 0.2 0.2 {}
+T {W 32 L 8 nf 2, 20 uA into MB2, fingers} -15 275 0 0 0.2 0.2 {}
+T {as wide as MB0's, one model bin} -15 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -60 210 0 0 {name=MEB W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

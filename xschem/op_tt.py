@@ -44,10 +44,10 @@ MOSFETS = {
     **{f"dac.{name}": (f"{RFCORE}.xtrim_dac.x{name}", PLVT)
        for name in ("mla", "mlb", "mp1a", "mp2")},
     "dac.mip": (f"{RFCORE}.xtrim_dac.xmip", PFET),
-    **{f"opamp.{name}": (f"{OPAMP}.x{name}", PFET) for name in ("mt", "mtc", "m8", "m9")},
+    **{f"opamp.{name}": (f"{OPAMP}.x{name}", PFET) for name in ("mb2", "mt", "mtc", "m8", "m9")},
     **{f"opamp.{name}": (f"{OPAMP}.x{name}", PLVT)
        for name in ("m1a", "m1b", "m2a", "m2b", "mc1", "mc2")},
-    **{f"opamp.{name}": (f"{OPAMP}.x{name}", NFET) for name in ("m6", "m7", "m10", "m11")},
+    **{f"opamp.{name}": (f"{OPAMP}.x{name}", NFET) for name in ("mb0", "mb1", "m6", "m7", "m10", "m11")},
 }
 
 # Source-drain voltage over saturation, as the characterisation reports it
