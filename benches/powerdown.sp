@@ -22,12 +22,24 @@
 .param t_on        = 50n
 .param t_edge      = 1n
 .param t_end       = 2.05u
+.param t_hold      = 0.5u
+.param t_step      = 5n
+
+* Wake bands: gain, output offset and IF common mode against their final values
+.param gain_band_db   = 0.5
+.param offset_band_mv = 0.5
+.param cm_band_mv     = 10
 .csparam vrf         = {vrf}
 .csparam fif         = {fif}
 .csparam t_off_start = {t_off_start}
 .csparam t_off_stop  = {t_off_stop}
 .csparam t_on        = {t_on}
 .csparam t_end       = {t_end}
+.csparam t_hold      = {t_hold}
+.csparam t_step      = {t_step}
+.csparam gain_band_db   = {gain_band_db}
+.csparam offset_band_mv = {offset_band_mv}
+.csparam cm_band_mv     = {cm_band_mv}
 
 * ----------------------------------------------------------------- supplies and references
 vdd    vdd    0 {vdd}
@@ -65,17 +77,22 @@ set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(if_p) v(if_n) v(vcm) i(vdd) i(vcm) i(vgate)
+save v(if_p) v(if_n) i(vdd) i(vcm) i(vgate)
 
 * conditions for the post-processing
-let condition = vector(6)
+let condition = vector(11)
 let condition[0] = vrf
 let condition[1] = fif
 let condition[2] = t_off_start
 let condition[3] = t_off_stop
 let condition[4] = t_on
 let condition[5] = t_end
-let condition_index = vector(6)
+let condition[6] = t_hold
+let condition[7] = t_step
+let condition[8] = gain_band_db
+let condition[9] = offset_band_mv
+let condition[10] = cm_band_mv
+let condition_index = vector(11)
 setscale condition condition_index
 wrdata powerdown_conditions condition
 
@@ -84,7 +101,7 @@ foreach c -63 63
   alterparam code = $c
   reset
   tran 10p $&t_end 0 10p
-  wrdata powerdown_$c v(if_p) v(if_n) v(vcm) i(vdd) i(vcm) i(vgate)
+  wrdata powerdown_$c v(if_p) v(if_n) i(vdd) i(vcm) i(vgate)
 end
 quit
 .endc
