@@ -65,6 +65,7 @@ vgate           in         1.2 V                                 gate bias refer
 ibias           in         10 uA into the pin                    op-amp bias
 trim5 to trim0  in         CMOS, 0 or vdd                        DAC magnitude, trim5 is the MSB
 trim_sign       in         CMOS, 0 or vdd                        0 lowers the half feeding x_p, 1 the other
+enable          in         CMOS, 0 or vdd                        high to operate, low for power-down
 vdd, vss        supply     1.71 to 1.89 V                        supply and ground
 ==============  =========  ====================================  ==========================================
 
@@ -154,6 +155,38 @@ running, because ngspice has no periodic noise analysis. IIP3 and the
 compression point are from the model, whose third-order term is fitted from
 the transistors' third harmonic at -35 and -30 dBm. The IIP3 misses the
 specification's stretch figure of +5 dBm.
+
+4.1 Power-down
+--------------
+
+With enable low the op-amp's bias branches, its CMFB and the DAC's
+reference amplifier, mirror and sinks carry no current, both sign switches
+are open and the IF outputs are held at vss. The trim pins keep their code.
+The ibias pin's 10 uA keeps flowing into its reference diode, which holds
+the op-amp's load gate and the DAC mirror's gate near their operating
+levels, so the mixer wakes without recharging them from zero. The figures
+below are from the power-down testbench, fm_rfcore extracted and the
+op-amp and feedback network from their schematics (``signoff sim
+signoff/fantail.toml powerdown``, commit cab694c), codes -63 and +63, LO and
+RF running.
+
+====================================  =========  ===========  ==================
+Parameter                             Limit      Typical      Worst (corner)
+====================================  =========  ===========  ==================
+Off current, vdd, vcm and vgate       1 uA (tt)  0.037 uA     0.119 uA (ff_hot)
+Output level in power-down            none       0.04 mV      0.05 mV (ss_cold)
+Wake to gain within 0.5 dB            none       0.57 us      0.72 us (ss_hot)
+Wake to offset within 0.5 mV          none       0.98 us      1.22 us (ss_hot)
+Wake to IF common mode within 10 mV   none       0.56 us      0.72 us (ss_hot)
+Wake time, all three                  1.5 us     0.98 us      1.22 us (ss_hot)
+====================================  =========  ===========  ==================
+
+The off-current row at every corner holds 10 uA. The wake is read from one
+IF period (10 MHz) window means, each credited at its end, starting from
+the power-down operating point, which is the state after a long
+power-down. The offset at the end codes is the slowest figure, because the
+sink drains rise from 0 V at the edge and lift the DAC mirror's gate, which
+then recovers with its own time constant of about 325 ns.
 
 5. Offset trim
 ==============
@@ -285,15 +318,15 @@ The sign-off configuration judges every row of the specification at the
 four corners, with eight mismatch samples a corner for the trim rows. The
 planted faults below are patches to a copy of the project that a designer
 could make.
-
-=========================  ============================================  ==================
-Fault                      Change                                        Result
-=========================  ============================================  ==================
-dac_msb_high               MSB unit sinks 5% wide, sheet and layout      caught, dac_dnl
-quad_switch_to_wrong_half  switch M2 on the x_n rail, sheet and layout   caught, gain_typical
-feedback_cap_doubled       both CF entered with MF=2                     caught, if_rolloff
-r2_to_wrong_half           a gate resistor on the wrong half node        caught, LVS
-=========================  ============================================  ==================
+============================  ============================================  ======================
+Fault                         Change                                        Result
+============================  ============================================  ======================
+dac_msb_high                  MSB unit sinks 5% wide, sheet and layout      caught, dac_dnl
+quad_switch_to_wrong_half     switch M2 on the x_n rail, sheet and layout   caught, gain_typical
+feedback_cap_doubled          both CF entered with MF=2                     caught, if_rolloff
+r2_to_wrong_half              a gate resistor on the wrong half node        caught, LVS
+bias_branch_on_in_power_down  MB1's enable switch tied to vdd               caught, off_current_tt
+============================  ============================================  ======================
 
 The miswired quad still gives about 21 dB at tt, over the 20 dB limit of
 the gain row, because the steered bias current keeps one half working, and

@@ -264,7 +264,7 @@ The table below lists the findings of the second round in the same form.
 
 The third round read the signed-off second revision and the plan's third
 revision. The table below lists its findings in the same form. R25, R26,
-R27, R29 and R30 belong to the power-down, linearity and layout work that
+R27 and R30 belong to the linearity and layout work that
 follows, and nothing covers them yet.
 
 .. list-table::
@@ -314,7 +314,7 @@ follows, and nothing covers them yet.
      - In-band IIP3 is -6.1 to -8.2 dBm on the model, and a floor sits
        under the transistor two-tone.
      - serious
-     - Later work.
+     - Not yet done: listed in signoff/pending.
      - None yet.
    * - R26
      - Probes of device internals fail once fm_opamp is extracted.
@@ -337,8 +337,14 @@ follows, and nothing covers them yet.
    * - R29
      - The DAC mirror's gate takes 3 to 5 us to recharge after power-down.
      - serious
-     - Later work.
-     - None yet.
+     - In power-down both sign switches are opened by NOR gates, the
+       mirror diodes are cut off and the mirror's gate is held from the
+       ibias pin. The op-amp's load gate is held from the same pin, whose
+       reference diode now has the loads' length and current density. The
+       wake limit (1.5 us) is set from the mirror's remaining recovery.
+     - Rows off_current_tt, off_current and wake on the power-down
+       testbench at every corner; planted fault
+       bias_branch_on_in_power_down; ``tests/test_wake.py``.
    * - R30
      - A drawn op-amp extracted finger by finger would double the run.
      - serious

@@ -110,13 +110,13 @@ N 260 30 260 10 {}
 C {lab_pin.sym} 260 10 0 1 {name=l13 lab=vdd}
 N 260 60 280 60 {}
 C {lab_pin.sym} 280 60 0 1 {name=l14 lab=vdd}
-T {0.756 V} -290 250 0 0 0.2 0.2 {layer=8}
-T {0.604 V} 215 170 0 0 0.2 0.2 {layer=8}
+T {0.727 V} -290 250 0 0 0.2 0.2 {layer=8}
+T {0.611 V} 215 170 0 0 0.2 0.2 {layer=8}
 T {1.11 V} 135 130 0 0 0.2 0.2 {layer=8}
 T {1.32 V} 275 130 0 0 0.2 0.2 {layer=8}
-T {MT 914 uA} 70 185 0 0 0.2 0.2 {layer=8}
-T {Vsd - Vdsat 0.507 V} 70 205 0 0 0.2 0.2 {layer=8}
-T {MTC 25.8 uA} 275 150 0 0 0.2 0.2 {layer=8}
+T {MT 848 uA} 70 185 0 0 0.2 0.2 {layer=8}
+T {Vsd - Vdsat 0.517 V} 70 205 0 0 0.2 0.2 {layer=8}
+T {MTC 24.0 uA} 275 150 0 0 0.2 0.2 {layer=8}
 L 4 400 -60 1180 -60 {dash=5}
 L 4 1180 -60 1180 460 {dash=5}
 L 4 1180 460 400 460 {dash=5}
@@ -230,14 +230,14 @@ C {lab_pin.sym} 1000 330 0 1 {name=l30 lab=vss}
 T {1.11 V} 460 30 0 0 0.2 0.2 {layer=8}
 T {0.462 V} 420 250 0 0 0.2 0.2 {layer=8}
 T {0.462 V} 1010 250 0 0 0.2 0.2 {layer=8}
-T {0.724 V} 460 190 0 0 0.2 0.2 {layer=8}
-T {0.724 V} 1050 190 0 0 0.2 0.2 {layer=8}
-T {0.724 V} 445 430 0 0 0.2 0.2 {layer=8}
-T {229 uA} 525 140 0 0 0.2 0.2 {layer=8}
-T {229 uA} 645 140 0 0 0.2 0.2 {layer=8}
-T {229 uA} 925 140 0 0 0.2 0.2 {layer=8}
-T {229 uA} 1045 140 0 0 0.2 0.2 {layer=8}
-T {Vsd - Vdsat 0.301 V each} 680 40 0 0 0.2 0.2 {layer=8}
+T {0.716 V} 460 190 0 0 0.2 0.2 {layer=8}
+T {0.716 V} 1050 190 0 0 0.2 0.2 {layer=8}
+T {0.716 V} 445 430 0 0 0.2 0.2 {layer=8}
+T {212 uA} 525 140 0 0 0.2 0.2 {layer=8}
+T {212 uA} 645 140 0 0 0.2 0.2 {layer=8}
+T {212 uA} 925 140 0 0 0.2 0.2 {layer=8}
+T {212 uA} 1045 140 0 0 0.2 0.2 {layer=8}
+T {Vsd - Vdsat 0.307 V each} 680 40 0 0 0.2 0.2 {layer=8}
 L 4 1280 -60 2060 -60 {dash=5}
 L 4 2060 -60 2060 460 {dash=5}
 L 4 2060 460 1280 460 {dash=5}
@@ -323,16 +323,16 @@ N 1820 360 1820 380 {}
 C {lab_pin.sym} 1820 380 0 1 {name=l43 lab=vss}
 N 1820 330 1840 330 {}
 C {lab_pin.sym} 1840 330 0 1 {name=l44 lab=vss}
-T {0.631 V} 1310 110 0 0 0.2 0.2 {layer=8}
+T {0.641 V} 1310 110 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 1610 210 0 0 0.2 0.2 {layer=8}
-T {0.724 V} 1300 430 0 0 0.2 0.2 {layer=8}
-T {505 uA} 1430 150 0 0 0.2 0.2 {layer=8}
-T {450 uA} 1373 255 0 0 0.2 0.2 {layer=8}
-T {0.631 V} 1710 110 0 0 0.2 0.2 {layer=8}
+T {0.716 V} 1300 430 0 0 0.2 0.2 {layer=8}
+T {460 uA} 1430 150 0 0 0.2 0.2 {layer=8}
+T {404 uA} 1373 255 0 0 0.2 0.2 {layer=8}
+T {0.641 V} 1710 110 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 2010 210 0 0 0.2 0.2 {layer=8}
-T {0.724 V} 1700 430 0 0 0.2 0.2 {layer=8}
-T {505 uA} 1830 150 0 0 0.2 0.2 {layer=8}
-T {450 uA} 1773 255 0 0 0.2 0.2 {layer=8}
+T {0.716 V} 1700 430 0 0 0.2 0.2 {layer=8}
+T {460 uA} 1830 150 0 0 0.2 0.2 {layer=8}
+T {404 uA} 1773 255 0 0 0.2 0.2 {layer=8}
 L 4 2100 -60 2520 -60 {dash=5}
 L 4 2520 -60 2520 460 {dash=5}
 L 4 2520 460 2100 460 {dash=5}
@@ -367,10 +367,10 @@ N 2420 330 2440 330 {}
 C {lab_pin.sym} 2440 330 0 1 {name=l52 lab=vss}
 T {0.597 V} 2230 230 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 2430 230 0 0 0.2 0.2 {layer=8}
-T {0.756 V} 2110 340 0 0 0.2 0.2 {layer=8}
-T {0.756 V} 2310 340 0 0 0.2 0.2 {layer=8}
-T {9.90 uA} 2230 395 0 0 0.2 0.2 {layer=8}
-T {9.90 uA} 2430 395 0 0 0.2 0.2 {layer=8}
+T {0.727 V} 2110 340 0 0 0.2 0.2 {layer=8}
+T {0.727 V} 2310 340 0 0 0.2 0.2 {layer=8}
+T {9.97 uA} 2230 395 0 0 0.2 0.2 {layer=8}
+T {9.97 uA} 2430 395 0 0 0.2 0.2 {layer=8}
 L 4 400 560 1620 560 {dash=5}
 L 4 1620 560 1620 1160 {dash=5}
 L 4 1620 1160 400 1160 {dash=5}
@@ -470,10 +470,10 @@ T {0.597 V} 810 690 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 970 830 0 0 0.2 0.2 {layer=8}
 T {1.32 V} 1050 835 0 0 0.2 0.2 {layer=8}
 T {0.600 V} 1105 910 0 0 0.2 0.2 {layer=8}
-T {0.871 V} 885 990 0 0 0.2 0.2 {layer=8}
-T {0.631 V} 1490 1010 0 0 0.2 0.2 {layer=8}
-T {13.0 uA} 1005 940 0 0 0.2 0.2 {layer=8}
-T {12.8 uA} 1225 940 0 0 0.2 0.2 {layer=8}
+T {0.858 V} 885 990 0 0 0.2 0.2 {layer=8}
+T {0.641 V} 1490 1010 0 0 0.2 0.2 {layer=8}
+T {12.0 uA} 1005 940 0 0 0.2 0.2 {layer=8}
+T {11.9 uA} 1225 940 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 1310 1120 0 0 0.2 0.2 {layer=8}
 T {0.597 V} 1490 1120 0 0 0.2 0.2 {layer=8}
 L 4 2600 -60 3300 -60 {dash=5}

@@ -29,12 +29,18 @@ C_X (50 pF) sits across the inputs. The quad, the gate bias network and
 the DAC are drawn as one Magic cell, fm_rfcore, which every testbench
 simulates from its extracted layout with parallel fingers merged. A
 Verilog-A model (`model/fantail_mixer.va`) is fitted at each corner from
-that corner's transistor runs.
+that corner's transistor runs. With enable low the bias branches of the
+op-amp and the DAC carry no current and the IF outputs sit at vss; the
+ibias pin holds the op-amp's load gate and the DAC mirror's gate, and the
+mixer wakes within 1.22 us at every corner (power-down testbench).
 
 Every row of the specification is met at every corner and over mismatch,
 including the model's agreement, and every trim reading is proven settled
 to within 0.05 mV by an exponential fit of its window means. The stretch
-row iip3 is not met. Every unmet row and missed planted case is listed,
+row iip3 is not met. The Verilog-A model has no enable port yet, and the
+transistor two-tone, the attack on the third-order term, the out-of-band
+IIP3 and the crossings after the power-down switches are not yet done;
+they are listed in `signoff/pending`. Every unmet row and missed planted case is listed,
 with its figure and reason, in `signoff/pending`, which CI prints.
 
 The IP has no logic. The trim code is set at the pins, and the code of a
@@ -122,6 +128,7 @@ in this order.
 | ibias | in | 10 uA into the pin | op-amp bias |
 | trim5 to trim0 | in | CMOS | DAC magnitude, trim5 is the MSB |
 | trim_sign | in | CMOS | 0 lowers the half feeding x_p, 1 the half feeding x_n |
+| enable | in | CMOS | high to operate, low for power-down |
 | vdd, vss | supply | 1.71 to 1.89 V | |
 
 ## 4. Build and test
