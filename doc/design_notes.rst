@@ -1190,7 +1190,9 @@ where named, the whole four-corner run of commit cab694c.
   reference diode and its mirrors now have the loads' L of 8 and about
   their current density (0.727 V against 0.717 V). MB1 now gives 19.93 uA
   instead of 21.3 uA, so the tail is 848 uA instead of 914 uA and the power
-  at tt 3.34 mW instead of 3.61 mW, with every row at tt still met.
+  at tt 3.32 mW instead of 3.61 mW. Every row is still met at the four
+  corners (clean CI run of cab694c), but the model's in-band IIP3 fell from
+  -6.42 to -9.33 dBm at tt and from -9.56 to -12.60 dBm at ss_hot.
 - RL connected to the held gate drew 4.7 uA of the ibias current and left
   the gate at 0.47 V. MLS1 and MLS2 open RL in power-down.
 - Opening the loads' sources instead, so that d1 and d2 are held with the
