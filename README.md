@@ -157,8 +157,11 @@ clone of revision 94d04ed (the same circuits and testbenches, with the
 figure scripts' record reader changed) 12.1 minutes and 77.9 CPU minutes,
 both SIGNOFF PASS. Two other single-threaded simulations ran on the
 machine during the first. The second revision's run took 38.5 minutes and
-230 CPU minutes, so a 2-core machine should now finish CI in about 40
-minutes.
+230 CPU minutes. With the power-down testbench and its planted fault,
+`.ci/run` on a clean clone of revision cab694c with an empty HOME took 22.0
+minutes of wall time and 125 CPU minutes (user and system) on 8 cores
+shared with other simulation jobs, SIGNOFF PASS for fantail and fm_rfcore,
+so a 2-core machine needs about an hour, inside the 180 CPU-minute budget.
 
 The drawn core is simulated from its extraction with parallel fingers
 merged (`layout/merge_fingers.py`, 198 MOS fingers in 31 lines, each with
