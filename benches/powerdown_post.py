@@ -60,7 +60,7 @@ def main():
     failed = False
     for code in CODES:
         try:
-            current, level, wake, gain_db, offset, cm = measure(folder / f"powerdown_{code}", run)
+            current, level, wake, gain_db, _, cm = measure(folder / f"powerdown_{code}", run)
         except MeasurementError as error:
             print(f"powerdown_post: code {code}: {error}", file=sys.stderr)
             failed = True
@@ -73,7 +73,6 @@ def main():
         print(f"wake_cm_us = {1e6 * wake['cm']:.3f}")
         print(f"wake_us = {1e6 * max(wake.values()):.3f}")
         print(f"final_gain_db = {gain_db:.3f}")
-        print(f"final_offset_mv = {1e3 * offset:.3f}")
         print(f"final_cm_mv = {1e3 * cm:.2f}")
     return 1 if failed else 0
 
