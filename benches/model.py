@@ -15,9 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from fantail import MeasurementError                                   # noqa: E402
-from fantail.model import (available_dbm, clip_level, commutation_factor,  # noqa: E402
-                           cubic_peak, gain_parabola, harmonic_slope, iip3_dbm,
-                           input_resistance, noise_fit, pole_from_gains, pole_response,
+from fantail.model import (available_dbm, check_reproduced, clip_level,  # noqa: E402
+                           commutation_factor, cubic_peak, gain_parabola, harmonic_slope,
+                           iip3_dbm, input_resistance, noise_fit, off_state,
+                           out_of_band_iip3_dbm, pole_from_gains, pole_response,
                            source_amplitude, third_order, worst_gain_error_db)
 from fantail.ngspice import Session                                    # noqa: E402
 from fantail.power import mean_power                                   # noqa: E402
@@ -43,6 +44,29 @@ PRODUCTS     = (4e6, 7e6)
 TONE_DBM     = -40
 T_TONE_STOP  = 1.1e-6
 
+# out-of-band pair, product 2 f1 - f2 at the gain run's IF
+OOB_TONES   = (20e6, 35e6)
+OOB_PRODUCT = 5e6
+OOB_DBM     = (-40, -35)
+OOB_SLOPE   = (2.8, 3.2)
+
+# The pair runs at half the step and is read from 200 ns. At 10 ps the
+# model's 3 GHz ripple leaves a floor 23 dB under the -40 dBm product, and
+# at 100 ns the start of a 14 MHz IF pole (ss_hot) is still 6% of it.
+OOB_STEP    = 5e-12
+OOB_START   = 200e-9
+OOB_STOP    = 400e-9
+
+# power-down: LO and RF running, read once the start has died away
+T_OFF_START = 20e-9
+T_OFF_STOP  = 40e-9
+OFF_SAVED   = ("v(if_p)", "v(if_n)", "i(vdd)", "i(vcm)", "i(vgate)", "i(ven)")
+R_OFF       = 1e3
+
+# model against transistors in power-down
+OFF_CURRENT_TOLERANCE = 1e-9
+OFF_LEVEL_TOLERANCE   = 1e-4
+
 # noise: fit band and the reported frequency
 NOISE_BAND = (100e3, 2e6)
 F_NOISE    = 1e6
@@ -56,6 +80,7 @@ SAVED  = ("v(if_p)", "v(if_n)", "v(vcm)", "v(rf_p)", "v(rf_n)", "v(vdd)", "i(vdd
 # ----------------------------------------------------------------- decks
 SOURCES = """
 .param code = 0
+.param enable = 1
 .param vrf1 = 0
 .param vrf2 = 0
 .param fif1 = {f_if}
@@ -65,7 +90,13 @@ SOURCES = """
 vdd   vdd   0 {vdd}
 vcm   vcm   0 {vcm}
 vgate vgate 0 {vgate}
-iib   vdd   ibias 10u
+vib   vib   0 {vdd}
+iib   vib   ibias 10u
+
+* The enable pin is tied to vdd through a source that reads 0 V until the
+* power-down run sets enable = 0. The ibias reference has its own supply,
+* so the pin currents of vdd, vcm and vgate leave it out.
+ven   vdd   enable {{(1 - enable) * {vdd}}}
 
 * RF: two tones in series, 100 ohm differential
 vrf1p rfs_p rft_p dc 0 ac 0.5 sin(0 {{vrf1 / 2}} {{{flo} + fif1}})
@@ -94,7 +125,7 @@ TRANSISTOR = """* Fantail mixer model fit, transistor runs
 .include {root}/benches/trim_drive.spice
 {sources}
 xdut rf_p rf_n lo_p lo_n if_p if_n vcm vgate ibias
-+    trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd 0 fantail_mixer
++    trim5 trim4 trim3 trim2 trim1 trim0 trim_sign enable vdd 0 fantail_mixer
 .end
 """
 
@@ -103,7 +134,7 @@ MODEL = """* Fantail mixer model in the mixer testbench's conditions
 .param vdd = {vdd}
 {sources}
 ndut rf_p rf_n lo_p lo_n if_p if_n vcm vgate ibias
-+    trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd 0 fantail_fitted
++    trim5 trim4 trim3 trim2 trim1 trim0 trim_sign enable vdd 0 fantail_fitted
 .model fantail_fitted fantail_mixer
 {parameters}
 .end
@@ -125,26 +156,37 @@ class Runs:
         self.name = name
         self.cm_errors = []
 
-    def transient(self, label, code, levels, t_stop=T_STOP, fif=(F_IF, F_HIGH)):
+    def record(self, label, code, levels, t_stop, fif, enable, saved, t_step=T_STEP):
         amplitudes = [source_amplitude(level) if level is not None else 0.0 for level in levels]
         path = self.folder / f"{self.name}_{label}"
         self.session.run(f"alterparam code = {code}",
+                         f"alterparam enable = {enable}",
                          f"alterparam vrf1 = {amplitudes[0]:.9g}",
                          f"alterparam vrf2 = {amplitudes[1]:.9g}",
                          f"alterparam fif1 = {fif[0]:.9g}",
                          f"alterparam fif2 = {fif[1]:.9g}",
-                         "reset", "save " + " ".join(SAVED),
-                         f"tran {T_STEP} {t_stop} 0 {T_STEP}",
-                         f"wrdata {path} " + " ".join(SAVED), "destroy all")
-        wave = read_wrdata(path, ("time",) + SAVED)
+                         "reset", "save " + " ".join(saved),
+                         f"tran {t_step} {t_stop} 0 {t_step}",
+                         f"wrdata {path} " + " ".join(saved), "destroy all")
+        return read_wrdata(path, ("time",) + saved)
+
+    def transient(self, label, code, levels, t_stop=T_STOP, fif=(F_IF, F_HIGH), t_step=T_STEP):
+        wave = self.record(label, code, levels, t_stop, fif, 1, SAVED, t_step)
         t_end = min(t_stop, float(wave["time"][-1]))
         error = mean_common_mode_error_mv(wave["time"], wave["v(if_p)"], wave["v(if_n)"],
                                           float(wave["v(vcm)"][-1]), t_end - 1 / F_IF, t_end)
         self.cm_errors.append(check_common_mode(error))
         return wave
 
+    def power_down(self):
+        """Off current and IF level with enable low, the LO and a -40 dBm tone running."""
+        wave = self.record("off", 0, (GAIN_DBM, None), T_OFF_STOP, (F_IF, F_HIGH), 0, OFF_SAVED)
+        delivered = [-wave["i(vdd)"] - wave["i(ven)"], -wave["i(vcm)"], -wave["i(vgate)"]]
+        return off_state(wave["time"], wave["v(if_p)"], wave["v(if_n)"], delivered,
+                         T_OFF_START, T_OFF_STOP)
+
     def shift_mv(self, code):
-        self.session.run(f"alterparam code = {code}", "reset", "op")
+        self.session.run(f"alterparam code = {code}", "alterparam enable = 1", "reset", "op")
         value = self.session.value(f"1e3 * ({HALF_N} - {HALF_P})")
         self.session.run("destroy all")
         return value
@@ -213,13 +255,17 @@ def fit_transistors(runs):
     linear = cubic_peak(a1, a3, source_amplitude(CLIP_DBM) * path)
     v_clip = clip_level(linear, peak)
 
+    off_current, off_level = runs.power_down()
+
     d_code = (shifts[63] - shifts[-63]) / 126
     parameters = {"a1": a1, "g1": g1, "g2": g2, "a3": a3, "f_pole": f_pole, "v_clip": v_clip,
                   "k_lo": K_LO, "c0": c0, "c1": c1, "c2": c2, "d_zero": shifts[0],
                   "d_code": d_code, "conv": conv, "r_in": r_in,
-                  "i_dd": power / supply}
+                  "i_dd": power / supply, "i_off": off_current, "v_off": off_level,
+                  "r_off": R_OFF}
     figures = {"gains": gains, "hd3_slope": harmonic_slope(HD3_DBM, thirds),
-               "offsets": offsets, "shifts": shifts, "path": path}
+               "offsets": offsets, "shifts": shifts, "path": path,
+               "off_current": off_current, "off_level": off_level}
     return parameters, figures
 
 
@@ -260,7 +306,8 @@ def model_deck(folder, parameters, vdd, vcm, vgate):
 def model_noise_nv(runs, path):
     """Model's own input noise at F_NOISE, from .noise over its fitted gain."""
     out = runs.folder / "model_run_noise"
-    runs.session.run("alterparam code = 0", "alterparam vrf1 = 0", "alterparam vrf2 = 0",
+    runs.session.run("alterparam code = 0", "alterparam enable = 1", "alterparam vrf1 = 0",
+                     "alterparam vrf2 = 0",
                      "reset", "noise v(if_p, if_n) vrf1p dec 10 100k 10meg",
                      "setplot previous", f"wrdata {out} onoise_spectrum", "destroy all")
     data = read_wrdata(out, ("frequency", "onoise_spectrum"))
@@ -316,7 +363,9 @@ def main():
               "transistor": {"gain_db": {str(c): 20 * math.log10(g)
                                          for c, g in figures["gains"].items()},
                              "offset_mv": {str(c): 1e3 * o for c, o in figures["offsets"].items()},
-                             "shift_mv": {str(c): 1e3 * d for c, d in figures["shifts"].items()}}}
+                             "shift_mv": {str(c): 1e3 * d for c, d in figures["shifts"].items()},
+                             "off_current_ua": 1e6 * figures["off_current"],
+                             "off_level_mv": 1e3 * figures["off_level"]}}
     (folder / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
 
     print(f"a1 = {parameters['a1']:.4f}")
@@ -331,6 +380,8 @@ def main():
     print(f"d_code_mv = {1e3 * parameters['d_code']:.5f}")
     print(f"vn_fit_nv = {1e9 * vn_source:.4f}")
     print(f"f_corner_khz = {f_corner / 1e3:.3f}")
+    print(f"off_current_ua = {1e6 * figures['off_current']:.5f}")
+    print(f"off_level_mv = {1e3 * figures['off_level']:.4f}")
 
     # model in the mixer testbench's conditions
     try:
@@ -348,11 +399,31 @@ def main():
             print(f"transistor_gain_db = {circuit_db[-1]:.3f}")
             print(f"model_gain_db = {model_db[-1]:.3f}")
         error_db = worst_gain_error_db(model_db, circuit_db)
+        gain_product = 10 ** (model_db[CODES.index(0)] / 20)
 
         wave = runs.transient("two_tone", 0, (TONE_DBM, TONE_DBM), t_stop=T_TONE_STOP, fif=TONES)
         fundamentals = [phasor(wave, f, T_TONE_STOP) for f in TONES]
         products = [phasor(wave, f, T_TONE_STOP) for f in PRODUCTS]
         iip3 = iip3_dbm(TONE_DBM, fundamentals, products)
+
+        # out-of-band pair at two levels, the lower one giving the intercept
+        oob_products = []
+        for level in OOB_DBM:
+            wave = runs.transient(f"oob_{-level}", 0, (level, level), t_stop=OOB_STOP,
+                                  fif=OOB_TONES, t_step=OOB_STEP)
+            t, v = differential(wave)
+            oob_products.append(tone_phasor(t, v, OOB_PRODUCT, OOB_START, OOB_STOP))
+        oob_slope = harmonic_slope(OOB_DBM, oob_products)
+        if not OOB_SLOPE[0] <= oob_slope <= OOB_SLOPE[1]:
+            raise MeasurementError(f"out-of-band product rises {oob_slope:.3f} dB a dB "
+                                   f"from {OOB_DBM[0]} to {OOB_DBM[1]} dBm, not a third order")
+        low = OOB_DBM.index(min(OOB_DBM))
+        iip3_oob = out_of_band_iip3_dbm(OOB_DBM[low], oob_products[low], gain_product)
+
+        model_off_current, model_off_level = runs.power_down()
+        check_reproduced("off current", model_off_current, figures["off_current"],
+                         OFF_CURRENT_TOLERANCE)
+        check_reproduced("off level", model_off_level, figures["off_level"], OFF_LEVEL_TOLERANCE)
         noise_nv = model_noise_nv(runs, gain_at)
     except MeasurementError as error:
         return failed(runs, "model runs", error)
@@ -365,6 +436,10 @@ def main():
         print(f"iip3_estimate_dbm = {estimate:.3f}")
     print(f"model_vn_in_nv = {noise_nv:.3f}")
     print(f"iip3_dbm = {iip3:.3f}")
+    print(f"iip3_oob_slope = {oob_slope:.3f}")
+    print(f"iip3_oob_dbm = {iip3_oob:.3f}")
+    print(f"model_off_current_ua = {1e6 * model_off_current:.5f}")
+    print(f"model_off_level_mv = {1e3 * model_off_level:.4f}")
     print(f"gain_error_db = {error_db:.4f}")
     return 0
 

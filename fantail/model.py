@@ -7,6 +7,7 @@ import math
 import numpy as np
 
 from fantail import MeasurementError
+from fantail.wave import window_mean
 
 R_SOURCE = 100.0
 
@@ -180,6 +181,22 @@ def iip3_dbm(tone_dbm, fundamentals, products):
     return float(min(tone_dbm + 10 * math.log10(f / p) for f, p in zip(first, third)))
 
 
+def out_of_band_iip3_dbm(tone_dbm, product, gain):
+    """Input intercept of two equal tones outside the IF band whose product falls in it.
+
+    The tones reach the output filtered, so the product is referred to the
+    input through the gain at its own frequency (IF volts per source volt)
+    and set against the tone's available power.
+    """
+    if not math.isfinite(tone_dbm):
+        raise MeasurementError("tone power is not finite")
+    gain = _positive("gain", gain)
+    size = abs(complex(product))
+    if not math.isfinite(size) or size <= 0:
+        raise MeasurementError(f"product {product!r} is zero or not finite")
+    return float((3 * tone_dbm - available_dbm(size / gain)) / 2)
+
+
 def worst_gain_error_db(model_db, transistor_db):
     """Largest |model - transistor| in dB, over matching conditions."""
     model = np.asarray(model_db, dtype=float)
@@ -189,3 +206,28 @@ def worst_gain_error_db(model_db, transistor_db):
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(circuit))):
         raise MeasurementError("a gain is not finite")
     return float(np.max(np.abs(model - circuit)))
+
+
+# ----------------------------------------------------------------- power-down
+def off_state(t, v_p, v_n, delivered, t0, t1):
+    """Off current and IF level, window means over [t0, t1].
+
+    delivered holds the current each counted source drives into the
+    circuit; their sum is the off current. The level is the mean of the
+    two outputs.
+    """
+    if len(delivered) < 1:
+        raise MeasurementError("no source currents to sum")
+    current = sum(window_mean(t, i, t0, t1) for i in delivered)
+    level = (window_mean(t, v_p, t0, t1) + window_mean(t, v_n, t0, t1)) / 2
+    return current, level
+
+
+def check_reproduced(name, model, circuit, tolerance):
+    """The model's figure against the transistors', within an absolute tolerance."""
+    if not (math.isfinite(model) and math.isfinite(circuit)):
+        raise MeasurementError(f"{name}: a figure is not finite")
+    if not abs(model - circuit) <= tolerance:
+        raise MeasurementError(f"{name}: model {model:.6g} against transistors "
+                               f"{circuit:.6g}, beyond {tolerance:g}")
+    return model - circuit

@@ -6,12 +6,14 @@
 `include "disciplines.vams"
 
 module fantail_mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vcm, vgate, ibias,
-                     trim5, trim4, trim3, trim2, trim1, trim0, trim_sign, vdd, vss);
+                     trim5, trim4, trim3, trim2, trim1, trim0, trim_sign, enable, vdd, vss);
     inout rf_p, rf_n, lo_p, lo_n, if_p, if_n, vcm, vgate, ibias;
-    inout trim5, trim4, trim3, trim2, trim1, trim0, trim_sign, vdd, vss;
+    inout trim5, trim4, trim3, trim2, trim1, trim0, trim_sign, enable, vdd, vss;
     electrical rf_p, rf_n, lo_p, lo_n, if_p, if_n, vcm, vgate, ibias;
-    electrical trim5, trim4, trim3, trim2, trim1, trim0, trim_sign, vdd, vss;
+    electrical trim5, trim4, trim3, trim2, trim1, trim0, trim_sign, enable, vdd, vss;
     electrical base;
+    branch (if_p, vss) out_p;
+    branch (if_n, vss) out_n;
 
     // ------------------------------------------------------------- parameters
     // conversion
@@ -41,7 +43,12 @@ module fantail_mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vcm, vgate, ibias,
     parameter real r_bias = 70e3    from (0:inf);      // ibias pin to vss (ohm)
     parameter real i_dd   = 1.7e-3  from [0:inf);      // supply current (A)
 
-    real v_rf, m, u, d, gain, y, y_knee, u_knee, y_out, code, half;
+    // power-down
+    parameter real i_off  = 1e-6;                      // supply current (A)
+    parameter real v_off  = 0;                         // IF level, each side to vss (V)
+    parameter real r_off  = 1e3     from (0:inf);      // IF pull-down, each side (ohm)
+
+    real v_rf, m, u, d, gain, y, y_knee, u_knee, y_out, code, half, on, level;
 
     analog begin
         // ------------------------------------------------------------- trim code
@@ -52,6 +59,15 @@ module fantail_mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vcm, vgate, ibias,
         if (V(trim_sign, vss) > half)
             code = -code;
         d = d_zero + d_code * code;
+
+        // ------------------------------------------------------------- enable
+        // A smooth step from 40% to 60% of the supply keeps Newton steady
+        // through an enable edge; at either rail it is exactly 0 or 1. It is
+        // clamped with min and max because OpenVAF left the operating point
+        // at NaN when the step was split into if branches.
+        level = (V(enable, vss) - 0.4 * V(vdd, vss)) / (0.2 * V(vdd, vss));
+        level = min(max(level, 0), 1);
+        on = level * level * (3 - 2 * level);
 
         // ------------------------------------------------------------- commutation and IF pole
         v_rf = V(rf_p, rf_n);
@@ -85,11 +101,14 @@ module fantail_mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vcm, vgate, ibias,
         y_out = y / pow(1 + y_knee * y_knee, 1.0 / 12);
 
         // ------------------------------------------------------------- ports
-        V(if_p, vcm) <+ y_out / 2;
-        V(if_n, vcm) <+ -y_out / 2;
+        // Each output stays a voltage branch to vss in both states, with
+        // r_off written through its own current, so the operating output
+        // is the ideal source it always was and no switch branch is needed.
+        V(out_p) <+ on * (V(vcm, vss) + y_out / 2) + (1 - on) * (v_off + r_off * I(out_p));
+        V(out_n) <+ on * (V(vcm, vss) - y_out / 2) + (1 - on) * (v_off + r_off * I(out_n));
         I(rf_p, rf_n) <+ v_rf / r_in;
         I(lo_p, lo_n) <+ V(lo_p, lo_n) / r_lo;
         I(ibias, vss) <+ V(ibias, vss) / r_bias;
-        I(vdd, vss) <+ i_dd;
+        I(vdd, vss) <+ on * i_dd + (1 - on) * i_off;
     end
 endmodule

@@ -8,10 +8,11 @@ import numpy as np
 import pytest
 
 from fantail import MeasurementError
-from fantail.model import (available_dbm, clip, clip_level, commutation_factor, cubic_peak,
-                           gain_parabola, harmonic_slope, iip3_dbm, input_resistance,
-                           noise_fit, pole_from_gains, pole_response, source_amplitude,
-                           third_order, worst_gain_error_db)
+from fantail.model import (available_dbm, check_reproduced, clip, clip_level,
+                           commutation_factor, cubic_peak, gain_parabola, harmonic_slope,
+                           iip3_dbm, input_resistance, noise_fit, off_state,
+                           out_of_band_iip3_dbm, pole_from_gains, pole_response,
+                           source_amplitude, third_order, worst_gain_error_db)
 
 
 # ----------------------------------------------------------------- source levels
@@ -183,6 +184,50 @@ def test_iip3_rejects():
         iip3_dbm(-40, [1.0], [0.1])
 
 
+def _out_of_band_product(a3, tone_dbm, shares=(0.7, 0.5)):
+    """Product 2 f1 - f2 of g u + a3 u^3 with each tone filtered by its share first."""
+    u1, u2 = (share * source_amplitude(tone_dbm) for share in shares)
+    return 0.75 * a3 * u1**2 * u2
+
+
+@pytest.mark.parametrize("a3", [-9000.0, 9000.0])
+def test_out_of_band_iip3_known(a3):
+    # unfiltered tones: the intercept where 3/4 |a3| A^3 / g meets A
+    gain = 40.0
+    product = _out_of_band_product(a3, -40, shares=(1.0, 1.0))
+    expected = available_dbm(math.sqrt(4 * gain / (3 * abs(a3))))
+    assert out_of_band_iip3_dbm(-40, product, gain) == pytest.approx(expected, abs=1e-9)
+    assert out_of_band_iip3_dbm(-40, complex(0, product), gain) == pytest.approx(expected)
+
+
+def test_out_of_band_iip3_filtered_tones_and_scale():
+    # shares 0.7 and 0.5 lower the product by 0.245, raising the intercept by 6.11 dB
+    gain, a3 = 40.0, -9000.0
+    product = _out_of_band_product(a3, -40)
+    flat = available_dbm(math.sqrt(4 * gain / (3 * abs(a3))))
+    found = out_of_band_iip3_dbm(-40, product, gain)
+    assert found - flat == pytest.approx(-10 * math.log10(0.245), abs=1e-9)
+
+    # the same part read at -35 dBm gives the same intercept
+    assert out_of_band_iip3_dbm(-35, _out_of_band_product(a3, -35), gain) == \
+        pytest.approx(found, abs=1e-9)
+
+    # a gain off by 2 moves it by 3 dB, never by 6 or 0
+    assert out_of_band_iip3_dbm(-40, product, 2 * gain) - found == \
+        pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_out_of_band_iip3_rejects():
+    with pytest.raises(MeasurementError):
+        out_of_band_iip3_dbm(-40, 0.0, 40.0)
+    with pytest.raises(MeasurementError):
+        out_of_band_iip3_dbm(-40, 1e-5, 0.0)
+    with pytest.raises(MeasurementError):
+        out_of_band_iip3_dbm(float("nan"), 1e-5, 40.0)
+    with pytest.raises(MeasurementError):
+        out_of_band_iip3_dbm(-40, float("inf"), 40.0)
+
+
 def test_worst_gain_error_both_orders_and_sign():
     assert worst_gain_error_db([26.0, 25.0, 26.5], [26.2, 25.0, 26.0]) == pytest.approx(0.5)
     assert worst_gain_error_db([26.2, 25.0, 26.0], [26.0, 25.0, 26.5]) == pytest.approx(0.5)
@@ -194,3 +239,56 @@ def test_worst_gain_error_rejects():
         worst_gain_error_db([26.0], [26.0, 25.0])
     with pytest.raises(MeasurementError):
         worst_gain_error_db([float("nan")], [26.0])
+
+
+# ----------------------------------------------------------------- power-down
+def _off_wave():
+    """40 ns at 10 ps: vdd leakage with LO ripple, a vcm pin sinking current, outputs near 0 V."""
+    t = np.linspace(0, 40e-9, 4001)
+    ripple = np.sin(2 * np.pi * 1.5e9 * t)
+    vdd = 0.8e-6 + 50e-6 * ripple
+    vcm = -0.1e-6 + 0 * t
+    vgate = 0.05e-6 + 20e-6 * ripple
+    v_p = 2.0e-3 + 1e-3 * ripple
+    v_n = 1.0e-3 - 1e-3 * ripple
+    return t, v_p, v_n, [vdd, vcm, vgate]
+
+
+def test_off_state_known():
+    t, v_p, v_n, currents = _off_wave()
+    current, level = off_state(t, v_p, v_n, currents, 20e-9, 40e-9)
+    assert current == pytest.approx(0.75e-6, abs=1e-12)
+    assert level == pytest.approx(1.5e-3, abs=1e-9)
+
+
+def test_off_state_counts_each_source_with_its_sign():
+    t, v_p, v_n, currents = _off_wave()
+    current, _ = off_state(t, v_p, v_n, [currents[0], -currents[1], currents[2]], 20e-9, 40e-9)
+    assert current == pytest.approx(0.95e-6, abs=1e-12)
+    current, _ = off_state(t, v_p, v_n, currents[:1], 20e-9, 40e-9)
+    assert current == pytest.approx(0.8e-6, abs=1e-12)
+
+
+def test_off_state_rejects():
+    t, v_p, v_n, currents = _off_wave()
+    with pytest.raises(MeasurementError):
+        off_state(t, v_p, v_n, [], 20e-9, 40e-9)
+    with pytest.raises(MeasurementError):
+        off_state(t, v_p, v_n[:-1], currents, 20e-9, 40e-9)
+    with pytest.raises(MeasurementError):
+        off_state(t, v_p, v_n, currents, 20e-9, 50e-9)
+    broken = currents[0].copy()
+    broken[3000] = float("nan")
+    with pytest.raises(MeasurementError):
+        off_state(t, v_p, v_n, [broken], 20e-9, 40e-9)
+
+
+def test_check_reproduced_both_orders():
+    assert check_reproduced("off current", 1.0e-6, 1.0005e-6, 1e-9) == pytest.approx(-0.5e-9)
+    assert check_reproduced("off current", 1.0005e-6, 1.0e-6, 1e-9) == pytest.approx(0.5e-9)
+    with pytest.raises(MeasurementError):
+        check_reproduced("off current", 1.0e-6, 2.0e-6, 1e-9)
+    with pytest.raises(MeasurementError):
+        check_reproduced("off current", -1.0e-6, 1.0e-6, 1e-9)
+    with pytest.raises(MeasurementError):
+        check_reproduced("off level", float("nan"), 0.0, 1e-4)
