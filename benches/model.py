@@ -57,11 +57,16 @@ OOB_STEP    = 5e-12
 OOB_START   = 200e-9
 OOB_STOP    = 400e-9
 
-# power-down: LO and RF running, read once the start has died away
+# Power-down starts from its own enable-low operating point with the LO and
+# a -40 dBm tone running. At 20 ns the gate network still returns about
+# 20 nA through vgate (3 nA at 200 ns, tt), which the off current includes.
 T_OFF_START = 20e-9
 T_OFF_STOP  = 40e-9
 OFF_SAVED   = ("v(if_p)", "v(if_n)", "i(vdd)", "i(vcm)", "i(vgate)", "i(ven)")
-R_OFF       = 1e3
+
+# The pull-down is stated, not fitted: 10 uA into one output with enable low
+# moved it 7.6 mV at tt and 10.0 mV at ss_hot (operating point, transistors).
+R_OFF       = 750
 
 # model against transistors in power-down
 OFF_CURRENT_TOLERANCE = 1e-9

@@ -46,7 +46,7 @@ module fantail_mixer(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vcm, vgate, ibias,
     // power-down
     parameter real i_off  = 1e-6;                      // supply current (A)
     parameter real v_off  = 0;                         // IF level, each side to vss (V)
-    parameter real r_off  = 1e3     from (0:inf);      // IF pull-down, each side (ohm)
+    parameter real r_off  = 750     from (0:inf);      // IF pull-down, each side (ohm)
 
     real v_rf, m, u, d, gain, y, y_knee, u_knee, y_out, code, half, on, level;
 
