@@ -108,6 +108,17 @@ crossings: netlists layout model
 	signoff sim benches/crossings.toml mixer loop --corner $(PASSIVE_CROSSINGS) \
 	  --at temp=-40,85 --at vdd=1.71,1.89 -j $(CROSSING_JOBS) --out build/crossings_passives
 
+# Two-tone intercept on transistors, in band (5 and 6 MHz) and out of band
+# (20 and 35 MHz, lower product at 5 MHz), outside CI; TWO_TONE_CORNERS
+# picks the corners.
+TWO_TONE_CORNERS ?= tt
+.PHONY: two-tone
+two-tone: netlists layout model
+	signoff sim benches/two_tone.toml two_tone --corner $(TWO_TONE_CORNERS) \
+	  -j 2 --out build/two_tone/in_band
+	signoff sim benches/two_tone.toml two_tone --corner $(TWO_TONE_CORNERS) \
+	  --at band=1 --at level_low=-43 --at level_high=-37 -j 2 --out build/two_tone/out_of_band
+
 # Trim readings of two samples (the fewest that signoff draws) and of the
 # four-sigma case against the same codes run for 2 us, outside CI;
 # SETTLE_CORNERS picks the corners.
