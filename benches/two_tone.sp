@@ -66,7 +66,7 @@ xtrim trim5 trim4 trim3 trim2 trim1 trim0 trim_sign trim_drive code={code}
 
 * ----------------------------------------------------------------- device under test, next-stage load
 xdut rf_p rf_n lo_p lo_n if_p if_n vcm vgate ibias
-+    trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd 0 fantail_mixer
++    trim5 trim4 trim3 trim2 trim1 trim0 trim_sign vdd vdd 0 fantail_mixer
 cl_p if_p 0 2p
 cl_n if_n 0 2p
 
