@@ -17,9 +17,9 @@ sys.path.insert(0, str(ROOT))
 from fantail import MeasurementError                                   # noqa: E402
 from fantail.model import (available_dbm, check_reproduced, clip_level,  # noqa: E402
                            commutation_factor, cubic_peak, gain_parabola, harmonic_slope,
-                           iip3_dbm, input_resistance, noise_fit, off_state,
+                           iip3_dbm, input_resistance, intermod_third_order, noise_fit, off_state,
                            out_of_band_iip3_dbm, pole_from_gains, pole_response,
-                           source_amplitude, third_order, worst_gain_error_db)
+                           source_amplitude, worst_gain_error_db)
 from fantail.ngspice import Session                                    # noqa: E402
 from fantail.power import mean_power                                   # noqa: E402
 from fantail.wave import (check_common_mode, mean_common_mode_error_mv,  # noqa: E402
@@ -34,7 +34,6 @@ T_STOP   = 300e-9
 F_IF     = 5e6
 F_HIGH   = 10e6
 GAIN_DBM = -40
-HD3_DBM  = (-35, -30)
 CLIP_DBM = -20
 CODES    = (-63, 0, 63)
 
@@ -43,6 +42,13 @@ TONES        = (5e6, 6e6)
 PRODUCTS     = (4e6, 7e6)
 TONE_DBM     = -40
 T_TONE_STOP  = 1.1e-6
+
+# a3 comes from transistor two-tone runs at the model's own tones. A single
+# tone's third harmonic at 15 MHz read a3 three times the in-band one at tt,
+# and rose 3.8 dB a dB between -35 and -30 dBm as the outputs neared their
+# swing; the IF amplifier's distortion depends on frequency, which the
+# model's cubic does not.
+IM3_DBM      = (-46, -40)
 
 # out-of-band pair, product 2 f1 - f2 at the gain run's IF
 OOB_TONES   = (20e6, 35e6)
@@ -244,14 +250,19 @@ def fit_transistors(runs):
     g1, g2 = gain_parabola([shifts[c] for c in CODES], [gains[c] for c in CODES])
     c2, c1, c0 = np.polyfit([shifts[c] for c in CODES], [offsets[c] for c in CODES], 2)
 
-    # third order at two levels below clipping
-    u_levels, firsts, thirds = [], [], []
-    for level in HD3_DBM:
-        wave = runs.transient(f"hd3_{-level}", 0, (level, None))
-        u_levels.append(source_amplitude(level) * path)
-        firsts.append(phasor(wave, F_IF))
-        thirds.append(phasor(wave, 3 * F_IF))
-    a3 = third_order(u_levels, firsts, thirds)
+    # third order from two tones at two levels below clipping
+    u_levels, tones, products = [], [], []
+    for level in IM3_DBM:
+        wave = runs.transient(f"im3_{-level}", 0, (level, level), t_stop=T_TONE_STOP, fif=TONES)
+        u_levels.append([source_amplitude(level) * share * conv * pole_response(f, f_pole)
+                         for f in TONES])
+        tones.append([phasor(wave, f, T_TONE_STOP) for f in TONES])
+        products.append([phasor(wave, f, T_TONE_STOP) for f in PRODUCTS])
+    u_levels, tones, products = np.array(u_levels), np.array(tones), np.array(products)
+    a3 = intermod_third_order(u_levels[:, 0], u_levels[:, 1], tones[:, 0], tones[:, 1],
+                              products[:, 0], products[:, 1])
+    top = IM3_DBM.index(max(IM3_DBM))
+    worse = int(np.argmax(np.abs(products[top]) / np.abs(tones[top])))
 
     # clip level from the output swing of a heavily driven run
     wave = runs.transient("clip", 0, (CLIP_DBM, None))
@@ -268,7 +279,7 @@ def fit_transistors(runs):
                   "d_code": d_code, "conv": conv, "r_in": r_in,
                   "i_dd": power / supply, "i_off": off_current, "v_off": off_level,
                   "r_off": R_OFF}
-    figures = {"gains": gains, "hd3_slope": harmonic_slope(HD3_DBM, thirds),
+    figures = {"gains": gains, "im3_slope": harmonic_slope(IM3_DBM, products[:, worse]),
                "offsets": offsets, "shifts": shifts, "path": path,
                "off_current": off_current, "off_level": off_level}
     return parameters, figures
@@ -376,7 +387,7 @@ def main():
     print(f"a1 = {parameters['a1']:.4f}")
     print(f"f_pole_mhz = {parameters['f_pole'] / 1e6:.4f}")
     print(f"a3 = {parameters['a3']:.5g}")
-    print(f"hd3_slope = {figures['hd3_slope']:.3f}")
+    print(f"im3_slope = {figures['im3_slope']:.3f}")
     print(f"v_clip = {parameters['v_clip']:.4f}")
     print(f"r_in_ohm = {parameters['r_in']:.3f}")
     print(f"c0_mv = {1e3 * parameters['c0']:.4f}")

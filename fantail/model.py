@@ -87,25 +87,36 @@ def gain_parabola(shifts, gains):
 
 
 # ----------------------------------------------------------------- nonlinearity
-def third_order(u_amplitudes, fundamentals, harmonics):
-    """a3 of y = g u + a3 u^3 from the third-harmonic phasors at several levels.
+def intermod_third_order(u_first, u_second, firsts, seconds, lows, highs):
+    """a3 of y = g u + a3 u^3 from two-tone runs at several levels, the worse side.
 
-    A cubic of u = U cos(wt) gives a3 U^3 / 4 at 3w. The sign comes from the
-    harmonic's phase against the cube of the fundamental's.
+    Tones U1 cos(w1 t) and U2 cos(w2 t) through the cubic give
+    (3/4) a3 U1^2 U2 at 2 w1 - w2 and (3/4) a3 U2^2 U1 at 2 w2 - w1. Each
+    side is fitted over the levels and the larger a3 is kept, so that the
+    model's lower intercept is the circuit's. The sign comes from the
+    product's phase against that of the tones it is made from.
     """
-    u = np.asarray(u_amplitudes, dtype=float)
-    first = np.asarray(fundamentals, dtype=complex)
-    third = np.asarray(harmonics, dtype=complex)
-    if u.ndim != 1 or u.size < 1 or first.shape != u.shape or third.shape != u.shape:
-        raise MeasurementError("levels, fundamentals and harmonics differ in number")
-    if not (np.all(np.isfinite(u)) and np.all(u > 0)):
-        raise MeasurementError("an RF level is not a positive number")
-    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(third)) and np.all(first != 0)):
+    u1 = np.asarray(u_first, dtype=float)
+    u2 = np.asarray(u_second, dtype=float)
+    f1 = np.asarray(firsts, dtype=complex)
+    f2 = np.asarray(seconds, dtype=complex)
+    low = np.asarray(lows, dtype=complex)
+    high = np.asarray(highs, dtype=complex)
+    if u1.ndim != 1 or u1.size < 1 or any(a.shape != u1.shape for a in (u2, f1, f2, low, high)):
+        raise MeasurementError("levels, tones and products differ in number")
+    if not (np.all(np.isfinite(u1)) and np.all(np.isfinite(u2)) and np.all(u1 > 0)
+            and np.all(u2 > 0)):
+        raise MeasurementError("a tone level is not a positive number")
+    phasors = (f1, f2, low, high)
+    if not all(np.all(np.isfinite(a)) for a in phasors) or np.any(f1 == 0) or np.any(f2 == 0):
         raise MeasurementError("a phasor is zero or not finite")
-    aligned = third * np.conj(first) ** 3 / np.abs(first) ** 3
-    sign = 1.0 if np.sum(aligned.real) >= 0 else -1.0
-    size = np.sum(4 * np.abs(third) * u**3) / np.sum(u**6)
-    return float(sign * size)
+    sides = []
+    for product, near, far, u_near, u_far in ((low, f1, f2, u1, u2), (high, f2, f1, u2, u1)):
+        aligned = product * np.conj(near) ** 2 * far / (np.abs(near) ** 2 * np.abs(far))
+        sign = 1.0 if np.sum(aligned.real) >= 0 else -1.0
+        weight = u_near**2 * u_far
+        sides.append(sign * np.sum(4 / 3 * np.abs(product) * weight) / np.sum(weight**2))
+    return float(max(sides, key=abs))
 
 
 def harmonic_slope(levels_dbm, harmonics):

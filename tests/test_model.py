@@ -10,9 +10,9 @@ import pytest
 from fantail import MeasurementError
 from fantail.model import (available_dbm, check_reproduced, clip, clip_level,
                            commutation_factor, cubic_peak, gain_parabola, harmonic_slope,
-                           iip3_dbm, input_resistance, noise_fit, off_state,
+                           iip3_dbm, intermod_third_order, input_resistance, noise_fit, off_state,
                            out_of_band_iip3_dbm, pole_from_gains, pole_response,
-                           source_amplitude, third_order, worst_gain_error_db)
+                           source_amplitude, worst_gain_error_db)
 
 
 # ----------------------------------------------------------------- source levels
@@ -92,27 +92,40 @@ def test_gain_parabola_rejects():
 
 
 # ----------------------------------------------------------------- nonlinearity
-def _cubic_phasors(gain, a3, levels, phase=0.3):
-    """Fundamental and third harmonic of g u + a3 u^3 for u = U cos(wt + phase)."""
-    firsts = [(gain * u + 0.75 * a3 * u**3) * np.exp(1j * phase) for u in levels]
-    thirds = [0.25 * a3 * u**3 * np.exp(3j * phase) for u in levels]
-    return firsts, thirds
+def _two_tone_phasors(gain, a3, levels, spread=0.95, phases=(0.3, -0.7)):
+    """Tones and 2 w1 - w2, 2 w2 - w1 products of g u + a3 u^3, two cosines in u."""
+    p1, p2 = phases
+    u1 = np.asarray(levels, dtype=float)
+    u2 = spread * u1
+    firsts = (gain * u1 + 0.75 * a3 * u1 * (u1**2 + 2 * u2**2)) * np.exp(1j * p1)
+    seconds = (gain * u2 + 0.75 * a3 * u2 * (u2**2 + 2 * u1**2)) * np.exp(1j * p2)
+    lows = 0.75 * a3 * u1**2 * u2 * np.exp(1j * (2 * p1 - p2))
+    highs = 0.75 * a3 * u2**2 * u1 * np.exp(1j * (2 * p2 - p1))
+    return u1, u2, firsts, seconds, lows, highs
 
 
 @pytest.mark.parametrize("a3", [-800.0, 800.0])
-def test_third_order_sign_and_size(a3):
-    levels = [0.005, 0.009]
-    firsts, thirds = _cubic_phasors(40.0, a3, levels)
-    assert third_order(levels, firsts, thirds) == pytest.approx(a3, rel=1e-9)
+def test_intermod_third_order_sign_and_size(a3):
+    u1, u2, f1, f2, low, high = _two_tone_phasors(40.0, a3, [0.003, 0.006])
+    assert intermod_third_order(u1, u2, f1, f2, low, high) == pytest.approx(a3, rel=1e-9)
 
 
-def test_third_order_rejects():
+def test_intermod_third_order_keeps_the_worse_side_either_way():
+    u1, u2, f1, f2, low, high = _two_tone_phasors(40.0, -800.0, [0.003, 0.006], spread=1.0)
+    assert intermod_third_order(u1, u2, f1, f2, 2 * low, high) == pytest.approx(-1600.0)
+    assert intermod_third_order(u1, u2, f1, f2, low, 2 * high) == pytest.approx(-1600.0)
+
+
+def test_intermod_third_order_rejects():
+    u1, u2, f1, f2, low, high = _two_tone_phasors(40.0, -800.0, [0.003, 0.006])
     with pytest.raises(MeasurementError):
-        third_order([0.01], [1.0], [0.1, 0.2])
+        intermod_third_order(u1, u2[:1], f1, f2, low, high)
     with pytest.raises(MeasurementError):
-        third_order([0.01], [0.0], [0.1])
+        intermod_third_order(-u1, u2, f1, f2, low, high)
     with pytest.raises(MeasurementError):
-        third_order([-0.01], [1.0], [0.1])
+        intermod_third_order(u1, u2, 0 * f1, f2, low, high)
+    with pytest.raises(MeasurementError):
+        intermod_third_order(u1, u2, f1, f2, low * np.nan, high)
 
 
 def test_harmonic_slope_cubic_and_order():
