@@ -287,7 +287,10 @@ gives the main devices and the reason for each size.
 =============  ==================================  ================================================
 Device         Size                                Reason
 =============  ==================================  ================================================
-MT             pfet_01v8 W 720 L 1                 900 uA tail with Vdsat under 0.2 V for ss_cold
+MB0, MB1       nfet_01v8 W 16 and 32 L 8           bias diode and its mirror into the tail's
+                                                   reference; L 8 like the loads, so the ibias
+                                                   diode holds their gate in power-down
+MT             pfet_01v8 W 720 L 1                 848 uA tail at tt, Vdsat under 0.2 V at ss_cold
 M1A to M2B     pfet_01v8_lvt W 2400 L 1.5, 2 a     7200 um2 a side for 0.18 mV of pair offset;
                side, bulk at vdd                   L 1.5 keeps the pair fast; bulk at vdd raises
                                                    Vt for headroom at ff_hot
@@ -301,7 +304,8 @@ CC1, CC2       MIM 16 x 16 um, 0.51 pF             gain-bandwidth for the IF fal
 RZ1, RZ2       res_high_po W 1 L 18.75, 6 kohm     Miller zero in the left half plane, pm_dm at
                                                    the slow, cold crossings
 CZ1, CZ2       MIM 16 x 16 um, 0.5 pF across RL    lead that damps the loads' common-mode loop
-M10, M11       nfet_01v8 W 4 L 2                   10 uA always-on pull-downs for the all-high state
+M10, M11       nfet_01v8 W 16 L 8                  always-on pull-downs for the all-high state,
+                                                   mirrored from MB0
 MC1, MC2       pfet_01v8_lvt W 40 L 2, bulk at     CMFB error amplifier, saturated at ff_hot
                vdd
 MC3, MC4       nfet_01v8 W 4 L 4                   mirror load, high-impedance output on pgate
@@ -311,6 +315,11 @@ CF             MIM 33 x 33 um, 2.2 pF              RF-CF pole near 24 MHz, so th
                                                    0.5 dB of margin with R and C high
 C_X, R_X       50 pF across the inputs, 47 ohm     quiet inputs at the LO, common mode free; R_X
                in series on each side              keeps the input resistive with no LO
+MEB, MCS,      W 1 to 4 L 0.15                     power-down switches: MB1's drain and MC2's
+MPB, MPG,                                          source opened, pbias and pgate to vdd, RL
+MLS1, MLS2,                                        opened, outputs to vss, the load gate held
+MPD1, MPD2,                                        from the ibias diode; MIP and MIN make
+MLH                                                enable_n (section 8.6)
 =============  ==================================  ================================================
 
 R_X is the change that moved the no-LO margin from about 35 to over 60
@@ -424,6 +433,13 @@ node through its commutated equivalent, conv x vn_white, where conv is the
 commutation factor of the nominal 1 V peak differential LO. The supply draws
 i_dd and the ibias pin sees 70 kohm. The model is continuous-time only.
 
+The enable pin is read through a smooth step from 40% to 60% of the supply.
+With enable low the supply draws i_off instead of i_dd and each IF pin is
+pulled to v_off above vss through r_off (750 ohm, from 10 uA into one
+transistor output moving it 7.6 mV at tt and 10.0 mV at ss_hot). Between
+the rails each pin and the supply current blend the two states by the
+step.
+
 5.2 Fitting testbench
 ---------------------
 
@@ -445,9 +461,12 @@ DC operating point at codes    d_zero and d_code (shift between hp and hn)
 together, codes -63, 0, +63    g1 and g2 from the 5 MHz gain at the three
                                codes, c0 to c2 from the mean output, r_in
                                from the RF pin amplitude, i_dd
--35 and -30 dBm at 5 MHz IF    a3 from the 15 MHz harmonic, with its sign
-                               from the harmonic's phase
+-46 and -40 dBm a tone at 5    a3 from the products at 4 and 7 MHz, the
+and 6 MHz IF, read over 1 us   worse side, with its sign from the product's
+                               phase against its tones'
 -20 dBm at 5 MHz IF            v_clip from the output peak
+enable low, LO and a -40 dBm   i_off and v_off, read over 20 to 40 ns from
+tone running                   the enable-low operating point
 ``.noise`` of the noise deck   vn_white and f_corner, least squares over
 (one phase on, code 0)         100 kHz to 2 MHz
 =============================  ==============================================
