@@ -178,10 +178,10 @@ SHEETS                 = fm_quad fm_lo_bias fm_trim_dac fm_opamp fm_feedback
 PLOT_AREA_fm_quad      = -460 -420 820 540
 PLOT_AREA_fm_lo_bias   = -560 -540 1380 380
 PLOT_AREA_fm_trim_dac  = -1000 -1340 1960 460
-PLOT_AREA_fm_opamp     = -700 -500 2560 1200
-PLOT_AREA_fm_feedback  = -340 -190 1040 490
+PLOT_AREA_fm_opamp     = -700 -500 3340 1200
+PLOT_AREA_fm_feedback  = -340 -190 1800 490
 PLOT_WIDTH_fm_trim_dac = 2000
-PLOT_WIDTH_fm_opamp    = 2200
+PLOT_WIDTH_fm_opamp    = 2600
 
 schematic-plots: $(SHEETS:%=doc/figures/%.png)
 

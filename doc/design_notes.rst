@@ -138,14 +138,14 @@ offsets in mV at codes -63, 0 and +63.
 Seed  -63      0        +63      Roots  Shift 63  DNL    IF CM
                                         (mV)      (LSB)  (mV)
 ====  =======  =======  =======  =====  ========  =====  ======
-1     27.614   -4.564   -35.867  1      119.15  0.105   -2.5
-2     31.822   -0.354   -32.517  1      120.65  0.088   -3.0
-3     32.218   0.501    -31.603  1      120.31  0.056   -3.4
-4     33.940   2.097    -30.281  1      121.39  0.136   -3.7
-5     26.338   -6.317   -37.773  1      119.51  0.082   -0.7
-6     36.268   4.941    -27.613  1      120.49  0.030   -4.4
-7     33.634   2.106    -29.763  1      119.37  0.090   -3.9
-8     26.796   -5.742   -37.036  1      120.34  0.017   -3.2
+1     27.614   -4.564   -35.867  1      119.15    0.105  -2.5
+2     31.822   -0.354   -32.517  1      120.65    0.088  -3.0
+3     32.218   0.501    -31.603  1      120.31    0.056  -3.4
+4     33.940   2.097    -30.281  1      121.39    0.136  -3.7
+5     26.338   -6.317   -37.773  1      119.51    0.082  -0.7
+6     36.268   4.941    -27.613  1      120.49    0.030  -4.4
+7     33.634   2.106    -29.763  1      119.37    0.090  -3.9
+8     26.796   -5.742   -37.036  1      120.34    0.017  -3.2
 ====  =======  =======  =======  =====  ========  =====  ======
 
 Every sample has a root in range. The before-trim offset has a mean of
@@ -259,7 +259,7 @@ sign-off does, then carries codes -63, 0, +63 and the chosen code on to
 between a reading and its 2 us value, and the largest fitted residue.
 
 =======================  ==========  ===============  ==================
-Case                     Readings    Largest |diff|   Largest |residue|
+Case                     Readings    Largest diff     Largest residue  
                                      (mV)             (mV)
 =======================  ==========  ===============  ==================
 tt, 2 samples            6           0.0017           0.0049
@@ -385,6 +385,100 @@ capacitor gives it back (section 7.1). These runs used a copy of the trim
 testbench that writes 10 ns window means of every node
 (``signoff sim`` of a scratch configuration outside the project, one
 ngspice run a code and corner).
+
+3.2 The third-order term
+------------------------
+
+The two-tone testbench (``benches/two_tone.sp``, ``make two-tone``) runs the
+whole mixer on transistors (fm_rfcore extracted, the op-amp and feedback
+network from their schematics) with two equal tones 5 and 6 MHz above the
+LO at code 0, at two levels a run, and reads the tones and the products at
+4 and 7 MHz over 800 ns to 1.8 us, the worse side. Its reltol is 1e-5,
+set after each reset: at the default the records carry a numerical floor
+of 0.1 to 0.3 uV in each 1 MHz bin, as large as the products below
+-55 dBm, and 1e-5 takes it under 0.03 uV. The table gives the check at tt
+before the common-mode shunt below (commit 7f22b36; ``signoff sim
+benches/two_tone.toml two_tone --corner tt`` with ``--at level_low=-61
+--at level_high=-43`` for the outer pair).
+
+========  ==========  ==========
+Tone      Products    IIP3
+(dBm)     (dBc)       (dBm)
+========  ==========  ==========
+-61       -103.57     -9.21
+-55       -97.26      -6.37
+-49       -82.39      -7.80
+-43       -66.07      -9.97
+========  ==========  ==========
+
+The products rose 3.5 dB a dB from -55 to -49 dBm and 3.7 from -49 to
+-43 dBm, faster than a cube, so a second, higher-order mechanism added to
+the third order over the whole range. At -61 dBm the product (0.12 uV) is
+within a factor of four of the floor, and that point is not used. The
+model testbench then read -11.44 dBm at tt, 1.5 dB under the transistors
+at -43 dBm, because its a3 came from the 15 MHz third harmonic of one tone
+at -35 and -30 dBm, which rose 3.8 dB a dB as the outputs neared their
+swing and which the IF amplifier's falling loop gain at 15 MHz enlarges.
+a3 now comes from transistor two-tone runs at the model's own tones at -46
+and -40 dBm (section 5.2), and the model reads -9.45 dBm at tt.
+
+To find the curved stage, scratch copies of the two-tone testbench outside
+the project (at -49 dBm a tone, tt, on the earlier op-amp bias with its
+914 uA tail, where the products were -81.3 dBc) replaced one stage's
+devices at a time with linear stand-ins at their operating point: each
+switch by a conductance set by its gate voltage alone, and the op-amp's
+devices by currents linear in their gate and drain voltages with the
+operating point's gm and gds. The products fell to -90.6 dBc with the
+switches linear, to -84.2 dBc with the input pair linear and to -82.6 dBc
+with M6 and M7 linear, and did not move with M8 and M9 linear. The quad
+dominates: its on-resistance follows the voltage on its channel, which at
+the x side is the op-amp's input. C_X holds the x nodes' difference at
+the LO but leaves their common mode free.
+
+Three attempts were then made on the circuit of commit 7f22b36, each with
+the model testbench at the four corners (IIP3 at -40 dBm a tone, fitted
+from the transistors at that corner) and the loop testbench at the four
+corners, and the mixer, noise and two-tone testbenches at tt (``signoff
+sim signoff/fantail.toml model loop``, ``mixer noise`` and ``signoff sim
+benches/two_tone.toml two_tone`` on a working copy with the change). The
+trim, power-down, start-up and DAC rows were run on the kept one only.
+
+==  ==============================  ======  =======  ======  =======  =========  =====  =====  =====  ======
+No  Change                          IIP3    IIP3     IIP3    IIP3     Two-tone   Power  pm_dm  pm_cm  Gain
+                                    tt      ss_cold  ss_hot  ff_hot   tt, -55    tt     worst  worst  tt
+                                    (dBm)   (dBm)    (dBm)   (dBm)    and -49    (mW)   (deg)  (deg)  (dB)
+                                                                      dBm
+==  ==============================  ======  =======  ======  =======  =========  =====  =====  =====  ======
+0   none (commit 7f22b36)           -9.45   -8.39    -10.76  -10.30   -6.37,     3.32   70.7   51.2   26.83
+                                                                      -7.80
+1   20 pF from each x node to vss   -8.05   -4.77    -9.90   -9.36    -6.05,     3.33   65.7   55.5   26.95
+                                                                      -5.83
+2   second stage M6, M7 W 174 and   -8.99   -7.96    -10.48  -9.90    -7.66,     3.94   65.6   45.2   26.93
+    M8, M9 W 245, CC 0.30 pF                                          -5.88
+3   RF 2.55 kohm, CF 2.59 pF, 1.5   -8.84   -8.72    -10.19  -9.69    -8.26,     3.33   67.3   48.6   25.28
+    dB of the gain margin                                             -7.68
+==  ==============================  ======  =======  ======  =======  =========  =====  =====  =====  ======
+
+The IIP3 columns are the model testbench's; the two-tone column is the
+transistors' at the two levels. Row 0's power, phase margins and gain are
+from the clean CI run of commit cab694c, whose op-amp and feedback network
+are the same.
+
+Attempt 1 is kept. The shunt, 4 units of 50 by 50 um a side (20,000 um2 of
+MIM, against C_X's 25,000), holds the x nodes' common mode at the LO and
+its products, and the products now rise 3.07 dB a dB from -55 to -49 dBm,
+so the second mechanism was the common mode. It costs 5 degrees of pm_dm
+at ss_cold and gives 4 degrees of pm_cm at ff_hot; noise at tt is 6.06
+against 6.08 nV/rtHz. The x common mode now settles through RF into the
+shunt: the trim testbench's fitted time constants are 41 to 117 ns, the
+residues at most 0.0037 mV (tt and ss_cold, two samples, and tt over its
+eight, with the four-sigma case at tt and ss_hot), and the wake is 0.96 us
+at tt and 1.215 us at ss_hot against 0.98 and 1.22 us before.
+Attempt 2 took 3.94 mW against the 3.5 mW budget and left pm_cm at 45.2
+degrees (limit 45) at ss_cold. Attempt 3 spent 1.5 dB of gain for 0.6 dB of
+IIP3 at tt and lost 0.3 dB at ss_cold. The stretch row (+5 dBm) stays out
+of reach: the best figure is -9.90 dBm at ss_hot, and in the scratch run
+above linear switches gave 4.6 dB more IIP3 at tt.
 
 4. Drawn core
 =============
@@ -1210,8 +1304,9 @@ where named, the whole four-corner run of commit cab694c.
   their current density (0.727 V against 0.717 V). MB1 now gives 19.93 uA
   instead of 21.3 uA, so the tail is 848 uA instead of 914 uA and the power
   at tt 3.32 mW instead of 3.61 mW. Every row is still met at the four
-  corners (clean CI run of cab694c), but the model's in-band IIP3 fell from
-  -6.42 to -9.33 dBm at tt and from -9.56 to -12.60 dBm at ss_hot.
+  corners (clean CI run of cab694c), but the model's in-band IIP3, then
+  fitted from the 15 MHz harmonic, fell from -6.42 to -11.44 dBm at tt and
+  from -9.56 to -12.60 dBm at ss_hot (section 3.2).
 - RL connected to the held gate drew 4.7 uA of the ibias current and left
   the gate at 0.47 V. MLS1 and MLS2 open RL in power-down.
 - Opening the loads' sources instead, so that d1 and d2 are held with the
@@ -1232,6 +1327,29 @@ where named, the whole four-corner run of commit cab694c.
 
 The off current is 0.03 to 0.12 uA at the four corners, leakage only, so
 the rows hold 1 uA at tt and 10 uA at every corner.
+
+8.7 Third-order term
+--------------------
+
+Scratch runs of the two-tone testbench at tt (section 3.2); the first
+three lines were on the earlier op-amp bias (914 uA tail), with the IIP3 at
+-55 dBm a tone on transistors.
+
+- The plan's products that fell only 12.8 dB for 6 dB below -41 dBm were
+  a numerical floor of the default reltol. The first testbench set a
+  tighter reltol before reset, which restored the deck's options, and the
+  tones' own settling reached the product bins before 500 ns. reltol is
+  now set after each reset, and the window opens at 800 ns.
+- Tail 710 uA with CC 0.37 pF: -7.19 dBm against -7.30, at 2.76 mW; the
+  pair's and loads' curvature is not the main term.
+- Then the second stage at W 174 and 245 with CC 0.25 pF: -6.96 dBm at
+  3.24 mW; loop gain at the IF gives little.
+- Then the 20 pF shunt with CC 0.30 pF: -6.56 dBm, the start of attempt 1.
+- The model's a3 from the 15 MHz harmonic read -11.44 dBm at tt against
+  -7.80 to -9.97 dBm on transistors: the harmonic rose 3.8 dB a dB as the
+  outputs neared their swing, and the IF amplifier's distortion grows with
+  frequency, which a memoryless cubic cannot follow. a3 is now fitted from
+  two tones at the model's own frequencies.
 
 9. Rows not met
 ===============
