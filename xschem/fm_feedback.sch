@@ -12,7 +12,7 @@ C {iopin.sym} -260 40 0 0 {name=p4 lab=if_n}
 C {iopin.sym} -260 80 0 0 {name=p5 lab=vss}
 T {RF 3 kohm sets the conversion gain, and CF 2.2 pF puts the RF-CF pole near 24 MHz,} 0 -100 0 0 0.2 0.2 {}
 T {so the 2 to 10 MHz fall stays under 2.5 dB with passives high. C_X across the inputs holds them quiet} 0 -80 0 0 0.2 0.2 {}
-T {at the LO, R_X in series keeps the no-LO input resistive, and a 10 pF shunt each side holds their common mode.} 0 -60 0 0 0.2 0.2 {}
+T {at the LO, R_X in series keeps the no-LO input resistive, and a 5 pF shunt each side holds their common mode.} 0 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 100 0 0 {name=RFp W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
 T {W 2 L 17.2, 3 kohm} 110 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CFp model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
@@ -94,8 +94,8 @@ L 4 1760 -140 1760 300 {dash=5}
 L 4 1760 300 1200 300 {dash=5}
 L 4 1200 300 1200 -140 {dash=5}
 T {Common-mode shunt} 1210 -130 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 100 0 0 {name=CGp model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 100 0 0 {name=CGn model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 100 0 0 {name=CGp model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 100 0 0 {name=CGn model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 N 1300 70 1300 20 {}
 N 1300 130 1300 180 {}
 N 1540 70 1540 20 {}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 1300 20 0 0 {name=l10 lab=x_p}
 C {lab_pin.sym} 1300 180 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 1540 20 0 1 {name=l13 lab=x_n}
 C {lab_pin.sym} 1540 180 0 1 {name=l14 lab=vss}
-T {2 x 50 x 50 um, 10 pF each side to vss. C_X leaves the x nodes' common mode} 1210 -100 0 0 0.2 0.2 {}
+T {1 x 50 x 50 um, 5 pF each side to vss. C_X leaves the x nodes' common mode} 1210 -100 0 0 0.2 0.2 {}
 T {free at the LO, and the switches' on-resistance follows it. With the shunt the in-band} 1210 -80 0 0 0.2 0.2 {}
-T {products at -49 dBm a tone fell from -82.4 to -85.3 dBc at tt (two-tone testbench).} 1210 -60 0 0 0.2 0.2 {}
-T {20 pF cut them to -85.9 dBc but left pm_dm at 54.5 deg at the slow crossing,} 1210 -40 0 0 0.2 0.2 {}
+T {products at -49 dBm a tone fell from -82.4 to -84.4 dBc at tt (two-tone testbench).} 1210 -60 0 0 0.2 0.2 {}
+T {10 and 20 pF cut them further but took pm_dm under 55 deg at the slow crossings,} 1210 -40 0 0 0.2 0.2 {}
 T {and a series resistor lost the gain: the common mode that matters is at the LO.} 1210 -20 0 0 0.2 0.2 {}
