@@ -98,8 +98,10 @@ loop-check: netlists layout model
 
 # Shortest testbenches at the crossing corners, then the mixer and loop
 # testbenches with resistors and capacitors both high and both low at every
-# transistor corner, both temperature ends and both supply ends, then the
-# power-down testbench; outside CI
+# transistor corner, both temperature ends and both supply ends, after the
+# power-down testbench at the slow and cold crossings; outside CI. signoff
+# sim exits non-zero where a crossing misses a row, so the passive run,
+# which has the known pair_headroom miss at fs, comes last.
 CROSSINGS = ff_hot_low,ss_hot_rlow,ff_cold_rhigh
 PASSIVE_CROSSINGS = tt_rchigh,tt_rclow,ss_rchigh,ss_rclow,ff_rchigh,ff_rclow,sf_rchigh,sf_rclow,fs_rchigh,fs_rclow
 CROSSING_JOBS ?= 4
@@ -110,12 +112,12 @@ WAKE_PASSIVE_CROSSINGS = ss_rchigh,ss_rclow
 crossings: netlists layout model
 	signoff sim benches/crossings.toml mixer loop noise startup dac trim_4sigma --corner $(CROSSINGS) \
 	  -j $(CROSSING_JOBS) --out build/crossings
-	signoff sim benches/crossings.toml mixer loop --corner $(PASSIVE_CROSSINGS) \
-	  --at temp=-40,85 --at vdd=1.71,1.89 -j $(CROSSING_JOBS) --out build/crossings_passives
 	signoff sim benches/crossings.toml powerdown --corner $(WAKE_CROSSINGS) \
 	  -j $(CROSSING_JOBS) --out build/crossings_powerdown
 	signoff sim benches/crossings.toml powerdown --corner $(WAKE_PASSIVE_CROSSINGS) \
 	  --at temp=-40,85 --at vdd=1.71 -j $(CROSSING_JOBS) --out build/crossings_powerdown_passives
+	signoff sim benches/crossings.toml mixer loop --corner $(PASSIVE_CROSSINGS) \
+	  --at temp=-40,85 --at vdd=1.71,1.89 -j $(CROSSING_JOBS) --out build/crossings_passives
 
 # Two-tone intercept on transistors, in band (5 and 6 MHz) and out of band
 # (20 and 35 MHz, lower product at 5 MHz), outside CI; TWO_TONE_CORNERS

@@ -16,7 +16,9 @@ four nfet_01v8 switches in triode. The quad commutates the RF current into
 the virtual ground of a fully differential two-stage Miller op-amp with a
 PMOS input pair, whose RF-CF feedback (3 kohm, 2.2 pF) sets the gain and
 the IF pole. A 50 pF capacitor across the op-amp inputs holds them quiet
-at the LO and leaves their common mode free. A resistive-sense common-mode loop holds the outputs, and
+at the LO, and 5 pF from each input to vss holds their common mode there,
+which would otherwise curve the switches. A resistive-sense common-mode
+loop holds the outputs, and
 through RF the switch channels, at vcm. The LO is AC-coupled onto the
 switch gates by 2 pF MIM capacitors, and res_high_po resistors bias the
 gates at vgate.
@@ -26,7 +28,7 @@ plus sign current DAC sinks current from one of the two gate bias nodes,
 which shifts the DC level of the LO on one half of the quad. A 45 uA bias
 current flows through each RF node of the quad, and the shift steers it
 between the halves, so the output offset moves by about 0.51 mV a code,
-32 to 34 mV each way over the code range. The DAC's LSB current follows the
+33 to 35 mV each way over the code range. The DAC's LSB current follows the
 overdrive of a replica switch, so the reach holds over process, supply
 and temperature. Each part's code is found by a three-point fit of the
 offset against the shift (section 5).
@@ -101,11 +103,12 @@ schematics, and M is the Verilog-A model fitted at the same corner
 Run   Command
 ====  ===============================================================================
 A     ``signoff run signoff/fantail.toml`` made by ``.ci/run`` on a clean clone of
-      revision d4b9849, with an empty HOME
+      revision 95239f5, with an empty HOME
 B     ``make model-sweeps RUN=...`` and ``make model-trim RUN=...`` on the run
       folder of run A
 C     ``make crossings`` (design notes, section 7), outside the locked corners
-D     ``make characterise`` (design notes, section 2.3), matched circuit
+D     ``make characterise`` (design notes, section 2.3) on revision 95239f5,
+      matched circuit
 ====  ===============================================================================
 
 The table below gives the minimum, typical (tt) and maximum over the four
@@ -116,31 +119,33 @@ statistical. Gain is quoted from the source's open-circuit voltage with
 ===================================  ==================  =======  =======  =======  =========  ======  ===
 Parameter                            Condition           Min      Typ      Max      Unit       Source  Run
 ===================================  ==================  =======  =======  =======  =========  ======  ===
-Conversion gain                      code 0              26.22    27.65    28.15    dB         E       A
-Conversion gain                      codes -63, 0, +63   25.45    26.85    28.15    dB         E       A
+Conversion gain                      code 0              26.24    27.66    28.18    dB         E       A
+Conversion gain                      codes -63, 0, +63   25.48    26.88    28.18    dB         E       A
 Conversion gain, guaranteed          every code          24                         dB
-IF roll-off, 2 to 10 MHz             code 0              0.33     0.77     1.59     dB         E       A
-IF 3 dB corner                       code 0              13.8     21.1     32.8     MHz        M       B
-Input noise at 1 MHz                 .noise estimate     4.77     6.18     7.18     nV/rtHz    E       A
-Input 1 dB compression               code 0              -23.5    -22.8    -21.8    dBm        M       B
-IIP3                                 5 and 6 MHz tones   -9.56    -6.42    -5.13    dBm        M       A
-Output offset before trim            sigma of 8          5.04     5.58     6.10     mV         E       A
-Output offset after trim             8 samples           -0.345            0.336    mV         E       A
-DAC step at the output               8 samples           0.631             0.767    mV         E       A
-Gate shift per code                  matched             1.667    1.919    2.147    mV         E       A
-Trim reach at the output             matched, each way   32.10    32.10    34.10    mV         S       D
-Offset over reach                    sigma of 8          0.150    0.176    0.184               E       A
+IF roll-off, 2 to 10 MHz             code 0              0.29     0.74     1.58     dB         E       A
+IF 3 dB corner                       code 0              13.8     21.4     34.7     MHz        M       B
+Input noise at 1 MHz                 .noise estimate     4.92     6.35     7.35     nV/rtHz    E       A
+Input 1 dB compression               code 0              -23.8    -22.8    -22.4    dBm        M       B
+IIP3, in band                        5 and 6 MHz tones   -10.32   -8.85    -7.07    dBm        M       A
+IIP3, out of band                    20 and 35 MHz       -7.38    -3.74    -0.09    dBm        M       A
+                                     tones
+Output offset before trim            sigma of 8          5.23     5.83     6.37     mV         E       A
+Output offset after trim             8 samples           -0.319            0.300    mV         E       A
+DAC step at the output               8 samples           0.652             0.759    mV         E       A
+Gate shift per code                  matched             1.670    1.921    2.149    mV         E       A
+Trim reach at the output             matched, each way   32.99    32.99    34.74    mV         S       D
+Offset over reach                    sigma of 8          0.153    0.179    0.186               E       A
 DAC DNL                              matched             0.0042   0.0043   0.0048   LSB        E       A
-Phase margin, differential loop      LO on and off       67.9     78.5     98.8     deg        E       A
-Phase margin, common-mode loop       LO on and off       52.7     54.6     58.1     deg        E       A
-IF common mode after start-up        from 0.6 V          0.66     2.47     4.19     mV         E       A
-Power                                tt                           3.61              mW         E       A
-Model gain error                     codes -63, 0, +63   0.0090   0.0115   0.0218   dB         M       A
+Phase margin, differential loop      LO on and off       68.6     75.6     95.1     deg        E       A
+Phase margin, common-mode loop       LO on and off       52.9     55.0     58.3     deg        E       A
+IF common mode after start-up        from 0.6 V          0.09     2.14     3.90     mV         E       A
+Power                                tt                           3.32              mW         E       A
+Model gain error                     codes -63, 0, +63   0.0130   0.0201   0.0272   dB         M       A
 ===================================  ==================  =======  =======  =======  =========  ======  ===
 
 Typical is the tt corner, and for conversion gain over codes and the two
-phase margins the lowest figure at tt. The minimum conversion gain of the
-IP is 24 dB over the four corners and the whole code range, 1.45 dB
+phase margins the lowest figure at tt, for noise the highest. The minimum conversion gain of the
+IP is 24 dB over the four corners and the whole code range, 1.48 dB
 under the lowest figure measured, and the sign-off holds the gain at tt to
 it at codes -63, 0 and +63 (row gain_typical). The reach is read by the
 model testbench at codes -63 and +63 (transistor runs, 100 to 300 ns).
@@ -153,8 +158,9 @@ The noise figure is a ``.noise`` estimate with one phase of the quad held
 on, referred to the input through the conversion gain measured with the LO
 running, because ngspice has no periodic noise analysis. IIP3 and the
 compression point are from the model, whose third-order term is fitted from
-the transistors' third harmonic at -35 and -30 dBm. The IIP3 misses the
-specification's stretch figure of +5 dBm.
+the transistors' two-tone products at -46 and -40 dBm a tone at the same
+corner (section 4.2). The IIP3 misses the specification's stretch figure of
++5 dBm.
 
 4.1 Power-down
 --------------
@@ -166,15 +172,14 @@ The ibias pin's 10 uA keeps flowing into its reference diode, which holds
 the op-amp's load gate and the DAC mirror's gate near their operating
 levels, so the mixer wakes without recharging them from zero. The figures
 below are from the power-down testbench, fm_rfcore extracted and the
-op-amp and feedback network from their schematics (``signoff sim
-signoff/fantail.toml powerdown``, commit cab694c), codes -63 and +63, LO and
-RF running.
+op-amp and feedback network from their schematics (run A), codes -63
+and +63, LO and RF running.
 
 ====================================  =========  ===========  ==================
 Parameter                             Limit      Typical      Worst (corner)
 ====================================  =========  ===========  ==================
-Off current, vdd, vcm and vgate       1 uA (tt)  0.037 uA     0.119 uA (ff_hot)
-Output level in power-down            none       0.04 mV      0.05 mV (ss_cold)
+Off current, vdd, vcm and vgate       1 uA (tt)  0.033 uA     0.115 uA (ff_hot)
+Output level in power-down            none       0.04 mV      0.04 mV (ss_hot)
 Wake to gain within 0.5 dB            none       0.57 us      0.72 us (ss_hot)
 Wake to offset within 0.5 mV          none       0.98 us      1.22 us (ss_hot)
 Wake to IF common mode within 10 mV   none       0.56 us      0.72 us (ss_hot)
@@ -187,6 +192,46 @@ the power-down operating point, which is the state after a long
 power-down. The offset at the end codes is the slowest figure, because the
 sink drains rise from 0 V at the edge and lift the DAC mirror's gate, which
 then recovers with its own time constant of about 325 ns.
+
+4.2 Third-order intercept
+-------------------------
+
+The in-band IIP3 of the table in section 4 is the model's, from two tones 5
+and 6 MHz above the LO at -40 dBm a tone, with the model's a3 fitted at
+each corner from transistor two-tone runs at -46 and -40 dBm. The
+out-of-band figure is the model's for tones 20 and 35 MHz above the LO,
+whose lower product falls at 5 MHz, referred to the input through the gain
+at 5 MHz; it is printed beside the iip3 row and never replaces it. The
+table below is the check on transistors at tt, code 0, from the two-tone
+testbench (``make two-tone``; ``--at level_low=... --at level_high=...``
+for other levels), fm_rfcore extracted and the op-amp and feedback network
+from their schematics, commit 95239f5, read over 800 ns to 1.8 us.
+
+==========  ===========  =====================  =====================
+Tones       Tone level   Products               IIP3
+            (dBm)        (dBc)                  (dBm)
+==========  ===========  =====================  =====================
+in band     -55          -97.98                 -6.01
+in band     -49          -84.44                 -6.78
+in band     -43          -68.76                 -8.62
+in band     -37          -60.44                 -6.78
+out of      -55          -92.02                 -8.99
+band
+out of      -49          -77.60                 -10.20
+band
+==========  ===========  =====================  =====================
+
+In band the products rise 3.26 dB a dB from -55 to -49 dBm and 2.4 from
+-43 to -37 dBm, so the intercept moves within 2.6 dB over the four levels.
+The model's figure at tt, -8.85 dBm at -40 dBm a tone, lies between the
+transistors' -8.62 and -6.78 dBm at -43 and -37 dBm. Out of band the
+products rise only 2.4 dB a dB, and the transistors' intercept, -9.0 to
+-10.2 dBm, is about 5 to 6 dB under the model's -3.74 dBm at tt. The
+model's cubic acts after its IF pole, which has already cut the 20 and
+35 MHz tones, while on transistors the quad curves them before the op-amp
+filters them, so the model's out-of-band figure is optimistic by that
+much. The design notes (section 3.2) give the check before the shunt and
+the attempts.
 
 5. Offset trim
 ==============
@@ -247,7 +292,9 @@ IF output is a1 (1 + g1 d + g2 d^2) u + a3 u^3 + c0 + c1 d + c2 d^2,
 soft-clipped at v_clip, where u is the RF voltage times tanh(k_lo v_LO)
 through one IF pole f_pole and d is the gate shift that the trim pins set.
 It carries the input noise (white and 1/f) as noise sources, an input
-resistance r_in and the supply current. The model testbench fits every
+resistance r_in and the supply current. With enable low it draws i_off and
+pulls each IF pin to v_off through r_off (750 ohm), fitted from an
+enable-low transistor run and checked against it to 1 nA and 0.1 mV. The model testbench fits every
 parameter from transistor runs at the corner in question and writes the
 card to ``model_parameters.json`` in its run folder. The table below gives
 the main parameters (run A).
@@ -256,16 +303,16 @@ the main parameters (run A).
 Corner   a1      f_pole   a3       v_clip  r_in   c1      d_code   vn_white
                  (MHz)    (1/V2)   (V)     (ohm)          (mV)     (nV/rtHz)
 =======  ======  =======  =======  ======  =====  ======  =======  ========
-tt       88.83   21.25    -8917    1.300   78.0   -0.268  1.919    2.60
-ss_cold  86.34   16.42    -6738    1.288   94.4   -0.326  1.667    2.38
-ss_hot   88.72   13.87    -16536   1.335   92.6   -0.275  1.954    3.25
-ff_hot   73.80   33.12    -5226    1.241   78.8   -0.252  2.148    3.04
+tt       89.53   21.56    -15852   1.328   77.1   -0.277  1.921    2.65
+ss_cold  87.38   16.49    -8760    1.450   93.0   -0.336  1.670    2.43
+ss_hot   89.13   13.82    -19843   1.285   92.3   -0.286  1.956    3.33
+ff_hot   74.23   35.14    -16052   1.175   78.1   -0.258  2.149    3.09
 =======  ======  =======  =======  ======  =====  ======  =======  ========
 
 vn_white is referred to the RF pins. It is instantiated as an OSDI device,
 for example ``N1 rf_p rf_n lo_p lo_n if_p if_n vcm vgate ibias trim5 trim4
-trim3 trim2 trim1 trim0 trim_sign vdd 0 fm`` with ``.model fm
-fantail_mixer a1=88.83 ...``, after ``osdi build/model/fantail_mixer.osdi``.
+trim3 trim2 trim1 trim0 trim_sign enable vdd 0 fm`` with ``.model fm
+fantail_mixer a1=89.53 ...``, after ``osdi build/model/fantail_mixer.osdi``.
 
 8. Circuit
 ==========
@@ -294,7 +341,8 @@ pull-downs:
 
 .. image:: figures/fm_opamp.png
 
-The RF-CF feedback network and the input shunt C_X:
+The RF-CF feedback network, the input capacitor C_X and the common-mode
+shunt:
 
 .. image:: figures/fm_feedback.png
 
@@ -318,6 +366,7 @@ The sign-off configuration judges every row of the specification at the
 four corners, with eight mismatch samples a corner for the trim rows. The
 planted faults below are patches to a copy of the project that a designer
 could make.
+
 ============================  ============================================  ======================
 Fault                         Change                                        Result
 ============================  ============================================  ======================

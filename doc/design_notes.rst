@@ -100,10 +100,9 @@ its output is needed, since the loop rings without it.
 2.3 Characterisation
 --------------------
 
-The figures below come from ``make characterise
-CHARACTERISE_FLAGS='--jobs 4'`` (``benches/characterise.py``) on the
-schematic, with the locked corners, in 19.9 CPU minutes and 5.1 minutes of
-wall time. Offsets are read as the trim testbench reads them (the last
+The figures below come from ``make characterise`` (``benches/characterise.py``,
+three jobs) on revision 95239f5, on the schematic, with the locked
+corners, in 20.8 CPU minutes and 7.7 minutes of wall time. Offsets are read as the trim testbench reads them (the last
 10 ns of a 500 ns transient, fitted for its residue, section 2.5), with
 the LO running and no RF input. The noise gain is the output
 change for a 0.2 mV source in series with one op-amp input at code 0, with
@@ -116,19 +115,20 @@ The table below gives the matched circuit at each corner.
 Corner   Shift 63  Step     Reach +  End step  Noise  Op-amp   Pair   Tail   x      IF CM
          (mV)      (mV)     (mV)     (mV)      gain   DC gain  (V)    (V)    (V)    (mV)
 =======  ========  =======  =======  ========  =====  =======  =====  =====  =====  ======
-tt       120.55    1.914    32.10    0.621     35.9   826      0.301  0.507  0.462  -3.2
-ss_cold  105.09    1.668    32.85    0.651     36.2   1354     0.446  0.279  0.467  -5.1
-ss_hot   123.08    1.954    33.56    0.650     39.1   822      0.262  0.425  0.461  -3.9
-ff_hot   134.55    2.136    34.10    0.651     32.1   511      0.175  0.720  0.463  -1.2
+tt       120.66    1.915    32.99    0.627     35.8   781      0.307  0.517  0.462  -2.7
+ss_cold  105.27    1.671    33.79    0.658     36.2   1279     0.452  0.289  0.467  -4.5
+ss_hot   123.22    1.956    34.70    0.660     38.9   793      0.269  0.435  0.461  -3.2
+ff_hot   134.64    2.137    34.74    0.658     31.9   500      0.181  0.728  0.463  -0.5
 =======  ========  =======  =======  ========  =====  =======  =====  =====  =====  ======
 
 Step is the gate shift per code. Reach + is the smaller of the two reaches
 (they agree within 0.02 mV), End step the larger of the two end steps, and
 Pair and Tail the source-drain voltage over saturation of the input pair and
-the tail. The reach spreads by 1.06 over the four corners, against 1.97 for
+the tail. The reach spreads by 1.05 over the four corners, against 1.97 for
 the first circuit with 20 kohm sinks and a resistor-ratio step, so the
-tracking reference does its work. The weakest reach is 32.10 mV at tt and
-the largest matched end step 0.651 mV at ff_hot. The reach was 35.89 mV at
+tracking reference does its work. The weakest reach is 32.99 mV at tt and
+the largest matched end step 0.660 mV at ss_hot (32.10 mV and 0.651 mV
+before the power-down switches and the common-mode shunt). The reach was 35.89 mV at
 tt before R1 and R_REF were halved (section 3.1).
 
 The table below gives eight mismatch samples at tt (seeds 1 to 8), with the
@@ -138,26 +138,26 @@ offsets in mV at codes -63, 0 and +63.
 Seed  -63      0        +63      Roots  Shift 63  DNL    IF CM
                                         (mV)      (LSB)  (mV)
 ====  =======  =======  =======  =====  ========  =====  ======
-1     27.614   -4.564   -35.867  1      119.15    0.105  -2.5
-2     31.822   -0.354   -32.517  1      120.65    0.088  -3.0
-3     32.218   0.501    -31.603  1      120.31    0.056  -3.4
-4     33.940   2.097    -30.281  1      121.39    0.136  -3.7
-5     26.338   -6.317   -37.773  1      119.51    0.082  -0.7
-6     36.268   4.941    -27.613  1      120.49    0.030  -4.4
-7     33.634   2.106    -29.763  1      119.37    0.090  -3.9
-8     26.796   -5.742   -37.036  1      120.34    0.017  -3.2
+1     31.977   -0.754   -33.589  1      119.25    0.105  -1.4
+2     29.943   -3.394   -35.911  1      120.76    0.088  -3.1
+3     27.540   -5.477   -37.535  1      120.41    0.056  -4.5
+4     28.096   -5.086   -36.918  1      121.50    0.136  -6.0
+5     31.512   -1.169   -34.250  1      119.61    0.082  -0.3
+6     32.714   -0.469   -33.357  1      120.60    0.030  -2.7
+7     28.093   -5.516   -37.412  1      119.47    0.090  -1.8
+8     37.238   6.084    -27.426  1      120.44    0.017  -5.5
 ====  =======  =======  =======  =====  ========  =====  ======
 
 Every sample has a root in range. The before-trim offset has a mean of
--0.92 mV and a sigma of 4.15 mV over these eight samples, inside the 7 mV of
-the offset budget, and the IF common mode stays within 4.4 mV of vcm. Every
+-1.97 mV and a sigma of 3.89 mV over these eight samples, inside the 7 mV of
+the offset budget, and the IF common mode stays within 6.0 mV of vcm. Every
 reading's fitted residue is within 0.005 mV.
 
 The reach falls short of the 40 mV each way that the trim was first sized
 for. That figure allowed a before-trim sigma of 10 mV. The measured sigma is
-5.0 to 6.1 mV over the sign-off draws and 4.2 mV here, so 32.1 mV is 4.6
-sigma at the budget's 7 mV and 5.3 sigma at the largest measured spread,
-and row dac_span (4 sigma) is met with a ratio of 0.184 or less. Both 40 mV
+5.2 to 6.4 mV over the sign-off draws and 3.9 mV here, so 33.0 mV is 4.7
+sigma at the budget's 7 mV and 5.2 sigma at the largest measured spread,
+and row dac_span (4 sigma) is met with a ratio of 0.186 or less. Both 40 mV
 of reach and a 1 mV end step over mismatch cannot be had from one binary
 DAC on this curve (section 2.4): the 17-unit mirror gave 41.3 mV of reach
 and missed dac_step at 1.073 mV.
@@ -315,6 +315,8 @@ CF             MIM 33 x 33 um, 2.2 pF              RF-CF pole near 24 MHz, so th
                                                    0.5 dB of margin with R and C high
 C_X, R_X       50 pF across the inputs, 47 ohm     quiet inputs at the LO, common mode free; R_X
                in series on each side              keeps the input resistive with no LO
+CGp, CGn       MIM 50 x 50 um, 5 pF from each x    common mode held at the LO, which curves the
+               node to vss                         switches (section 3.2)
 MEB, MCS,      W 1 to 4 L 0.15                     power-down switches: MB1's drain and MC2's
 MPB, MPG,                                          source opened, pbias and pgate to vdd, RL
 MLS1, MLS2,                                        opened, outputs to vss, the load gate held
@@ -451,12 +453,12 @@ No  Change                          IIP3    IIP3     IIP3    IIP3     Two-tone  
 ==  ==============================  ======  =======  ======  =======  =========  =====  =====  =====  ======
 0   none (commit 7f22b36)           -9.45   -8.39    -10.76  -10.30   -6.37,     3.32   70.7   51.2   26.83
                                                                       -7.80
-1   20 pF from each x node to vss   -8.05   -4.77    -9.90   -9.36    -6.05,     3.33   65.7   55.5   26.95
-                                                                      -5.83
-2   second stage M6, M7 W 174 and   -8.99   -7.96    -10.48  -9.90    -7.66,     3.94   65.6   45.2   26.93
-    M8, M9 W 245, CC 0.30 pF                                          -5.88
-3   RF 2.55 kohm, CF 2.59 pF, 1.5   -8.84   -8.72    -10.19  -9.69    -8.26,     3.33   67.3   48.6   25.28
-    dB of the gain margin                                             -7.68
+1   20 pF from each x node to vss   -8.05   -4.77    -9.90   -9.36    -5.83,     3.33   65.7   55.5   26.95
+                                                                      -6.05
+2   second stage M6, M7 W 174 and   -8.99   -7.96    -10.48  -9.90    -5.88,     3.94   65.6   45.2   26.93
+    M8, M9 W 245, CC 0.30 pF                                          -7.66
+3   RF 2.55 kohm, CF 2.59 pF, 1.5   -8.84   -8.72    -10.19  -9.69    -7.68,     3.33   67.3   48.6   25.28
+    dB of the gain margin                                             -8.26
 ==  ==============================  ======  =======  ======  =======  =========  =====  =====  =====  ======
 
 The IIP3 columns are the model testbench's; the two-tone column is the
@@ -464,21 +466,44 @@ transistors' at the two levels. Row 0's power, phase margins and gain are
 from the clean CI run of commit cab694c, whose op-amp and feedback network
 are the same.
 
-Attempt 1 is kept. The shunt, 4 units of 50 by 50 um a side (20,000 um2 of
-MIM, against C_X's 25,000), holds the x nodes' common mode at the LO and
-its products, and the products now rise 3.07 dB a dB from -55 to -49 dBm,
-so the second mechanism was the common mode. It costs 5 degrees of pm_dm
-at ss_cold and gives 4 degrees of pm_cm at ff_hot; noise at tt is 6.06
-against 6.08 nV/rtHz. The x common mode now settles through RF into the
-shunt: the trim testbench's fitted time constants are 41 to 117 ns, the
-residues at most 0.0037 mV (tt and ss_cold, two samples, and tt over its
-eight, with the four-sigma case at tt and ss_hot), and the wake is 0.96 us
-at tt and 1.215 us at ss_hot against 0.98 and 1.22 us before.
-Attempt 2 took 3.94 mW against the 3.5 mW budget and left pm_cm at 45.2
-degrees (limit 45) at ss_cold. Attempt 3 spent 1.5 dB of gain for 0.6 dB of
-IIP3 at tt and lost 0.3 dB at ss_cold. The stretch row (+5 dBm) stays out
-of reach: the best figure is -9.90 dBm at ss_hot, and in the scratch run
-above linear switches gave 4.6 dB more IIP3 at tt.
+Attempt 1 gave the most, but its pm_dm at the slow crossing (ss, 85 C,
+1.71 V, passives low) fell to 54.5 degrees against 60.6 without it and the
+row's 55, so it was varied there (loop testbench at that crossing and
+ss_cold, model and two-tone testbenches at tt):
+
+- 20 pF through about 235 ohm (res_high_po W 8 L 4.8), which matches R_X's
+  time constant: pm_dm 59.5 degrees, but the model's IIP3 went back to
+  -9.52 dBm and the two-tone to -6.57 and -7.85 dBm, so the common mode
+  that curves the switches is at the LO and its products, where the
+  resistor leaves the shunt open.
+- 20 pF through 47 ohm: 55.5 degrees and -9.31 dBm, for the same reason.
+- C_X at 40 pF with the 20 pF shunt, the same differential capacitance as
+  before: 51.2 degrees, worse, so the margin is lost to the shunt's lack
+  of a series resistor, not to its capacitance.
+- 20 pF with RZ at 8 kohm: 56.6 degrees at the crossing but 59.4 at
+  ss_cold, from 65.7.
+- 10 pF a side: 57.3 degrees at the crossing, the model's IIP3 -8.45 dBm
+  at tt and the two-tone -6.00 and -6.35 dBm, rising 3.12 dB a dB. The
+  crossings of ``make crossings`` then found 54.7 degrees at ss with
+  passives low, -40 C and 1.71 V, where the circuit without a shunt gives
+  58.7 degrees of pm_dm but 44.9 degrees of pm_cm, under the row's 45.
+- 5 pF a side: 56.6 and 48.6 degrees at that crossing, 57.4 and 60.3
+  degrees of pm_dm at fs and tt with passives low there, the model's IIP3
+  -8.85 dBm at tt and -10.32 dBm at ss_hot, and the two-tone -6.01 and
+  -6.78 dBm (-97.98 and -84.44 dBc), rising 3.26 dB a dB. This is kept.
+
+The shunt is one unit of 50 by 50 um a side (5,000 um2 of MIM, against
+C_X's 25,000). Its figures at every corner are those of the sign-off run
+(datasheet, section 4), and its crossings are in section 7.2. With the
+20 pF shunt the trim testbench's fitted time constants were 41 to 117 ns
+and every residue at most 0.0037 mV (tt and ss_cold, two samples, tt over
+its eight, and the four-sigma case at tt and ss_hot), and the wake 0.96 us
+at tt and 1.215 us at ss_hot against 0.98 and 1.22 us without it; the
+sign-off run gives them for the kept 5 pF. Attempt 2 took 3.94 mW against the 3.5 mW
+budget and left pm_cm at 45.2 degrees (limit 45) at ss_cold. Attempt 3
+spent 1.5 dB of gain for 0.6 dB of IIP3 at tt and lost 0.3 dB at ss_cold.
+The stretch row (+5 dBm) stays out of reach: in the scratch run above,
+linear switches gave only 4.6 dB more IIP3 at tt.
 
 4. Drawn core
 =============
@@ -582,34 +607,44 @@ is the largest difference of the three. IIP3 comes from a two-tone run of
 the model at 5 and 6 MHz IF, -40 dBm a tone, read over 1 us after 100 ns,
 as the lower of the intercepts at 4 and 7 MHz. The testbench also prints the
 intercept that a1 and a3 predict (iip3_estimate_dbm) and the slope of the
-third harmonic between -35 and -30 dBm (hd3_slope, 3 for a pure cubic).
+transistors' worse product between -46 and -40 dBm (im3_slope, 3 for a pure
+cubic). Beside the row it prints iip3_oob_dbm: the model's two tones 20 and
+35 MHz above the LO at -40 and -35 dBm, run at 5 ps steps and read over 200
+to 400 ns, the lower product (5 MHz) referred to the input through the gain
+at 5 MHz, with a check that the product rises 2.8 to 3.2 dB a dB. Last it
+runs the model with enable low and checks its off current and output level
+against the transistors' to 1 nA and 0.1 mV.
 
 5.3 Fitted model at the four corners
 ------------------------------------
 
 The table below comes from the model testbench in the sign-off run that
-``.ci/run`` made on a clean clone of revision d4b9849 (model fitted from the
-extracted core, fingers merged, with the schematic op-amp). vn is the
-fitted white input noise referred to the source's open-circuit voltage.
+``.ci/run`` made on a clean clone of revision 95239f5 (model fitted from the
+extracted core, fingers merged, with the schematic op-amp and feedback
+network). vn is the fitted white input noise referred to the source's
+open-circuit voltage.
 
-=======  ======  =======  =======  ======  =====  ======  =======  ======  ======  =====
-Corner   a1      f_pole   a3       v_clip  r_in   c1      d_code   vn      Gain    IIP3
-                 (MHz)    (1/V2)   (V)     (ohm)          (mV)     (nV/    error   (dBm)
-                                                                   rtHz)   (dB)
-=======  ======  =======  =======  ======  =====  ======  =======  ======  ======  =====
-tt       88.83   21.25    -8917    1.300   78.0   -0.268  1.919    5.92    0.0115  -6.42
-ss_cold  86.34   16.42    -6738    1.288   94.4   -0.326  1.667    4.91    0.0104  -6.03
-ss_hot   88.72   13.87    -16536   1.335   92.6   -0.275  1.954    6.76    0.0218  -9.56
-ff_hot   73.80   33.12    -5226    1.241   78.8   -0.252  2.148    6.89    0.0090  -5.13
-=======  ======  =======  =======  ======  =====  ======  =======  ======  ======  =====
+=======  ======  =======  =======  ======  =====  ======  =======  ======  ======  ======  ======
+Corner   a1      f_pole   a3       v_clip  r_in   c1      d_code   vn      Gain    IIP3    IIP3,
+                 (MHz)    (1/V2)   (V)     (ohm)          (mV)     (nV/    error   (dBm)   out of
+                                                                   rtHz)   (dB)            band
+                                                                                           (dBm)
+=======  ======  =======  =======  ======  =====  ======  =======  ======  ======  ======  ======
+tt       89.53   21.56    -15852   1.328   77.1   -0.277  1.921    6.08    0.0201  -8.85   -3.74
+ss_cold  87.38   16.49    -8760    1.450   93.0   -0.336  1.670    5.05    0.0130  -7.07   -0.09
+ss_hot   89.13   13.82    -19843   1.285   92.3   -0.286  1.956    6.93    0.0259  -10.32  -1.97
+ff_hot   74.23   35.14    -16052   1.175   78.1   -0.258  2.149    7.06    0.0272  -9.96   -7.38
+=======  ======  =======  =======  ======  =====  ======  =======  ======  ======  ======  ======
 
-Row model_gain is met with 0.022 dB at worst (ss_hot). The stretch row iip3
-is not met: the model's intercept is -5.1 to -9.6 dBm against at least
-+5 dBm. The model's two-tone figure agrees with the estimate from the
-measured third harmonic within 0.02 dB at every corner. The third harmonic
-rises 3.2 to 4.5 dB a dB between -35 and -30 dBm (hd3_slope), so a3 is an
-average over that range. The second revision's model read -6.1 to -8.2 dBm
-with its slower op-amp.
+Row model_gain is met with 0.027 dB at worst (ff_hot). The stretch row iip3
+is not met: the model's intercept is -7.1 to -10.3 dBm against at least
++5 dBm. The transistors' products rise 1.95 to 4.07 dB a dB between -46 and
+-40 dBm (im3_slope), so a3 is an average over that range and the intercept
+depends on the level (section 3.2). The model's off current (0.027 to
+0.068 uA) and output level in power-down (0.008 to 0.011 mV) reproduce the
+transistors' within the checks. The out-of-band figure is
+optimistic against the transistors by 5 to 6 dB at tt (datasheet, section
+4.2), because the model's cubic follows its IF pole.
 
 5.4 Departures from the plan
 ----------------------------
@@ -650,22 +685,21 @@ fits lines of slope 1 and 3 over the lowest run of at least three levels
 where the product rises at 3 +- 0.3 dB/dB. The IIP3 is the lower of the two
 sides. The IF sweep runs 16 frequencies from 0.5 to 40 MHz at -40 dBm. The
 table below gives the figures from ``make model-sweeps`` on the folder of
-the sign-off run of revision 8a75980 (above), which took 2.0 minutes of wall
-time for the four corners on two cores.
+the sign-off run of revision 95239f5 (above).
 
 =======  ========  ===========  =========  ===========  ===========
 Corner   Gain      Compression  IIP3       Gain at      IF 3 dB
          (dB)      (dBm)        (dBm)      0.5 MHz      corner
                                            (dB)         (MHz)
 =======  ========  ===========  =========  ===========  ===========
-tt       27.20     -22.76       -6.06      27.72        13.85
-ss_cold  27.59     -23.26       -6.17      28.37        11.10
-ss_hot   27.49     -23.17       -8.20      28.50        9.62
-ff_hot   25.70     -22.04       -6.70      26.00        18.47
+tt       27.66     -22.76       -8.90      27.88        21.42
+ss_cold  28.18     -22.37       -7.11      28.55        16.34
+ss_hot   28.16     -23.80       -10.31     28.68        13.76
+ff_hot   26.23     -22.44       -9.99      26.31        34.74
 =======  ========  ===========  =========  ===========  ===========
 
 The sweep's IIP3 agrees with the model testbench's one-level figure within
-0.05 dB at every corner, because the knee of the clip keeps its own terms
+0.06 dB at every corner, because the knee of the clip keeps its own terms
 off the product below about -30 dBm a tone.
 
 The trim search on the model takes d_zero + d_code x code as its shift
@@ -685,10 +719,10 @@ trim samples, in a few seconds.
 Corner   Sigma     Within   Worst       Codes       Samples: code
          (mV)      +-3 mV   after (mV)              change, most
 =======  ========  =======  ==========  ==========  ==============
-tt       5.089     100/100  0.281       -19 to 27   2
-ss_cold  5.182     100/100  -0.309      -18 to 25   3
-ss_hot   5.478     100/100  0.295       -20 to 28   2
-ff_hot   4.227     100/100  -0.294      -16 to 22   2
+tt       5.834     100/100  -0.264      -24 to 34   2
+ss_cold  5.950     100/100  -0.280      -23 to 32   3
+ss_hot   6.373     100/100  -0.273      -25 to 35   2
+ff_hot   5.231     100/100  0.275       -21 to 29   2
 =======  ========  =======  ==========  ==========  ==============
 
 The model picks a code of smaller size than the transistors by up to
@@ -843,6 +877,73 @@ because fast loads and slow PMOS meet at the low supply. The gain there
 with low passives is 23.9 dB, under the datasheet's 24 dB minimum, which
 is given for the four locked corners, and over the 20 dB of the
 specification.
+
+7.2 After the power-down switches and the common-mode shunt
+-----------------------------------------------------------
+
+``make crossings`` was run again on revision 95239f5 (18.8 minutes of wall
+time and 112 CPU minutes for the three crossings and the 40 passive cases,
+on 8 cores shared with the characterisation run and two two-tone runs; the
+power-down runs came after, separately, because the passive run's known
+miss stopped make before them, and the target now runs them first). The shunt was
+chosen from the first runs of these crossings (section 3.2): with 10 pF a
+side pm_dm was 54.7 degrees at ss with passives low, -40 C and 1.71 V,
+and without a shunt pm_cm was 44.9 degrees there. The table below gives
+the three crossings, gain and noise over codes -63, 0 and +63 (lowest
+gain, highest noise) and trim_4sigma the larger after-trim offset of the
+two injected cases.
+
+==============  ===========  ===========  =============
+Row             ff_hot_low   ss_hot_rlow  ff_cold_rhigh
+==============  ===========  ===========  =============
+gain (dB)       26.70        25.07        28.40
+noise (nV)      7.38         7.40         5.07
+pm_dm (deg)     85.1         58.9         75.6
+pm_cm (deg)     56.6         50.0         58.8
+startup (mV)    2.89         2.77         1.67
+power (mW)      3.32         3.29         3.24
+if_rolloff      1.00         0.09         1.50
+(dB)
+pair (V)        0.155        0.272        0.361
+tail (V)        0.576        0.433        0.586
+trim_4sigma     -0.140       -0.292       -0.148
+(mV)
+dac_dnl (LSB)   0.0047       0.0040       0.0050
+==============  ===========  ===========  =============
+
+The passive crossings, each figure the worst of the four temperature and
+supply ends:
+
+==========  ===========  ===========  ===========  ==========  ==========
+Corner      if_rolloff   pm_dm (deg)  pm_cm (deg)  gain (dB)   pair (V)
+            (dB)
+==========  ===========  ===========  ===========  ==========  ==========
+tt, high    1.80         70.2         56.9         27.78       0.213
+tt, low     0.21         60.3         50.3         25.55       0.213
+ss, high    1.58         68.4         55.0         27.25       0.272
+ss, low     0.10         56.6         48.6         24.87       0.272
+ff, high    1.95         75.6         58.6         27.62       0.154
+ff, low     0.30         66.4         52.2         25.42       0.155
+sf, high    1.93         77.8         57.3         28.23       0.359
+sf, low     0.30         66.3         50.8         26.01       0.360
+fs, high    2.19         67.9         56.4         26.16       0.060
+fs, low     0.46         57.4         49.9         24.04       0.060
+==========  ===========  ===========  ===========  ==========  ==========
+
+Every row is met in every case except pair_headroom at fs, 85 C and
+1.71 V (0.060 V against 0.1 V), as before (section 7.1). The margins
+with low passives at -40 C and 1.71 V are lower than the 60 degrees aimed
+at in section 7.1: 56.6 degrees at ss and 57.4 at fs. The loads' bias
+moved with the power-down hold (section 8.6), and the shunt takes about
+2 degrees of pm_dm there (58.7 degrees without it) and gives 3.7 degrees
+of pm_cm. The gain at fs with low passives, 24.04 dB, is over the
+datasheet's 24 dB minimum.
+
+The power-down testbench at the slow and cold crossings (ss_hot_rlow,
+ff_cold_rhigh, and ss with passives high and low at -40 and 85 C and
+1.71 V) read off currents of 0.022 to 0.045 uA and wake times of 0.66 to
+1.22 us, the longest at ss with passives high, 85 C and 1.71 V, against
+the wake row's 1.5 us.
 
 8. Design failures
 ==================
@@ -1331,9 +1432,9 @@ the rows hold 1 uA at tt and 10 uA at every corner.
 8.7 Third-order term
 --------------------
 
-Scratch runs of the two-tone testbench at tt (section 3.2); the first
-three lines were on the earlier op-amp bias (914 uA tail), with the IIP3 at
--55 dBm a tone on transistors.
+Scratch runs of the two-tone testbench at tt (section 3.2); the three
+lines after the first were on the earlier op-amp bias (914 uA tail), with
+the IIP3 at -55 dBm a tone on transistors.
 
 - The plan's products that fell only 12.8 dB for 6 dB below -41 dBm were
   a numerical floor of the default reltol. The first testbench set a
@@ -1350,6 +1451,11 @@ three lines were on the earlier op-amp bias (914 uA tail), with the IIP3 at
   outputs neared their swing, and the IF amplifier's distortion grows with
   frequency, which a memoryless cubic cannot follow. a3 is now fitted from
   two tones at the model's own frequencies.
+- The 20 pF shunt left pm_dm at 54.5 degrees at the slow crossing against
+  55; a series resistor or a smaller C_X did not give the margin back
+  without losing the gain. 10 pF a side kept 57.3 degrees there but 54.7
+  at ss with passives low, -40 C and 1.71 V; 5 pF a side keeps both
+  margins (section 3.2).
 
 9. Rows not met
 ===============
@@ -1357,15 +1463,17 @@ three lines were on the earlier op-amp bias (914 uA tail), with the IIP3 at
 Every row of the specification is met at every corner and over mismatch in
 this revision, and so are the model's agreement (row model_gain) and the
 project's rows. The stretch row iip3 is not met. The pending file lists
-the parts of the power-down and linearity work not yet built: the model's
-enable port, the out-of-band IIP3, the transistor two-tone and the attack on
-the third-order term, and the crossings after the power-down switches.
+the parts not yet built: the layouts of the op-amp, the feedback network
+and the macro, and review rows R26, R27 and R30 that come with them.
 
 iip3 (stretch row, not met)
-  The model's intercept is -6.42 dBm at tt and -9.56 dBm at ss_hot, against at least
-  +5 dBm (section 5.3). It follows from the transistors' third harmonic,
-  which the op-amp's output stage sets. The row gates nothing, and the
-  attempts to raise the intercept belong to later work.
+  The model's intercept at -40 dBm a tone, fitted from the transistors'
+  two-tone products at each corner, is given by the sign-off run in the
+  datasheet (section 4), against at least +5 dBm. The switch quad sets
+  it: its on-resistance follows the voltage on its channels. Three
+  recorded attempts and the kept common-mode shunt are in section 3.2,
+  and linear switches in a scratch run gave only 4.6 dB more. The row
+  gates nothing.
 
 Planted fault quad_switch_to_wrong_half (caught)
   The fault moves M2 to the x_n rail in the sheet and the layout alike.

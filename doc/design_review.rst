@@ -263,9 +263,9 @@ The table below lists the findings of the second round in the same form.
 ==============
 
 The third round read the signed-off second revision and the plan's third
-revision. The table below lists its findings in the same form. R25, R26,
-R27 and R30 belong to the linearity and layout work that
-follows, and nothing covers them yet.
+revision. The table below lists its findings in the same form. R26, R27
+and R30 belong to the layout work that follows, and nothing covers them
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +314,18 @@ follows, and nothing covers them yet.
      - In-band IIP3 is -6.1 to -8.2 dBm on the model, and a floor sits
        under the transistor two-tone.
      - serious
-     - Not yet done: listed in signoff/pending.
-     - None yet.
+     - The floor was numerical (reltol lost at reset, and the tones'
+       settling in the product bins). Linear stand-ins found the switch
+       quad dominant, its channels curved by the x nodes' common mode at
+       the LO. A 5 pF shunt from each x node to vss holds it; three
+       recorded attempts and the variants of the kept one are in the
+       design notes, section 3.2. The model's a3 is fitted from
+       transistor two-tone runs. The stretch row stays unmet with its
+       best figure.
+     - Two-tone testbench on transistors at tt (``make two-tone``), recorded
+       against the model; model testbench at every corner, with the
+       out-of-band figure beside the row; ``tests/test_two_tone.py`` and
+       ``tests/test_model.py``.
    * - R26
      - Probes of device internals fail once fm_opamp is extracted.
      - serious

@@ -25,7 +25,7 @@ to vss), and the gate shift steers it, so the trim moves the output offset
 by 32 to 35 mV each way over the corners. The DAC's LSB current follows the
 overdrive of a replica switch, so the reach tracks the quad over the
 corners. The op-amp has an error-amplifier CMFB, and its input capacitor
-C_X (50 pF) sits across the inputs. The quad, the gate bias network and
+C_X (50 pF) sits across the inputs, with 5 pF from each input to vss. The quad, the gate bias network and
 the DAC are drawn as one Magic cell, fm_rfcore, which every testbench
 simulates from its extracted layout with parallel fingers merged. A
 Verilog-A model (`model/fantail_mixer.va`) is fitted at each corner from
@@ -37,11 +37,13 @@ mixer wakes within 1.22 us at every corner (power-down testbench).
 Every row of the specification is met at every corner and over mismatch,
 including the model's agreement, and every trim reading is proven settled
 to within 0.05 mV by an exponential fit of its window means. The stretch
-row iip3 is not met. The Verilog-A model has no enable port yet, and the
-transistor two-tone, the attack on the third-order term, the out-of-band
-IIP3 and the crossings after the power-down switches are not yet done;
-they are listed in `signoff/pending`. Every unmet row and missed planted case is listed,
-with its figure and reason, in `signoff/pending`, which CI prints.
+row iip3 is not met: the switch quad's channels set the third-order term,
+a 5 pF common-mode shunt on each op-amp input is the kept one of the
+attempts (design notes, section 3.2), and the model's a3 is fitted from
+transistor two-tone runs. The model has the enable port and prints an
+out-of-band IIP3 beside the row. The op-amp, the feedback network and the
+macro are not yet drawn; they are listed in `signoff/pending`, with every
+unmet row and missed planted case and its reason, and CI prints it.
 
 The IP has no logic. The trim code is set at the pins, and the code of a
 part is found by the trim testbench's search. No OpenROAD flow, logic
@@ -54,8 +56,9 @@ measurements that chose the design, with every design failure, are in
 ## 2. Results
 
 The figures below come from the `signoff run signoff/fantail.toml` that
-`.ci/run` made on a clean clone of revision d4b9849 with an empty HOME; the
-commits after it change only documents and figures. The drawn core
+`.ci/run` made on a clean clone of revision 95239f5 with an empty HOME; the
+commits after it change only documents, figures and the order of the
+steps of `make crossings`. The drawn core
 (fm_rfcore) is simulated from its extraction with parallel fingers merged,
 and the op-amp and feedback network are schematics with estimated wire
 loads, so the source of every transistor figure is "extracted core"
@@ -66,30 +69,40 @@ samples where the row has several), and the worst figure with its corner.
 
 | Row | Limit | Typical (tt) | Worst | Corner |
 |---|---|---|---|---|
-| gain_tt | at least 20 dB | 26.85 to 27.65 dB | 26.85 dB | tt |
-| gain | at least 20 dB | 26.85 to 27.65 dB | 25.45 dB | ff_hot |
-| offset (after trim, 8 samples) | within +-3 mV | -0.345 to 0.295 mV | -0.345 mV | tt sample 7 |
-| offset_before_sigma (reported) | none | 5.58 mV | 6.10 mV | ss_hot |
-| dac_step | at most 1 mV | 0.631 to 0.700 mV | 0.767 mV | ss_cold sample 6 |
-| dac_span (sigma of before/span) | at most 0.25 | 0.176 | 0.184 | ss_hot |
-| noise (.noise estimate) | at most 12 nV/rtHz | 5.90 to 6.18 nV/rtHz | 7.18 nV/rtHz | ff_hot |
-| pm_dm (running loop and no LO) | at least 55 deg | 78.5 deg | 68.0 deg | ss_cold |
-| pm_cm | at least 45 deg | 54.6 deg | 52.7 deg | ss_cold |
-| startup | at most 30 mV | 2.47 mV | 4.19 mV | ss_cold |
-| power | at most 5 mW | 3.61 mW | 3.61 mW | tt |
-| model_gain (model against transistors) | at most 1 dB | 0.0115 dB | 0.0218 dB | ss_hot |
-| iip3 (stretch, model) | at least +5 dBm | -6.42 dBm | -9.56 dBm, not met | ss_hot |
-| if_rolloff (project row) | at most 3 dB | 0.774 dB | 1.59 dB | ss_hot |
-| gain_typical (project row) | at least 24 dB | 26.85 to 27.65 dB | 26.85 dB | tt |
-| loop_op_cm (project row) | at most 30 mV | 2.50 mV | 4.31 mV | ss_cold |
-| pair_headroom (project row) | at least 0.1 V | 0.304 V | 0.178 V | ff_hot |
-| tail_headroom (project row) | at least 0.1 V | 0.506 V | 0.277 V | ss_cold |
-| trim_4sigma (project row) | within +-3 mV | -0.005 mV | -0.193 mV | ff_hot |
+| gain_tt | at least 20 dB | 26.88 to 27.66 dB | 26.88 dB | tt |
+| gain | at least 20 dB | 26.88 to 27.66 dB | 25.48 dB | ff_hot |
+| offset (after trim, 8 samples) | within +-3 mV | -0.319 to 0.300 mV | -0.319 mV | tt sample 7 |
+| offset_before_sigma (reported) | none | 5.83 mV | 6.37 mV | ss_hot |
+| dac_step | at most 1 mV | 0.652 to 0.703 mV | 0.759 mV | ss_cold sample 1 |
+| dac_span (sigma of before/span) | at most 0.25 | 0.179 | 0.186 | ss_hot |
+| noise (.noise estimate) | at most 12 nV/rtHz | 6.07 to 6.35 nV/rtHz | 7.35 nV/rtHz | ff_hot |
+| pm_dm (running loop and no LO) | at least 55 deg | 75.6 deg | 68.6 deg | ss_cold |
+| pm_cm | at least 45 deg | 55.0 deg | 52.9 deg | ff_hot |
+| startup | at most 30 mV | 2.14 mV | 3.90 mV | ss_cold |
+| power | at most 5 mW | 3.32 mW | 3.32 mW | tt |
+| model_gain (model against transistors) | at most 1 dB | 0.0201 dB | 0.0272 dB | ff_hot |
+| iip3 (stretch, model) | at least +5 dBm | -8.85 dBm | -10.32 dBm, not met | ss_hot |
+| iip3_oob_dbm (printed beside iip3, model) | none | -3.74 dBm | -7.38 dBm | ff_hot |
+| if_rolloff (project row) | at most 3 dB | 0.743 dB | 1.58 dB | ss_hot |
+| gain_typical (project row) | at least 24 dB | 26.88 to 27.66 dB | 26.88 dB | tt |
+| loop_op_cm (project row) | at most 30 mV | 2.16 mV | 3.99 mV | ss_cold |
+| pair_headroom (project row) | at least 0.1 V | 0.310 V | 0.184 V | ff_hot |
+| tail_headroom (project row) | at least 0.1 V | 0.515 V | 0.287 V | ss_cold |
+| trim_4sigma (project row) | within +-3 mV | 0.234 to 0.369 mV | 0.369 mV | tt |
 | dac_dnl (project row, matched) | at most 0.3 LSB | 0.0043 LSB | 0.0048 LSB | ff_hot |
-| span_mean (project row) | mean +- 3 sigma within +-0.75 | -0.48 to 0.57 | 0.600 | ss_hot |
-| trim_settling (project row) | within +-0.05 mV | -0.005 to 0.006 mV | 0.0085 mV | ss_cold sample 3 |
-| trim_4sigma_settling (project row) | within +-0.05 mV | -0.005 to 0.005 mV | 0.0099 mV | ss_cold |
+| span_mean (project row) | mean +- 3 sigma within +-0.75 | -0.46 to 0.62 | 0.641 | ss_hot |
+| trim_settling (project row) | within +-0.05 mV | -0.006 to 0.006 mV | 0.0106 mV | ss_cold sample 1 |
+| trim_4sigma_settling (project row) | within +-0.05 mV | -0.004 to 0.005 mV | 0.0128 mV | ss_cold |
+| off_current_tt (project row) | at most 1 uA | 0.033 uA | 0.033 uA | tt |
+| off_current (project row) | at most 10 uA | 0.033 uA | 0.115 uA | ff_hot |
+| wake (project row) | at most 1.5 us | 0.98 us | 1.22 us | ss_hot |
 | gate_swing (fm_rfcore configuration) | at least 0.45 V | 0.457 V | 0.452 V | ff_hot |
+
+The in-band IIP3 was checked once on transistors at tt with the two-tone
+testbench (`make two-tone`): -6.01 dBm at -55 dBm a tone, -6.78 at -49,
+-8.62 at -43 and -6.78 at -37, against the model's -8.85 dBm at -40. Out of
+band the transistors read -9.0 and -10.2 dBm at -55 and -49 dBm, 5 to 6 dB
+under the model (datasheet, section 4.2).
 
 Every trim reading is the last 10 ns of a 500 ns transient, and its
 residue from an exponential fit of the window means is printed and held to
@@ -100,7 +113,9 @@ for 2 us, and agreed within 0.006 mV (design notes, section 2.5).
 The planted faults were all caught: quad_switch_to_wrong_half (M2 on the
 x_n rail, 21.1 dB at tt) by gain_typical, dac_msb_high (MSB units 5% wide)
 by dac_dnl, feedback_cap_doubled (both CF entered with MF=2) by
-if_rolloff, and the layout fault r2_to_wrong_half of fm_rfcore by its LVS.
+if_rolloff, bias_branch_on_in_power_down (MB1's enable switch tied to vdd)
+by off_current_tt, and the layout fault r2_to_wrong_half of fm_rfcore by
+its LVS.
 
 The figure below shows the offset before and after trim over the eight
 mismatch samples of each corner, from the same run (`make plots`), with
@@ -161,7 +176,11 @@ machine during the first. The second revision's run took 38.5 minutes and
 `.ci/run` on a clean clone of revision cab694c with an empty HOME took 22.0
 minutes of wall time and 125 CPU minutes (user and system) on 8 cores
 shared with other simulation jobs, SIGNOFF PASS for fantail and fm_rfcore,
-so a 2-core machine needs about an hour, inside the 180 CPU-minute budget.
+so a 2-core machine needs about an hour, inside the 180 CPU-minute budget. With the model's two-tone fit, its out-of-band and power-down runs and
+the common-mode shunt, `.ci/run` on a clean clone of revision 95239f5 with
+an empty HOME took 19.0 minutes of wall time and 122.8 CPU minutes on 8
+cores with no other job running, SIGNOFF PASS for fantail and fm_rfcore
+with all five planted faults caught.
 
 The drawn core is simulated from its extraction with parallel fingers
 merged (`layout/merge_fingers.py`, 198 MOS fingers in 31 lines, each with
@@ -184,7 +203,11 @@ revision, one core each beside other runs on 8 cores).
 | startup | 10 | 4 |
 
 The before column takes the mixer and trim times from runs made for this
-table; the others are the README's figures of the previous revision.
+table; the others are the README's figures of the previous revision. On
+revision 95239f5 (one core each, two at a time on a quiet machine) the
+model testbench, which now also fits a3 from two 1.1 us two-tone runs,
+runs the out-of-band pair at 5 ps and checks the power-down state, took
+142 CPU s at tt, and the power-down testbench 166 CPU s.
 
 These targets run outside CI, and their results are in the design notes:
 
@@ -192,7 +215,8 @@ These targets run outside CI, and their results are in the design notes:
 |---|---|
 | `make characterise` | trim reach, end steps and noise gain at the four corners, eight mismatch samples at tt (20 CPU minutes) |
 | `make loop-check` | the loop testbench with the LO off, to check the transient loop method against AC |
-| `make crossings` | the shortest testbenches at three crossing corners, and the mixer and loop testbenches with resistors and capacitors both high and both low at every transistor corner, temperature end and supply end (benches/crossings.toml) |
+| `make crossings` | the shortest testbenches at three crossing corners, and the mixer and loop testbenches with resistors and capacitors both high and both low at every transistor corner, temperature end and supply end (benches/crossings.toml), then the power-down testbench at the slow and cold crossings |
+| `make two-tone` | the two-tone testbench on transistors, in band (5 and 6 MHz) and out of band (20 and 35 MHz), at `TWO_TONE_CORNERS` (tt by default) |
 | `make settle-check` | trim readings against the same codes run for 2 us, two samples at each corner of `SETTLE_CORNERS`, and the four-sigma case |
 | `make model-sweeps` | RF power, two-tone and IF sweeps of the model fitted in a sign-off run, at the four corners (about 1 CPU minute a corner) |
 | `make model-trim` | the trim search on the fitted model: 100 drawn parts a corner, and the transistor samples' offsets (seconds) |
