@@ -129,12 +129,12 @@ Input 1 dB compression               code 0              -23.8    -22.8    -22.4
 IIP3, in band                        5 and 6 MHz tones   -10.32   -8.85    -7.07    dBm        M       A
 IIP3, out of band                    20 and 35 MHz       -7.38    -3.74    -0.09    dBm        M       A
                                      tones
-Output offset before trim            sigma of 8          5.23     5.83     6.37     mV         E       A
+Output offset before trim            one draw of 8       5.23     5.83     6.37     mV         E       A
 Output offset after trim             8 samples           -0.319            0.300    mV         E       A
 DAC step at the output               8 samples           0.652             0.759    mV         E       A
 Gate shift per code                  matched             1.670    1.921    2.149    mV         E       A
 Trim reach at the output             matched, each way   32.99    32.99    34.74    mV         S       D
-Offset over reach                    sigma of 8          0.153    0.179    0.186               E       A
+Offset over reach                    one draw of 8       0.153    0.179    0.186               E       A
 DAC DNL                              matched             0.0042   0.0043   0.0048   LSB        E       A
 Phase margin, differential loop      LO on and off       68.6     75.6     95.1     deg        E       A
 Phase margin, common-mode loop       LO on and off       52.9     55.0     58.3     deg        E       A
@@ -144,7 +144,10 @@ Model gain error                     codes -63, 0, +63   0.0130   0.0201   0.027
 ===================================  ==================  =======  =======  =======  =========  ======  ===
 
 Typical is the tt corner, and for conversion gain over codes and the two
-phase margins the lowest figure at tt, for noise the highest. The minimum conversion gain of the
+phase margins the lowest figure at tt, for noise the highest. The
+before-trim offset and the offset over reach are each the sigma of one draw
+of eight mismatch samples a corner, which another draw of eight can move by
+about a quarter either way. The minimum conversion gain of the
 IP is 24 dB over the four corners and the whole code range, 1.48 dB
 under the lowest figure measured, and the sign-off holds the gain at tt to
 it at codes -63, 0 and +63 (row gain_typical). The reach is read by the

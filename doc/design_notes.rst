@@ -155,9 +155,10 @@ reading's fitted residue is within 0.005 mV.
 
 The reach falls short of the 40 mV each way that the trim was first sized
 for. That figure allowed a before-trim sigma of 10 mV. The measured sigma is
-5.2 to 6.4 mV over the sign-off draws and 3.9 mV here, so 33.0 mV is 4.7
-sigma at the budget's 7 mV and 5.2 sigma at the largest measured spread,
-and row dac_span (4 sigma) is met with a ratio of 0.186 or less. Both 40 mV
+5.2 to 6.4 mV over the sign-off draws of eight samples a corner and 3.9 mV
+here, and another draw of eight can move each by about a quarter either way.
+The 33.0 mV is 4.7 sigma at the budget's 7 mV, and row dac_span (4 sigma)
+reads 0.186 or less on the sign-off draws. Both 40 mV
 of reach and a 1 mV end step over mismatch cannot be had from one binary
 DAC on this curve (section 2.4): the 17-unit mirror gave 41.3 mV of reach
 and missed dac_step at 1.073 mV.

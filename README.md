@@ -72,9 +72,9 @@ samples where the row has several), and the worst figure with its corner.
 | gain_tt | at least 20 dB | 26.88 to 27.66 dB | 26.88 dB | tt |
 | gain | at least 20 dB | 26.88 to 27.66 dB | 25.48 dB | ff_hot |
 | offset (after trim, 8 samples) | within +-3 mV | -0.319 to 0.300 mV | -0.319 mV | tt sample 7 |
-| offset_before_sigma (reported) | none | 5.83 mV | 6.37 mV | ss_hot |
+| offset_before_sigma (reported, one draw of 8) | none | 5.83 mV | 6.37 mV | ss_hot |
 | dac_step | at most 1 mV | 0.652 to 0.703 mV | 0.759 mV | ss_cold sample 1 |
-| dac_span (sigma of before/span) | at most 0.25 | 0.179 | 0.186 | ss_hot |
+| dac_span (sigma of before/span, one draw of 8) | at most 0.25 | 0.179 | 0.186 | ss_hot |
 | noise (.noise estimate) | at most 12 nV/rtHz | 6.07 to 6.35 nV/rtHz | 7.35 nV/rtHz | ff_hot |
 | pm_dm (running loop and no LO) | at least 55 deg | 75.6 deg | 68.6 deg | ss_cold |
 | pm_cm | at least 45 deg | 55.0 deg | 52.9 deg | ff_hot |
