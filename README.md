@@ -180,7 +180,14 @@ so a 2-core machine needs about an hour, inside the 180 CPU-minute budget. With 
 the common-mode shunt, `.ci/run` on a clean clone of revision 95239f5 with
 an empty HOME took 19.0 minutes of wall time and 122.8 CPU minutes on 8
 cores with no other job running, SIGNOFF PASS for fantail and fm_rfcore
-with all five planted faults caught.
+with all five planted faults caught. On revision b2c13a7, which changes
+only documents since 95239f5, `.ci/run` on a clean clone with an empty HOME
+took 50.8 minutes of wall time and 340 CPU minutes on 8 cores of a slower
+machine, with the same verdicts and all five faults caught. There the model
+testbench alone at tt takes 287 CPU s (142 on the machine of the 95239f5
+run) and the mixer testbench 159 CPU s, and in the run's parallel jobs they
+took 1.3 and 1.8 times as long. That run is over the 150 CPU-minute aim,
+and `signoff/pending` lists it.
 
 The drawn core is simulated from its extraction with parallel fingers
 merged (`layout/merge_fingers.py`, 198 MOS fingers in 31 lines, each with
